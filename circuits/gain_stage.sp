@@ -1,0 +1,31 @@
+* gain_stage: stage 2, Q3 with emitter coil under common-gate M4
+
+.subckt gain_stage c1 e3 c2 vdd vb3 gnd
+
+* coupling from tank 1
+xcc1 c1 b3 cap_cmim w=20u l=20u
+xpb3 b3 gnd cparasitic c=20f
+
+* base feed, 2 kOhm
+xrb3 vb3 b3 gnd rppd w=0.5u l=3.8u
+xcvb3 vb3 gnd cap_cmim w=30u l=30u
+
+* Q3: 4 x Nx=5 at 3.2 mA, 160 uA per unit
+* Sized for 1:20 against a Nx=1 replica at the same density.
+xq3_1 q3c b3 e3 gnd npn13G2 Nx=5
+xq3_2 q3c b3 e3 gnd npn13G2 Nx=5
+xq3_3 q3c b3 e3 gnd npn13G2 Nx=5
+xq3_4 q3c b3 e3 gnd npn13G2 Nx=5
+xpe3 e3 gnd cparasitic c=30f
+xpq3c q3c gnd cparasitic c=20f
+
+* M4 common gate, gate at VDD
+* An npn cascode would leave Q3 under 0.4 V at ss_cold, so a thin-oxide
+* device with its gate on VDD sets Q3's collector one VGS below VDD.
+xm4 c2 vdd q3c gnd sg13_lv_nmos w=40u l=0.13u ng=8
+
+* tank 2 damping
+xr2 c2 vdd gnd rppd w=8u l=2.8u
+xpc2 c2 gnd cparasitic c=40f
+
+.ends gain_stage

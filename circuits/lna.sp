@@ -1,0 +1,28 @@
+* lna: lna_core with its eight coils
+
+* flow = 0 selects the in-band coils. A positive flow selects the
+* stability coils of the octave starting at flow.
+.subckt lna rf_in rf_out vdd gnd iref hi flow=0
++ lm=2n lg=0.5n le=0.35n le3=3.5n le5=1.75n l1=3n l2=2.2n l3=4n
+xcore rf_in rf_out vdd gnd iref hi lg_a b1 e1 e3 e5 c1 c2 c3 lna_core
+
+.if (flow > 0)
+xlm rf_in gnd coil_octave l={lm} flow={flow}
+xlg lg_a b1 coil_octave l={lg} flow={flow}
+xle e1 gnd coil_octave l={le} flow={flow}
+xle3 e3 gnd coil_octave l={le3} flow={flow}
+xle5 e5 gnd coil_octave l={le5} flow={flow}
+xl1 vdd c1 coil_octave l={l1} flow={flow}
+xl2 vdd c2 coil_octave l={l2} flow={flow}
+xl3 vdd c3 coil_octave l={l3} flow={flow}
+.else
+xlm rf_in gnd coil l={lm}
+xlg lg_a b1 coil l={lg}
+xle e1 gnd coil l={le}
+xle3 e3 gnd coil l={le3}
+xle5 e5 gnd coil l={le5}
+xl1 vdd c1 coil l={l1}
+xl2 vdd c2 coil l={l2}
+xl3 vdd c3 coil l={l3}
+.endif
+.ends lna

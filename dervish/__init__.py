@@ -1,0 +1,1 @@
+"""dervish-rx measurement code and design scripts."""

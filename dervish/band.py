@@ -1,0 +1,94 @@
+"""Band limits, in-band search and figure output shared by the measurement scripts."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+LOW = 3.1e9
+HIGH = 4.9e9
+CENTRE = 4.0e9
+
+# Band edges are compared with this relative slack so that a sweep ending at
+# 4.9 GHz still covers 4.9e9 after the simulator's own rounding.
+EDGE_SLACK = 1e-9
+
+
+class BandError(ValueError):
+    """Swept data that do not cover the frequencies asked for."""
+
+
+def _checked(freq, values):
+    freq = np.asarray(freq, dtype=float)
+    values = np.asarray(values)
+    if freq.ndim != 1 or freq.shape != values.shape:
+        raise BandError(f"frequency and values differ in shape: {freq.shape} and {values.shape}")
+    if freq.size < 2:
+        raise BandError("fewer than two points in the sweep")
+    if np.any(np.diff(freq) <= 0):
+        raise BandError("frequency does not rise strictly through the sweep")
+    return freq, values
+
+
+def _inside(freq, f0):
+    slack = EDGE_SLACK * abs(f0)
+    return freq[0] - slack <= f0 <= freq[-1] + slack
+
+
+def value_at(freq, values, f0):
+    """Linear interpolation of values at f0, which must lie within the sweep."""
+    freq, values = _checked(freq, values)
+    if not _inside(freq, f0):
+        raise BandError(f"{f0 / 1e9:g} GHz lies outside the sweep "
+                        f"({freq[0] / 1e9:g} to {freq[-1] / 1e9:g} GHz)")
+    f0 = min(max(f0, freq[0]), freq[-1])
+    result = np.interp(f0, freq, values)
+    if np.isnan(result):
+        raise BandError(f"value at {f0 / 1e9:g} GHz is NaN")
+    return result
+
+
+def worst_in_band(freq, values, low=LOW, high=HIGH, kind="min"):
+    """Worst value over [low, high] and the frequency where it occurs.
+
+    Every grid point inside the band counts, and so do the values interpolated
+    at the two band edges, so that a slope across an edge is not missed.
+    """
+    if kind not in ("min", "max"):
+        raise ValueError(f"kind must be 'min' or 'max', not {kind!r}")
+    if low >= high:
+        raise BandError(f"empty band {low:g} to {high:g} Hz")
+    freq, values = _checked(freq, values)
+    values = np.asarray(values, dtype=float)
+
+    inside = (freq > low) & (freq < high)
+    band_freq = np.concatenate(([low], freq[inside], [high]))
+    band_values = np.concatenate(([value_at(freq, values, low)], values[inside],
+                                  [value_at(freq, values, high)]))
+    if np.any(np.isnan(band_values)):
+        raise BandError("NaN within the band")
+
+    index = np.argmin(band_values) if kind == "min" else np.argmax(band_values)
+    return float(band_values[index]), float(band_freq[index])
+
+
+def signoff_folder():
+    """The run folder named by SIGNOFF_DIR."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise BandError("SIGNOFF_DIR is not set")
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise BandError(f"SIGNOFF_DIR {folder} is not a folder")
+    return folder
+
+
+def print_figures(figures, file=None):
+    """Print figures as `name = value`, refusing any value that is not finite."""
+    lines = []
+    for name, value in figures.items():
+        value = float(value)
+        if not np.isfinite(value):
+            raise BandError(f"figure {name} is {value}")
+        lines.append(f"{name} = {value:.6g}")
+    print("\n".join(lines), file=file)

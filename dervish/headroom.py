@@ -1,0 +1,306 @@
+"""Device headroom of the LNA over the transient of the headroom testbench."""
+
+import argparse
+import fnmatch
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from dervish.netlist import NetlistError, flatten, read_deck
+from dervish.raw import RawError, read_plot
+
+RANGES = ("hi", "lo")
+VCE_FLOOR_V = 0.4
+MARGIN_FLOOR_V = 0.1
+LV_LIMIT_V = 1.2
+
+# Estimates only, for decks that do not save the device's own vth. They are the
+# ngspice operating-point vth at the typical corner, zero body bias, |VDS| near
+# the supply and minimum length (0.13 um LV, 0.45 um HV nmos, 0.4 um HV pmos).
+VTH_ESTIMATE_V = {
+    "sg13_lv_nmos": 0.45,
+    "sg13_lv_pmos": 0.40,
+    "sg13_hv_nmos": 0.58,
+    "sg13_hv_pmos": 0.59,
+}
+
+# The range-control inverters of the switched stage run their conducting device
+# at zero VDS, so they are listed and never counted in the margin.
+TRIODE_BY_DESIGN = ("*.xsw.xmi*",)
+
+
+class HeadroomError(Exception):
+    """A headroom figure that cannot be computed from the files given."""
+
+
+@dataclass
+class Reading:
+    device: str
+    value: float
+
+
+@dataclass
+class RangeResult:
+    name: str
+    points: int
+    span_s: float
+    vce: list = field(default_factory=list)
+    margin: list = field(default_factory=list)
+    stress: list = field(default_factory=list)
+    off: list = field(default_factory=list)
+    triode: list = field(default_factory=list)
+    vth_from_device: int = 0
+    vth_estimated: int = 0
+
+
+def is_npn(device):
+    return not device.primitive and device.model.startswith("npn13g2")
+
+
+def is_mos(device):
+    return not device.primitive and device.model in VTH_ESTIMATE_V
+
+
+def is_lv(device):
+    return is_mos(device) and device.model.startswith("sg13_lv_")
+
+
+def op_vector(device, quantity):
+    """The save name of an operating-point output of the PSP instance inside a MOS device."""
+    return f"@n.{device.name}.n{device.model}[{quantity}]"
+
+
+def required_vectors(devices):
+    """Node vectors the checked devices connect to, in first-use order."""
+    names = []
+    for device in devices:
+        if is_npn(device) or is_mos(device):
+            for node in device.terminals.values():
+                if node is not None and node not in names:
+                    names.append(node)
+    return names
+
+
+def save_lines(devices):
+    """The .save statement a deck needs for this check, device vth included."""
+    items = ["all"] + [op_vector(device, "vth") for device in devices if is_mos(device)]
+    lines = [".save " + items[0]]
+    for item in items[1:]:
+        lines.append("+ " + item)
+    return lines
+
+
+# Measurement
+
+def _window(plot, window_s):
+    if "time" not in plot:
+        raise HeadroomError(f"plot {plot.name!r} has no time vector")
+    time = np.asarray(plot["time"], dtype=float)
+    if window_s is None:
+        return np.ones(time.size, dtype=bool)
+    if window_s <= 0:
+        raise HeadroomError("the window must be positive")
+    if time[-1] - time[0] < window_s * (1 - 1e-9):
+        raise HeadroomError(f"the raw file spans {time[-1] - time[0]:.4g} s, less than the {window_s:.4g} s window")
+    return time >= time[-1] - window_s
+
+
+def _trace(plot, node, mask):
+    if node is None:
+        return np.zeros(int(mask.sum()))
+    return np.asarray(plot[node], dtype=float)[mask]
+
+
+def measure(plot, devices, name="", window_s=None, vth_override=None, triode=TRIODE_BY_DESIGN):
+    checked = [device for device in devices if is_npn(device) or is_mos(device)]
+    if not checked:
+        raise HeadroomError("the netlist holds no npn13G2 or MOS device to check")
+    missing = [node for node in required_vectors(checked) if node not in plot]
+    if missing:
+        shown = ", ".join(missing[:8]) + (" ..." if len(missing) > 8 else "")
+        raise HeadroomError(f"{len(missing)} node(s) of the netlist are not in the raw file: {shown}")
+
+    mask = _window(plot, window_s)
+    time = np.asarray(plot["time"], dtype=float)[mask]
+    result = RangeResult(name, int(mask.sum()), float(time[-1] - time[0]))
+    thresholds = dict(VTH_ESTIMATE_V)
+    thresholds.update(vth_override or {})
+
+    for device in checked:
+        volts = {terminal: _trace(plot, node, mask) for terminal, node in device.terminals.items()}
+
+        if is_npn(device):
+            vce = volts["c"] - volts["e"]
+            result.vce.append(Reading(device.name, float(vce.min())))
+            continue
+
+        drain, gate, source = volts["d"], volts["g"], volts["s"]
+        if is_lv(device):
+            stress = np.maximum.reduce([abs(gate - source), abs(gate - drain), abs(drain - source)])
+            result.stress.append(Reading(device.name, float(stress.max())))
+
+        # Take the source as the lower (nmos) or higher (pmos) channel end at every
+        # instant, because switches and pass devices conduct in both directions.
+        if device.model.endswith("pmos"):
+            overdrive_base = np.maximum(drain, source) - gate
+        else:
+            overdrive_base = gate - np.minimum(drain, source)
+        vds = abs(drain - source)
+
+        op_name = "v(" + op_vector(device, "vth") + ")"
+        if op_name in plot:
+            vth = abs(np.asarray(plot[op_name], dtype=float)[mask])
+            result.vth_from_device += 1
+        else:
+            vth = np.full(vds.size, thresholds[device.model])
+            result.vth_estimated += 1
+
+        overdrive = overdrive_base - vth
+        if overdrive.mean() < 0:
+            result.off.append(Reading(device.name, float(overdrive.mean())))
+            continue
+        margin = float((vds - overdrive).min())
+        if any(fnmatch.fnmatchcase(device.name, pattern.lower()) for pattern in triode):
+            result.triode.append(Reading(device.name, margin))
+        else:
+            result.margin.append(Reading(device.name, margin))
+
+    if not result.vce:
+        raise HeadroomError("the netlist holds no npn13G2 device")
+    if not result.margin:
+        raise HeadroomError("no MOS device conducts in saturation, so the margin is undefined")
+    if not result.stress:
+        raise HeadroomError("the netlist holds no sg13_lv device")
+    return result
+
+
+# Report
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def report(result):
+    name = result.name
+    worst_vce = min(result.vce, key=lambda reading: reading.value)
+    worst_margin = min(result.margin, key=lambda reading: reading.value)
+    worst_stress = max(result.stress, key=lambda reading: reading.value)
+    if result.vth_estimated:
+        source = f"estimate table for {result.vth_estimated}, device operating point for {result.vth_from_device}"
+    else:
+        source = f"device operating point for all {result.vth_from_device}"
+
+    lines = [
+        f"# range {name}: {result.points} points over {result.span_s:.4g} s, "
+        f"{len(result.vce)} npn13G2, {len(result.margin) + len(result.off) + len(result.triode)} MOS, "
+        f"vth from {source}",
+    ]
+    for figure, worst in (
+        (f"vce_min_{name}_v", worst_vce),
+        (f"mos_margin_min_{name}_v", worst_margin),
+        (f"lv_stress_max_{name}_v", worst_stress),
+    ):
+        lines.append(f"{figure} = {_number(worst.value)}")
+        lines.append(f"# worst {figure} device {worst.device} value {_number(worst.value)}")
+
+    for reading in result.vce:
+        if reading.value < VCE_FLOOR_V:
+            lines.append(f"# low vce {name} device {reading.device} value {_number(reading.value)}")
+    for reading in result.margin:
+        if reading.value < MARGIN_FLOOR_V:
+            lines.append(f"# low margin {name} device {reading.device} value {_number(reading.value)}")
+    for reading in result.stress:
+        if reading.value > LV_LIMIT_V:
+            lines.append(f"# overstress {name} device {reading.device} value {_number(reading.value)}")
+    for reading in result.off:
+        lines.append(f"# off {name} device {reading.device} mean overdrive {_number(reading.value)}")
+    for reading in result.triode:
+        lines.append(f"# triode by design {name} device {reading.device} margin {_number(reading.value)} not counted")
+    return lines
+
+
+# Command line
+
+def _project_root(deck):
+    for folder in [deck.resolve().parent, *deck.resolve().parents]:
+        if (folder / "pyproject.toml").is_file():
+            return folder
+    return None
+
+
+def load_devices(deck, top):
+    deck = Path(deck)
+    search = [Path.cwd()]
+    root = _project_root(deck)
+    if root is not None:
+        search.append(root)
+    devices = flatten(read_deck(deck, search=search), top)
+    if not devices:
+        raise HeadroomError(f"{deck}: instance {top} holds no device")
+    return devices
+
+
+def _vth_pair(text):
+    model, separator, value = text.partition("=")
+    model = model.strip().lower()
+    if not separator or model not in VTH_ESTIMATE_V:
+        raise argparse.ArgumentTypeError(f"expected MODEL=VOLTS with MODEL one of {', '.join(VTH_ESTIMATE_V)}")
+    try:
+        return model, float(value)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{value!r} is not a voltage") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dervish.headroom", description=__doc__)
+    parser.add_argument("directory", nargs="?", help="folder that holds headroom_hi.raw and headroom_lo.raw")
+    parser.add_argument("--signoff", action="store_true", help="read the raw files from $SIGNOFF_DIR")
+    parser.add_argument("--deck", required=True, help="headroom testbench deck, for the netlist")
+    parser.add_argument("--top", default="xdut", help="instance of the LNA in the deck (default xdut)")
+    parser.add_argument("--window", type=float, help="seconds at the end of the transient to check (default all)")
+    parser.add_argument("--vth", type=_vth_pair, action="append", default=[],
+                        help="threshold estimate MODEL=VOLTS for devices whose vth the deck does not save")
+    parser.add_argument("--triode", action="append", default=[],
+                        help="glob of further devices meant to run in triode, such as closed switches")
+    parser.add_argument("--print-saves", action="store_true", help="print the .save statement the deck needs")
+    args = parser.parse_args(argv)
+
+    try:
+        devices = load_devices(args.deck, args.top)
+        if args.print_saves:
+            print("\n".join(save_lines(devices)))
+            return 0
+
+        if args.signoff:
+            if args.directory:
+                parser.error("give either DIR or --signoff")
+            if not os.environ.get("SIGNOFF_DIR"):
+                raise HeadroomError("--signoff needs SIGNOFF_DIR in the environment")
+            folder = Path(os.environ["SIGNOFF_DIR"])
+        elif args.directory:
+            folder = Path(args.directory)
+        else:
+            parser.error("give DIR or --signoff")
+
+        lines = []
+        for name in RANGES:
+            path = folder / f"headroom_{name}.raw"
+            plot = read_plot(path, "transient")
+            try:
+                result = measure(plot, devices, name, args.window, dict(args.vth), TRIODE_BY_DESIGN + tuple(args.triode))
+            except HeadroomError as error:
+                raise HeadroomError(f"{path}: {error}") from None
+            lines.extend(report(result))
+    except (HeadroomError, NetlistError, RawError) as error:
+        print(f"headroom: error: {error}", file=sys.stderr)
+        return 1
+
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,268 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dervish.headroom import load_devices, main, save_lines
+
+CELL = """headroom synthetic bench
+.subckt cell in out vdd
+xq1 c1 in e1 0 npn13G2 Nx=1
+xq2 c2 in e2 0 npn13G2 Nx=1
+xn1 d1 g1 0 0 sg13_lv_nmos w=1u l=0.13u
+xn2 d2 g2 0 0 sg13_lv_nmos w=1u l=0.13u
+xoff d3 g3 0 0 sg13_lv_nmos w=1u l=0.13u
+xp1 d4 g4 vdd vdd sg13_lv_pmos w=2u l=0.13u
+rl out vdd 1k
+.ends
+xdut in out vdd cell
+.end
+"""
+
+TIME = np.linspace(0, 2e-9, 201)
+TONE = np.sin(2 * np.pi * 4e9 * TIME)
+
+
+def write_raw(path, columns, plotname="Transient Analysis"):
+    names = list(columns)
+    lines = [
+        "Title: headroom synthetic bench",
+        "Date: Thu Jan  1 00:00:00  1970",
+        f"Plotname: {plotname}",
+        "Flags: real",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {len(TIME)}",
+        "Variables:",
+    ]
+    for index, name in enumerate(names):
+        lines.append(f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}")
+    lines.append("Values:")
+    for point in range(len(TIME)):
+        values = [np.broadcast_to(columns[name], TIME.shape)[point] for name in names]
+        lines.append(f" {point}\t{values[0]:.15e}")
+        lines.extend(f"\t{value:.15e}" for value in values[1:])
+    path.write_text("\n".join(lines) + "\n")
+
+
+def bench_voltages(swap=False):
+    """Pairs of like devices with unequal headroom, the worse one first unless swapped."""
+    tight_npn = {"c": 0.5 + 0.2 * TONE, "e": 0.0}
+    loose_npn = {"c": 0.9, "e": 0.2}
+    tight_nmos = {"d": 0.3, "g": 0.7}
+    loose_nmos = {"d": 0.6 + 0.1 * TONE, "g": 0.8}
+    first_npn, second_npn = (loose_npn, tight_npn) if swap else (tight_npn, loose_npn)
+    first_nmos, second_nmos = (loose_nmos, tight_nmos) if swap else (tight_nmos, loose_nmos)
+    return {
+        "time": TIME,
+        "v(in)": 0.85 + 0.02 * TONE,
+        "v(out)": 1.0,
+        "v(vdd)": 1.2,
+        "v(xdut.c1)": first_npn["c"],
+        "v(xdut.e1)": first_npn["e"],
+        "v(xdut.c2)": second_npn["c"],
+        "v(xdut.e2)": second_npn["e"],
+        "v(xdut.d1)": first_nmos["d"],
+        "v(xdut.g1)": first_nmos["g"],
+        "v(xdut.d2)": second_nmos["d"],
+        "v(xdut.g2)": second_nmos["g"],
+        "v(xdut.d3)": 0.6,
+        "v(xdut.g3)": 0.1,
+        "v(xdut.d4)": 0.6,
+        "v(xdut.g4)": 0.5,
+    }
+
+
+@pytest.fixture
+def deck(tmp_path):
+    path = tmp_path / "bench.sp"
+    path.write_text(CELL)
+    return path
+
+
+def run(capsys, *args):
+    code = main([str(arg) for arg in args])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
+
+
+def worst(text, figure):
+    return re.search(rf"^# worst {figure} device (\S+) value", text, re.MULTILINE).group(1)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_worst_device_in_both_orders(tmp_path, deck, capsys, swap):
+    write_raw(tmp_path / "headroom_hi.raw", bench_voltages(swap))
+    write_raw(tmp_path / "headroom_lo.raw", bench_voltages(not swap))
+
+    code, out, err = run(capsys, tmp_path, "--deck", deck)
+
+    assert code == 0, err
+    values = figures(out)
+    for name in ("hi", "lo"):
+        assert values[f"vce_min_{name}_v"] == pytest.approx(0.3, abs=1e-3)
+        assert values[f"mos_margin_min_{name}_v"] == pytest.approx(0.3 - (0.7 - 0.45))
+        assert values[f"lv_stress_max_{name}_v"] == pytest.approx(0.8)
+    assert worst(out, "vce_min_hi_v") == ("xdut.xq2" if swap else "xdut.xq1")
+    assert worst(out, "vce_min_lo_v") == ("xdut.xq1" if swap else "xdut.xq2")
+    assert worst(out, "mos_margin_min_hi_v") == ("xdut.xn2" if swap else "xdut.xn1")
+    assert worst(out, "lv_stress_max_hi_v") == ("xdut.xn1" if swap else "xdut.xn2")
+    assert "# low vce hi device " + ("xdut.xq2" if swap else "xdut.xq1") in out
+    assert "# off hi device xdut.xoff" in out
+    assert "xdut.xoff" not in "".join(line for line in out.splitlines() if "margin" in line)
+
+
+def test_window_flags_and_device_vth(tmp_path, deck, capsys):
+    voltages = bench_voltages()
+    voltages["v(xdut.c1)"] = np.where(TIME < 1e-9, 0.1, 0.9)
+    voltages["v(xdut.g2)"] = 1.3
+    voltages["v(@n.xdut.xn1.nsg13_lv_nmos[vth])"] = 0.75
+    write_raw(tmp_path / "headroom_hi.raw", voltages)
+    write_raw(tmp_path / "headroom_lo.raw", voltages)
+
+    code, out, err = run(capsys, tmp_path, "--deck", deck, "--window", "0.9e-9")
+
+    assert code == 0, err
+    values = figures(out)
+    assert values["vce_min_hi_v"] == pytest.approx(0.7)
+    assert values["lv_stress_max_hi_v"] == pytest.approx(1.3)
+    assert "# overstress hi device xdut.xn2 value 1.3" in out
+    assert "# off hi device xdut.xn1" in out
+    assert "device operating point for 1" in out
+
+    code, out, err = run(capsys, tmp_path, "--deck", deck)
+    assert figures(out)["vce_min_hi_v"] == pytest.approx(0.1)
+
+
+def test_vth_override_and_triode(tmp_path, deck, capsys):
+    write_raw(tmp_path / "headroom_hi.raw", bench_voltages())
+    write_raw(tmp_path / "headroom_lo.raw", bench_voltages())
+
+    code, out, err = run(capsys, tmp_path, "--deck", deck, "--vth", "sg13_lv_nmos=0.5", "--triode", "xdut.xn1")
+
+    assert code == 0, err
+    assert figures(out)["mos_margin_min_hi_v"] == pytest.approx(0.5 - (0.8 - 0.5), abs=1e-3)
+    assert "# triode by design hi device xdut.xn1" in out
+
+
+def test_signoff_reads_signoff_dir(tmp_path, deck, capsys, monkeypatch):
+    write_raw(tmp_path / "headroom_hi.raw", bench_voltages())
+    write_raw(tmp_path / "headroom_lo.raw", bench_voltages())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    code, out, err = run(capsys, "--signoff", "--deck", deck)
+
+    assert code == 0, err
+    assert set(figures(out)) == {
+        f"{figure}_{name}_v" for figure in ("vce_min", "mos_margin_min", "lv_stress_max") for name in ("hi", "lo")}
+
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert run(capsys, "--signoff", "--deck", deck)[0] == 1
+
+
+def test_missing_node_fails(tmp_path, deck, capsys):
+    voltages = bench_voltages()
+    del voltages["v(xdut.e2)"]
+    write_raw(tmp_path / "headroom_hi.raw", voltages)
+    write_raw(tmp_path / "headroom_lo.raw", bench_voltages())
+
+    code, out, err = run(capsys, tmp_path, "--deck", deck)
+
+    assert code == 1
+    assert "v(xdut.e2)" in err
+
+
+def test_missing_file_fails(tmp_path, deck, capsys):
+    write_raw(tmp_path / "headroom_hi.raw", bench_voltages())
+
+    code, out, err = run(capsys, tmp_path, "--deck", deck)
+
+    assert code == 1
+    assert "headroom_lo.raw" in err
+
+
+def test_garbled_file_fails(tmp_path, deck, capsys):
+    write_raw(tmp_path / "headroom_hi.raw", bench_voltages())
+    write_raw(tmp_path / "headroom_lo.raw", bench_voltages())
+    text = (tmp_path / "headroom_lo.raw").read_text()
+    (tmp_path / "headroom_lo.raw").write_text(text[:len(text) // 2])
+
+    code, out, err = run(capsys, tmp_path, "--deck", deck)
+
+    assert code == 1
+    assert "headroom_lo.raw" in err
+
+
+def test_no_devices_fails(tmp_path, capsys):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("resistors only\n.subckt cell a b\nr1 a b 1k\n.ends\nxdut x y cell\n")
+    write_raw(tmp_path / "headroom_hi.raw", {"time": TIME, "v(x)": 1.0, "v(y)": 0.0})
+    write_raw(tmp_path / "headroom_lo.raw", {"time": TIME, "v(x)": 1.0, "v(y)": 0.0})
+
+    code, out, err = run(capsys, tmp_path, "--deck", deck)
+
+    assert code == 1
+    assert "no npn13G2 or MOS device" in err
+
+
+# ngspice end to end
+
+KIT_DECK = """headroom naming check
+.lib cornerMOSlv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.subckt stage in out vdd bias
+xq1 out in emit 0 npn13G2 Nx=1
+xm1 emit bias 0 0 sg13_lv_nmos w=2u l=0.13u
+rl vdd out 2k
+.ends
+.subckt wrap rf_in rf_out vdd bias
+xcore rf_in rf_out vdd bias stage
+.ends
+vdd vdd 0 1.5
+vin in 0 dc 1.2 sin(1.2 0.02 4g)
+vb bias 0 0.6
+xdut in out vdd bias wrap
+* SAVES
+.control
+set num_threads=1
+set filetype=ascii
+tran 5p 1n
+write headroom_hi.raw
+.endc
+.end
+"""
+
+
+def test_ngspice_node_names(tmp_path, capsys):
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    spiceinit = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    assert spiceinit.is_file(), f"no PDK at {pdk_root}"
+    shutil.copy(spiceinit, tmp_path / ".spiceinit")
+    deck = tmp_path / "bench.sp"
+    deck.write_text(KIT_DECK)
+    saves = "\n".join(save_lines(load_devices(deck, "xdut")))
+    assert saves == ".save all\n+ @n.xdut.xcore.xm1.nsg13_lv_nmos[vth]"
+    deck.write_text(KIT_DECK.replace("* SAVES", saves))
+    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2")
+    finished = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, env=environment,
+                              capture_output=True, text=True, timeout=20)
+    assert finished.returncode == 0, finished.stdout + finished.stderr
+    shutil.copy(tmp_path / "headroom_hi.raw", tmp_path / "headroom_lo.raw")
+
+    code, out, err = run(capsys, tmp_path, "--deck", deck)
+
+    assert code == 0, err
+    assert "device operating point for all 1" in out
+    assert worst(out, "vce_min_hi_v") == "xdut.xcore.xq1"
+    assert worst(out, "mos_margin_min_lo_v") == "xdut.xcore.xm1"
+    values = figures(out)
+    assert 0.5 < values["vce_min_hi_v"] < 1.5
+    assert 0.6 == pytest.approx(values["lv_stress_max_hi_v"], abs=0.5)
