@@ -13,7 +13,7 @@ xrw ew gnd gnd rppd w=4u l=2.6u
 
 * PMOS mirror, about 10 uA/um so that VSD stays under 0.6 V at ss_cold
 xmp0 nw nw vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-xmp1 vb1 nw vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
+xmp1 vb1 nw vdd vdd sg13_lv_pmos w=30u l=0.5u ng=4
 xmp3 vb3 nw vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
 xmp5 vb5 nw vdd vdd sg13_lv_pmos w=17.5u l=0.5u ng=4
 xmpf vbf nw vdd vdd sg13_lv_pmos w=12.5u l=0.5u ng=4
@@ -23,7 +23,7 @@ xcnw nw vdd cap_cmim w=20u l=20u
 * Its base resistor is 30 times Q1's feed resistor, so the base-current
 * drops match and cancel over beta and temperature.
 xqr1 vb1 br1 gnd gnd npn13G2 Nx=10
-xrr1 vb1 br1 gnd rppd w=0.5u l=114u
+xrr1 vb1 br1 gnd rppd w=0.5u l=152u
 
 * Q3 and Q5 replicas, Nx=1 against 20 units
 xqr3 vb3 br3 gnd gnd npn13G2 Nx=1

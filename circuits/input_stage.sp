@@ -10,7 +10,7 @@ xcin rf_in lg_a cap_cmim w=36.5u l=36.5u
 xpin lg_a gnd cparasitic c=60f
 
 * base feed, 2 kOhm with the 1.4 pF of the array gives 3 ns
-xrb1 vb1 b1 gnd rppd w=0.5u l=3.8u
+xrb1 vb1 b1 gnd rppd w=0.5u l=7.6u
 xcvb1 vb1 gnd cap_cmim w=30u l=30u
 
 * Q1: 30 x Nx=10 at 0.2 mA each
@@ -37,16 +37,6 @@ xq1_17 q1c b1 e1 gnd npn13G2 Nx=10
 xq1_18 q1c b1 e1 gnd npn13G2 Nx=10
 xq1_19 q1c b1 e1 gnd npn13G2 Nx=10
 xq1_20 q1c b1 e1 gnd npn13G2 Nx=10
-xq1_21 q1c b1 e1 gnd npn13G2 Nx=10
-xq1_22 q1c b1 e1 gnd npn13G2 Nx=10
-xq1_23 q1c b1 e1 gnd npn13G2 Nx=10
-xq1_24 q1c b1 e1 gnd npn13G2 Nx=10
-xq1_25 q1c b1 e1 gnd npn13G2 Nx=10
-xq1_26 q1c b1 e1 gnd npn13G2 Nx=10
-xq1_27 q1c b1 e1 gnd npn13G2 Nx=10
-xq1_28 q1c b1 e1 gnd npn13G2 Nx=10
-xq1_29 q1c b1 e1 gnd npn13G2 Nx=10
-xq1_30 q1c b1 e1 gnd npn13G2 Nx=10
 xpb1 b1 gnd cparasitic c=40f
 xpe1 e1 gnd cparasitic c=40f
 xpq1c q1c gnd cparasitic c=30f
@@ -61,7 +51,7 @@ xrb2 vdd b2 gnd rppd w=0.5u l=3.8u
 xcb2 b2 gnd cap_cmim w=55u l=55u
 
 * tank 1 damping, sets loaded Q near 1 with L1
-xr1 c1 vdd gnd rppd w=8u l=3.7u
+xr1 c1 vdd gnd rppd w=8u l=5.5u
 xct1 c1 gnd cap_cmim w=10u l=10u
 xpc1 c1 gnd cparasitic c=40f
 
