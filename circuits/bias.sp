@@ -6,12 +6,13 @@
 xqw1 iref iref gnd gnd npn13G2 Nx=1
 
 * Widlar cell, 8:1 emitter ratio
-* I = VT ln(8 x 100 uA / I) / RW gives 200 uA at 27 C with RW = 179 ohm,
-* rising with absolute temperature.
+* VT ln(8 x 100 uA / I) across 186 ohm gives 200 uA at 27 C, rising with
+* absolute temperature.
 xqw2 nw iref ew gnd npn13G2 Nx=8
 xrw ew gnd gnd rppd w=4u l=2.6u
 
-* PMOS mirror, about 10 uA/um so that VSD stays under 0.6 V at ss_cold
+* PMOS mirror, 10 uA/um
+* Low density keeps VSD under 0.6 V at ss_cold.
 xmp0 nw nw vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
 xmp1 vb1 nw vdd vdd sg13_lv_pmos w=30u l=0.5u ng=4
 xmp3 vb3 nw vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
@@ -19,23 +20,23 @@ xmp5 vb5 nw vdd vdd sg13_lv_pmos w=17.5u l=0.5u ng=4
 xmpf vbf nw vdd vdd sg13_lv_pmos w=12.5u l=0.5u ng=4
 xcnw nw vdd cap_cmim w=20u l=20u
 
-* Q1 replica, one of Q1's 30 devices
-* Its base resistor is 30 times Q1's feed resistor, so the base-current
+* Q1 replica, one of Q1's 20 devices at 300 uA
+* Its base resistor is 20 times Q1's feed resistor, so the base-current
 * drops match and cancel over beta and temperature.
 xqr1 vb1 br1 gnd gnd npn13G2 Nx=10
-xrr1 vb1 br1 gnd rppd w=0.5u l=152u
+xrr1 vb1 br1 gnd rppd w=0.5u l=157u
 
 * Q3 and Q5 replicas, Nx=1 against 20 units
 xqr3 vb3 br3 gnd gnd npn13G2 Nx=1
-xrr3 vb3 br3 gnd rppd w=0.5u l=76u
+xrr3 vb3 br3 gnd rppd w=0.5u l=81u
 xqr5 vb5 br5 gnd gnd npn13G2 Nx=1
-xrr5 vb5 br5 gnd rppd w=0.5u l=76u
+xrr5 vb5 br5 gnd rppd w=0.5u l=81u
 
 * M8 diode, 1:20
 xmnf vbf vbf gnd gnd sg13_lv_nmos w=2u l=0.5u ng=1
 xcvbf vbf gnd cap_cmim w=30u l=30u
 
-* VL, about 0.26 of VDD
+* VL at 0.26 of VDD, 29 and 10.3 kOhm
 xrl1 vdd vl gnd rppd w=0.5u l=57u
 xrl2 vl gnd gnd rppd w=0.5u l=20u
 xcvl vl gnd cap_cmim w=30u l=30u

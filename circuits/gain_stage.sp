@@ -2,16 +2,16 @@
 
 .subckt gain_stage c1 e3 c2 vdd vb3 gnd
 
-* coupling from tank 1
+* coupling from tank 1, 0.6 pF
 xcc1 c1 b3 cap_cmim w=20u l=20u
 xpb3 b3 gnd cparasitic c=20f
 
-* base feed, 2 kOhm
+* base feed, 2 kOhm and 1.35 pF
 xrb3 vb3 b3 gnd rppd w=0.5u l=3.8u
 xcvb3 vb3 gnd cap_cmim w=30u l=30u
 
-* Q3: 4 x Nx=5 at 3.2 mA, 160 uA per unit
-* Sized for 1:20 against a Nx=1 replica at the same density.
+* Q3, 4 x Nx=5 at 0.8 mA (160 uA per unit, fT 135 GHz)
+* 20 units against a Nx=1 replica at the same density.
 xq3_1 q3c b3 e3 gnd npn13G2 Nx=5
 xq3_2 q3c b3 e3 gnd npn13G2 Nx=5
 xq3_3 q3c b3 e3 gnd npn13G2 Nx=5
@@ -19,12 +19,13 @@ xq3_4 q3c b3 e3 gnd npn13G2 Nx=5
 xpe3 e3 gnd cparasitic c=30f
 xpq3c q3c gnd cparasitic c=20f
 
-* M4 common gate, gate at VDD
+* M4 common gate, gate on VDD
 * An npn cascode would leave Q3 under 0.4 V at ss_cold, so a thin-oxide
-* device with its gate on VDD sets Q3's collector one VGS below VDD.
+* device holds Q3's collector one VGS below VDD. 80 uA/um (gm/ID near 6)
+* keeps its source capacitance small.
 xm4 c2 vdd q3c gnd sg13_lv_nmos w=40u l=0.13u ng=8
 
-* tank 2 damping
+* tank 2, 100 ohm damping
 xr2 c2 vdd gnd rppd w=8u l=2.8u
 xpc2 c2 gnd cparasitic c=40f
 

@@ -28,7 +28,7 @@ CORNERS = {
     "ff": {"mos": "mos_ff", "hbt": "hbt_bcs"},
 }
 
-NPN_NX = (1, 2, 4, 6, 8, 10)
+NPN_NX = (1, 2, 4, 5, 6, 8, 10)
 NPN_VCE = 0.8
 NPN_TEMPS = (-40.0, 27.0, 85.0)
 NPN_POINTS = 12
