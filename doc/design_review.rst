@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reading and hand
+calculation, and a second set of cases was raised against the plan later.
+This table keeps each failing case that held, what was done about it, and
+the row or run that now covers it. Rows named ``spec:...`` are rows of
+``signoff/dervish_rx.toml``. Rows still open are listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - S21 at 4.9 GHz fell to 7 to 9 dB at ss_hot with tanks centred on
+       4 GHz, because stage 1's current gain falls as 1/f.
+     - fatal
+     - Tanks tuned at or above the top of the band with loaded Q near 1,
+       spare gain in stage 3, PTAT current for Q1.
+     - spec:s21_hi at every corner, spec:s21_hi_mc
+   * - R2
+     - NF at 4.9 GHz reached 7.1 dB at ss_hot when stages 2 and 3 used
+       resistive degeneration and stage 1 was budgeted alone.
+     - fatal
+     - Inductive degeneration in stages 2 and 3, noise budgeted as a
+       cascade. Simulation then showed the cascode's own noise through
+       Q1's Cmu (see the design notes), fixed with three cascode devices
+       and a 20-device Q1 array.
+     - spec:nf_hi at every corner; the noise bench prints each block's
+       share of the output noise
+   * - R3
+     - A capacitor across Q1's base and emitter multiplies rb's noise by
+       (wC Rs) squared.
+     - serious
+     - No such capacitor. Q1's own junction capacitance sets fT_eff.
+     - spec:nf_hi at ss_hot
+   * - R4
+     - A resistor-degenerated stage 2 under an npn cascode left Q3 with
+       0.09 V at the -22 dBm peak at ss_cold.
+     - serious
+     - sg13_lv common-gate devices with gates on VDD, inductive
+       degeneration with no DC drop, Q2's base fed from VDD.
+     - headroom bench at ss_cold and ff_cold in both ranges, with the
+       -22 dBm tone
+   * - R5
+     - Thin-oxide steering gates driven 0 to VDD see 1.575 V across gate
+       and drain at ff_cold.
+     - serious
+     - Steering gates swing between VDD and VL (0.26 of VDD) from two
+       sg13_hv inverters supplied between VDD and VL.
+     - headroom bench at ff_cold (largest thin-oxide VGS, VGD, VDS),
+       spec:gain_step at ss_cold
+   * - R6
+     - At ff_cold in low gain the later stages ran at 0.85 and 0.94 of
+       their bias at the -22 dBm peak.
+     - serious
+     - Swing budget at ff_cold, PTAT bias for Q1, model sweep to -19 dBm.
+       The noise fix raised stage 1's current gain, so its own swing is
+       now about 0.73 of bias at tt.
+     - spec:p1db_lo from the model (pending), ``make p1db CORNER=ff_cold
+       MODE=lo`` recorded in doc/records
+   * - R7
+     - A coil with series R alone has Q = 1.25 at 0.5 GHz, which flatters
+       mu at low frequency.
+     - serious
+     - In-band coil with series and parallel R (Q 9.7 to 10). mu is judged
+       octave by octave with Q = 10 at each octave's lower edge.
+     - spec:mu_hi, spec:mu_lo at every corner; tests/test_coil.py
+   * - R8
+     - NF read at the circuit temperature reads a 3 dB pad as 3.0 dB at
+       any temperature.
+     - minor
+     - NF is referred to a 50 ohm source at 290 K.
+     - tests/test_noise.py (pad at 16.85 C, 85 C and -40 C)
+   * - R9
+     - Same-density replicas at 1:4 took the supply to 26.9 mW.
+     - minor
+     - Replicas at 1:20 against arrays.
+     - spec:power at tt
+   * - R10
+     - An npn sink with an emitter resistor leaves under 0.4 V at ss_cold.
+     - minor
+     - sg13_lv NMOS mirror sink.
+     - headroom bench at ss_cold
+   * - C1
+     - The stability coils set Q = 10 with their series R, which at 16 GHz
+       also carries the DC current and starves Q3 to about 1.5 mA, so mu
+       is judged on an amplifier with too little gm.
+     - serious
+     - The stability coil keeps the in-band DC resistance and sets only its
+       AC resistance (ngspice ``ac=``). A design run showed ``ac=`` acting
+       in ``.sp`` and Q3's collector current unchanged in the 16 GHz
+       octave.
+     - sparams bench prints the stage currents of every octave run
+   * - C2
+     - No configuration holds the extracted core to the binding limits,
+       so a layout that loses gain to wiring capacitance would pass on the
+       schematic.
+     - serious
+     - Not built yet. The core is not drawn. When it is, an analog
+       configuration for lna_core attaches the coils to the extracted
+       netlist and applies the S21, gain step, NF, S11 and mu limits at
+       all four corners.
+     - signoff/pending, row layout_configuration
+   * - C3
+     - A cubic term fitted by least squares to six points up to -19 dBm can
+       report a P1dB above -22 dBm while the transistors compress by more
+       than 1 dB there.
+     - serious
+     - Not built yet. The model's cubic term will be fitted so that it
+       reproduces the sweep's own 1 dB point, and the model command will
+       fail when the transistor sweep compresses by more than 1 dB at
+       -22 dBm.
+     - signoff/pending, row model
