@@ -58,3 +58,13 @@ gain ahead of them. The base stopper went from 78 to 43 ohm. Taking gain
 out of stage 3 with a larger emitter coil raised the noise figure at the
 top of the band by 0.4 dB at ss_hot, so stage 3 keeps Le5 = 2.5 nH and the
 high-gain S21 stays near 20 dB.
+
+Coil Q at the bottom of the band
+--------------------------------
+
+With the coil's series and parallel resistors both set at 4 GHz, the
+coil's Q is 9.68 at 3.1 GHz, just under the 9.7 that the coil model is
+meant to hold, because the band is not centred on 4 GHz on a log scale.
+Both resistors are now set at 3.9 GHz, the geometric centre of 3.1 and
+4.9 GHz, so Q is 9.74 at both edges and 10 at 3.9 GHz
+(``tests/test_coil.py``).
