@@ -33,11 +33,14 @@ xqr5 vb5 br5 gnd gnd npn13G2 Nx=1
 xrr5 vb5 br5 gnd rppd w=0.5u l=81u
 
 * M8 diode, 1:20
-xmnf vbf vbf gnd gnd sg13_lv_nmos w=2u l=0.5u ng=1
+xmnf vbf vbf gnd gnd sg13_lv_nmos w=6u l=0.5u ng=1
 xcvbf vbf gnd cap_cmim w=30u l=30u
 
-* VL at 0.26 of VDD, 29 and 10.3 kOhm
-xrl1 vdd vl gnd rppd w=0.5u l=57u
+* VL at 0.34 of VDD, 20 and 10.3 kOhm
+* An off steering device in low gain has its gate at VL and its drain on
+* tank 3, which swings 0.11 V at -22 dBm. VL must stay above 0.32 of VDD
+* to hold that under 1.2 V at 1.575 V.
+xrl1 vdd vl gnd rppd w=0.5u l=39u
 xrl2 vl gnd gnd rppd w=0.5u l=20u
 xcvl vl gnd cap_cmim w=30u l=30u
 

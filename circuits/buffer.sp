@@ -15,7 +15,7 @@ xq7 vdd b7 e7 gnd npn13G2 Nx=4
 xpe7 e7 gnd cparasitic c=40f
 
 * M8 sink, 1:20 mirror of the bias diode
-xm8 e7 vbf gnd gnd sg13_lv_nmos w=40u l=0.5u ng=8
+xm8 e7 vbf gnd gnd sg13_lv_nmos w=120u l=0.5u ng=24
 
 * output coupling, 6 pF
 xcout e7 rf_out cap_cmim w=63u l=63u

@@ -23,7 +23,7 @@ xpq3c q3c gnd cparasitic c=20f
 * An npn cascode would leave Q3 under 0.4 V at ss_cold, so a thin-oxide
 * device holds Q3's collector one VGS below VDD. 80 uA/um (gm/ID near 6)
 * keeps its source capacitance small.
-xm4 c2 vdd q3c gnd sg13_lv_nmos w=40u l=0.13u ng=8
+xm4 c2 vdd q3c gnd sg13_lv_nmos w=120u l=0.13u ng=24
 
 * tank 2, 100 ohm damping
 xr2 c2 vdd gnd rppd w=8u l=2.8u

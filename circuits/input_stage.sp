@@ -54,7 +54,7 @@ xrb2 vdd b2 gnd rppd w=0.5u l=3.8u
 xcb2 b2 gnd cap_cmim w=55u l=55u
 
 * tank 1, 187 ohm damping and 0.15 pF trim
-xr1 c1 vdd gnd rppd w=8u l=5.5u
+xr1 c1 vdd gnd rppd w=8u l=4.1u
 xct1 c1 gnd cap_cmim w=10u l=10u
 xpc1 c1 gnd cparasitic c=40f
 

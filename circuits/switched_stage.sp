@@ -21,21 +21,21 @@ xpq5c q5c gnd cparasitic c=40f
 * steering units, 10 um each at 0.875 mA
 * Unit 1 always feeds the tank. Units 2 to 4 feed it in high gain and
 * dump into VDD in low gain, so the step is 20 log10(4) by device ratio.
-xm6_1 c3 vdd q5c gnd sg13_lv_nmos w=10u l=0.13u ng=2
-xm6_2 c3 range q5c gnd sg13_lv_nmos w=10u l=0.13u ng=2
-xm6_3 c3 range q5c gnd sg13_lv_nmos w=10u l=0.13u ng=2
-xm6_4 c3 range q5c gnd sg13_lv_nmos w=10u l=0.13u ng=2
-xm6_2d vdd range_b q5c gnd sg13_lv_nmos w=10u l=0.13u ng=2
-xm6_3d vdd range_b q5c gnd sg13_lv_nmos w=10u l=0.13u ng=2
-xm6_4d vdd range_b q5c gnd sg13_lv_nmos w=10u l=0.13u ng=2
+xm6_1 c3 vdd q5c gnd sg13_lv_nmos w=20u l=0.13u ng=4
+xm6_2 c3 range q5c gnd sg13_lv_nmos w=20u l=0.13u ng=4
+xm6_3 c3 range q5c gnd sg13_lv_nmos w=20u l=0.13u ng=4
+xm6_4 c3 range q5c gnd sg13_lv_nmos w=20u l=0.13u ng=4
+xm6_2d vdd range_b q5c gnd sg13_lv_nmos w=20u l=0.13u ng=4
+xm6_3d vdd range_b q5c gnd sg13_lv_nmos w=20u l=0.13u ng=4
+xm6_4d vdd range_b q5c gnd sg13_lv_nmos w=20u l=0.13u ng=4
 
 * range inverters between VDD and VL
 * Gates swing from VL to VDD so that no thin-oxide device sees more than
-* 1.2 V. Thick-oxide devices still switch with the 1.05 V left at ss_cold.
-xmi1p range_b hi vdd vdd sg13_hv_pmos w=2u l=0.45u
-xmi1n range_b hi vl gnd sg13_hv_nmos w=1u l=0.45u
-xmi2p range range_b vdd vdd sg13_hv_pmos w=2u l=0.45u
-xmi2n range range_b vl gnd sg13_hv_nmos w=1u l=0.45u
+* 1.2 V. Thick-oxide devices still switch with the 0.94 V left at ss_cold.
+xmi1p range_b hi vdd vdd sg13_hv_pmos w=16u l=0.45u ng=2
+xmi1n range_b hi vl gnd sg13_hv_nmos w=8u l=0.45u ng=2
+xmi2p range range_b vdd vdd sg13_hv_pmos w=16u l=0.45u ng=2
+xmi2n range range_b vl gnd sg13_hv_nmos w=8u l=0.45u ng=2
 
 * steering gate decoupling, 1 pF
 * The inverters leave kilohm gates, which follow the sources through Cgs

@@ -57,13 +57,17 @@ def _bare(name):
     return name
 
 
-def device_powers(plot):
+def device_powers(plot, spectrum=None):
     """Integrated output noise power of every device, and the total.
 
     ngspice writes onoise_total_<device> for each device and then the parts of
     that device as onoise_total_<device>_<part> (thermal, 1overf, and for
     transistors one per noise source). Only the device totals are kept, and
     their sum is checked against onoise_total so that nothing is counted twice.
+
+    With the spectrum plot given, each device's power is integrated here from
+    its own density, because ngspice overstates the integrated total of OSDI
+    devices (the rppd resistors) by several percent.
     """
     prefix = "onoise_total_"
     values = {_bare(name): float(np.asarray(vector).real[0]) for name, vector in plot.vectors.items()}
@@ -81,6 +85,12 @@ def device_powers(plot):
                       for cut in range(len(name)) if name[cut] == "_")
         if not is_part:
             powers[name] = values[prefix + name] ** 2
+
+    if spectrum is not None:
+        freq = np.asarray(spectrum["frequency"].real, dtype=float)
+        for name in powers:
+            density = np.asarray(spectrum[f"onoise_{name}"].real, dtype=float)
+            powers[name] = float(np.trapezoid(density ** 2, freq))
 
     listed = sum(powers.values())
     if abs(listed - total) > SUM_TOLERANCE * total:
@@ -108,9 +118,9 @@ def group_of(device, dut=DUT):
     return ".".join([dut] + instances[:2])
 
 
-def shares(plot, dut=DUT):
+def shares(plot, dut=DUT, spectrum=None):
     """Percentage of the integrated output noise power in each group."""
-    powers, total = device_powers(plot)
+    powers, total = device_powers(plot, spectrum)
     if total <= 0:
         raise RawError(f"{plot.name}: onoise_total is zero")
     groups = {}
@@ -131,7 +141,7 @@ def noise_figures(path, mode, temp_c, resistance=50.0, with_shares=True, dut=DUT
     }
     if with_shares and integrated is not None:
         label = "" if mode == "hi" else f"{mode}_"
-        for group, share in shares(integrated, dut).items():
+        for group, share in shares(integrated, dut, spectrum).items():
             figures[f"share_{label}{group.replace('.', '_')}_pct"] = share
     return figures
 

@@ -170,6 +170,40 @@ def standalone(folder, modes, s2p=None, stability=False, input_port=1):
     return figures
 
 
+BIAS_LINE = re.compile(r"^ic_(q\d+)_(hi|lo)(?:_oct(\d+))?_ma = (\S+)$")
+
+
+def octave_bias_error(log_path):
+    """Largest change in percent of a collector current between an octave run and the in-band run.
+
+    The deck prints ic_<device>_<range>_ma for the in-band coils and
+    ic_<device>_<range>_oct<N>_ma for each stability octave.
+    """
+    reference, octaves = {}, {}
+    for line in Path(log_path).read_text(errors="replace").splitlines():
+        match = BIAS_LINE.match(line.strip())
+        if not match:
+            continue
+        device, mode, octave, value = match.groups()
+        value = float(value)
+        if not np.isfinite(value):
+            raise ValueError(f"{log_path}: {line.strip()!r} is not a number")
+        if octave is None:
+            reference[(device, mode)] = value
+        else:
+            octaves.setdefault((device, mode), []).append(value)
+    if not reference or not octaves:
+        raise ValueError(f"{log_path}: no in-band and octave collector currents printed")
+    if set(octaves) != set(reference):
+        raise ValueError(f"{log_path}: octave currents for {sorted(octaves)} but in-band for {sorted(reference)}")
+    worst = 0.0
+    for key, values in octaves.items():
+        if reference[key] <= 0:
+            raise ValueError(f"{log_path}: in-band current of {key} is not positive")
+        worst = max(worst, max(abs(value / reference[key] - 1) * 100 for value in values))
+    return worst
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dervish.sparams",
                                      description="S-parameter and stability figures of the LNA.")
@@ -179,6 +213,8 @@ def main(argv=None):
     parser.add_argument("--mode", choices=MODES, help="gain range (default: every range present)")
     parser.add_argument("--s2p", help="Touchstone file to write for the one range given by --mode")
     parser.add_argument("--stability", action="store_true", help="print only the mu figures")
+    parser.add_argument("--bias-log", help="deck log with the collector currents of every octave run "
+                        "(relative to the run folder with --signoff)")
     parser.add_argument("--input-port", type=int, choices=(1, 2), default=1,
                         help="deck port that carries the RF input (default 1)")
     args = parser.parse_args(argv)
@@ -187,12 +223,17 @@ def main(argv=None):
         if args.signoff:
             if args.folder or args.mode or args.s2p or args.stability:
                 parser.error("--signoff takes no folder, --mode, --s2p or --stability")
-            figures = signoff(band.signoff_folder(), args.input_port)
+            folder = band.signoff_folder()
+            figures = signoff(folder, args.input_port)
+            if args.bias_log:
+                figures["octave_bias_error_pct"] = octave_bias_error(Path(folder) / args.bias_log)
         else:
             if not args.folder:
                 parser.error("give a run folder or --signoff")
             modes = [args.mode] if args.mode else None
             figures = standalone(args.folder, modes, args.s2p, args.stability, args.input_port)
+            if args.bias_log:
+                figures["octave_bias_error_pct"] = octave_bias_error(Path(args.folder) / args.bias_log)
         band.print_figures(figures)
     except (ValueError, OSError) as error:
         print(f"dervish.sparams: {error}", file=sys.stderr)

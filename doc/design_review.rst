@@ -52,7 +52,7 @@ the row or run that now covers it. Rows named ``spec:...`` are rows of
      - Thin-oxide steering gates driven 0 to VDD see 1.575 V across gate
        and drain at ff_cold.
      - serious
-     - Steering gates swing between VDD and VL (0.26 of VDD) from two
+     - Steering gates swing between VDD and VL (0.34 of VDD) from two
        sg13_hv inverters supplied between VDD and VL.
      - headroom bench at ff_cold (largest thin-oxide VGS, VGD, VDS),
        spec:gain_step at ss_cold

@@ -48,6 +48,21 @@ def test_group_shares(ngspice, tmp_path):
         assert shares[group] == pytest.approx(share, abs=0.01)
 
 
+
+def test_device_powers_from_spectrum(ngspice, tmp_path):
+    folder = ngspice("noise_groups.sp", tmp_path)
+    spectrum, integrated = noise.read_noise(folder / "noise_hi.raw")
+
+    # ngspice overstates the integrated total of OSDI devices, so a wrong
+    # total must give way to the integral of the device's own density.
+    vector = "v(onoise_total_r.xdut.rtail)"
+    integrated.vectors[vector] = integrated.vectors[vector] * 1.1
+    with pytest.raises(ValueError):
+        noise.device_powers(integrated)
+    powers, total = noise.device_powers(integrated, spectrum)
+    assert sum(powers.values()) == pytest.approx(total, rel=1e-3)
+    assert noise.shares(integrated, spectrum=spectrum)["xdut.rtail"] == pytest.approx(10, abs=0.05)
+
 def test_group_names():
     assert noise.group_of("r.xdut.xcore.xin.xdeep.rdeep") == "xdut.xcore.xin"
     assert noise.group_of("q.xdut.xcore.xin.q1") == "xdut.xcore.xin"

@@ -128,3 +128,31 @@ def test_band_not_covered_fails(tmp_path, write_raw, run_module):
     result = run_module("dervish.sparams", tmp_path, "--mode", "hi")
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def _bias_log(path, octave_q3):
+    lines = ["ic_q1_hi_ma = 0.300", "ic_q3_hi_ma = 0.800"]
+    for index, value in enumerate(octave_q3, start=1):
+        lines += [f"ic_q1_hi_oct{index}_ma = 0.300", f"ic_q3_hi_oct{index}_ma = {value}"]
+    path.write_text("\n".join(["Doing analysis at TEMP = 27.0"] + lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("octave_q3", [(0.8, 0.4), (0.4, 0.8)])
+def test_octave_bias_error_finds_the_starved_octave(tmp_path, octave_q3):
+    log = _bias_log(tmp_path / "run.log", octave_q3)
+    assert sparams.octave_bias_error(log) == pytest.approx(50.0)
+
+
+def test_octave_bias_error_matching(tmp_path):
+    log = _bias_log(tmp_path / "run.log", (0.8, 0.8004))
+    assert sparams.octave_bias_error(log) == pytest.approx(0.05)
+
+
+def test_octave_bias_error_needs_both_runs(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("ic_q3_hi_ma = 0.8\n")
+    with pytest.raises(ValueError):
+        sparams.octave_bias_error(log)
+    with pytest.raises(OSError):
+        sparams.octave_bias_error(tmp_path / "missing.log")

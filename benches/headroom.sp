@@ -1,0 +1,65 @@
+dervish-rx device headroom with a 4 GHz tone, both gain ranges
+
+.include circuits/lna_core.sp
+.include circuits/lna.sp
+.include circuits/coil.sp
+
+* High gain is read at -34 dBm, which gives the output of low gain at
+* -22 dBm. Above that level the receiver is in low gain, and high gain at
+* -22 dBm is 8 dB past its own compression.
+.param ramp=1u pin_dbm=-34 high=1
+.param amplitude={sqrt(8*50*1e-3*pow(10, pin_dbm/10))}
+
+* supply and reference, both ramped from zero
+vsup vdd 0 pwl(0 0 {ramp} {vdd})
+iiref vdd iref pwl(0 0 {ramp} 100u)
+riref vdd iref 1meg
+
+* HI follows the supply in high gain and sits at ground in low gain
+ehi hi 0 vdd 0 {high}
+
+* tone from the end of the ramp
+vsrc src 0 dc 0 sin(0 {amplitude} 4g {ramp})
+rsrc src in 50
+xdut in out vdd 0 iref hi lna
+rload out 0 50
+
+* node voltages and every MOS threshold, from
+* python3 -m dervish.headroom --deck RUN/run.sp --print-saves
+.save all
++ @n.xdut.xcore.xgain.xm4.nsg13_lv_nmos[vth]
++ @n.xdut.xcore.xsw.xm6_1.nsg13_lv_nmos[vth]
++ @n.xdut.xcore.xsw.xm6_2.nsg13_lv_nmos[vth]
++ @n.xdut.xcore.xsw.xm6_3.nsg13_lv_nmos[vth]
++ @n.xdut.xcore.xsw.xm6_4.nsg13_lv_nmos[vth]
++ @n.xdut.xcore.xsw.xm6_2d.nsg13_lv_nmos[vth]
++ @n.xdut.xcore.xsw.xm6_3d.nsg13_lv_nmos[vth]
++ @n.xdut.xcore.xsw.xm6_4d.nsg13_lv_nmos[vth]
++ @n.xdut.xcore.xsw.xmi1p.nsg13_hv_pmos[vth]
++ @n.xdut.xcore.xsw.xmi1n.nsg13_hv_nmos[vth]
++ @n.xdut.xcore.xsw.xmi2p.nsg13_hv_pmos[vth]
++ @n.xdut.xcore.xsw.xmi2n.nsg13_hv_nmos[vth]
++ @n.xdut.xcore.xbuf.xm8.nsg13_lv_nmos[vth]
++ @n.xdut.xcore.xbias.xmp0.nsg13_lv_pmos[vth]
++ @n.xdut.xcore.xbias.xmp1.nsg13_lv_pmos[vth]
++ @n.xdut.xcore.xbias.xmp3.nsg13_lv_pmos[vth]
++ @n.xdut.xcore.xbias.xmp5.nsg13_lv_pmos[vth]
++ @n.xdut.xcore.xbias.xmpf.nsg13_lv_pmos[vth]
++ @n.xdut.xcore.xbias.xmnf.nsg13_lv_nmos[vth]
+
+.control
+set num_threads=1
+set filetype=ascii
+set strict_errorhandling
+
+* only the last 5 ns are kept
+tran 1n 1.04u 1.035u
+write headroom_hi.raw
+
+alterparam high=0
+alterparam pin_dbm=-22
+reset
+tran 1n 1.04u 1.035u
+write headroom_lo.raw
+.endc
+.end
