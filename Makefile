@@ -20,21 +20,24 @@ HIGH = $(HIGH_$(MODE))
 check-mode:
 	@test -n "$(HIGH)" || { echo "MODE must be hi or lo, not '$(MODE)'" >&2; exit 1; }
 
-setup:
+setup: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -e '.[test]'
+	touch $@
 
-test:
+test: setup
 	python3 -m pytest
 
-sparams: check-mode
+sparams: check-mode setup
 	mkdir -p build
 	signoff sim $(CONFIG) sparams --corner $(CORNER) --samples 0
 	cp $(RUNS).sparams/spec/sparams/$(CORNER)/lna_$(MODE).s2p build/lna_$(MODE)_$(CORNER).s2p
 	python3 -m dervish.sparams $(RUNS).sparams/spec/sparams/$(CORNER) --mode $(MODE)
 	@echo "wrote build/lna_$(MODE)_$(CORNER).s2p"
 
-nf: check-mode
+nf: check-mode setup
 	signoff sim $(CONFIG) noise --corner $(CORNER) --samples 0
 	@if [ $(MODE) = lo ]; then \
 	  grep -E '^(nf|share)_lo_' $(RUNS).noise/spec/noise/$(CORNER)/post.log; \
@@ -42,16 +45,16 @@ nf: check-mode
 	  grep -E '^(nf_hi_|share_)' $(RUNS).noise/spec/noise/$(CORNER)/post.log | grep -v '^share_lo_'; \
 	fi
 
-p1db: check-mode
+p1db: check-mode setup
 	signoff sim $(CONFIG) p1db --corner $(CORNER) --samples 0 --at high=$(HIGH)
 	cat $(RUNS).p1db/spec/p1db/$(CORNER)*/post.log
 
-stability:
+stability: setup
 	signoff sim $(CONFIG) sparams --corner $(CORNER) --samples 0
 	python3 -m dervish.sparams $(RUNS).sparams/spec/sparams/$(CORNER) --stability
 
-signoff:
+signoff: setup
 	signoff run $(CONFIG)
 
-tables:
+tables: setup
 	python3 -m dervish.tables --corner $(CORNER)

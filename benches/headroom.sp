@@ -5,8 +5,7 @@ dervish-rx device headroom with a 4 GHz tone, both gain ranges
 .include circuits/coil.sp
 
 * High gain is read at -34 dBm, which gives the output of low gain at
-* -22 dBm. Above that level the receiver is in low gain, and high gain at
-* -22 dBm is 8 dB past its own compression.
+* -22 dBm. Above that level the receiver is meant to be in low gain.
 .param ramp=1u pin_dbm=-34 high=1
 .param amplitude={sqrt(8*50*1e-3*pow(10, pin_dbm/10))}
 
