@@ -15,6 +15,8 @@ xq7 vdd b7 e7 gnd npn13G2 Nx=4
 xpe7 e7 gnd cparasitic c=40f
 
 * M8 sink, 1:20 mirror of the bias diode
+* 22 uA/um (gm/ID near 7) keeps it 0.2 V out of triode at the bottom of
+* the output swing at ss_cold.
 xm8 e7 vbf gnd gnd sg13_lv_nmos w=120u l=0.5u ng=24
 
 * output coupling, 6 pF

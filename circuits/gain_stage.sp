@@ -21,8 +21,9 @@ xpq3c q3c gnd cparasitic c=20f
 
 * M4 common gate, gate on VDD
 * An npn cascode would leave Q3 under 0.4 V at ss_cold, so a thin-oxide
-* device holds Q3's collector one VGS below VDD. 80 uA/um (gm/ID near 6)
-* keeps its source capacitance small.
+* device holds Q3's collector one VGS below VDD. At 27 uA/um (gm/ID near
+* 10) that VGS leaves Q3 0.4 V at the -22 dBm peak at ss_cold, where
+* 80 uA/um left it 0.21 V.
 xm4 c2 vdd q3c gnd sg13_lv_nmos w=120u l=0.13u ng=24
 
 * tank 2, 100 ohm damping

@@ -18,7 +18,8 @@ xq5_4 q5c b5 e5 gnd npn13G2 Nx=5
 xpe5 e5 gnd cparasitic c=30f
 xpq5c q5c gnd cparasitic c=40f
 
-* steering units, 10 um each at 0.875 mA
+* steering units, 20 um each at 0.875 mA (44 uA/um, gm/ID near 8)
+* Wide enough that their sources hold Q5 above 0.4 V at ss_cold.
 * Unit 1 always feeds the tank. Units 2 to 4 feed it in high gain and
 * dump into VDD in low gain, so the step is 20 log10(4) by device ratio.
 xm6_1 c3 vdd q5c gnd sg13_lv_nmos w=20u l=0.13u ng=4

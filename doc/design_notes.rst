@@ -41,12 +41,13 @@ resistance noise then drives noise current straight into the tank.
 Two changes fixed it. Q2 is now three Nx=10 devices, which cuts its
 resistances by three. Q1 is now 20 devices at 0.3 mA (6 mA in all), where
 Cmu weighs less against Cpi, and the fT_eff rises to about 35 GHz. The
-noise figure at tt is now 1.8 to 2.6 dB.
+noise figure at tt was then 1.8 to 2.6 dB.
 
-The price is linearity. Stage 1's current gain at 4 GHz rises from about
-6.5 to about 8.8, so at -22 dBm its peak collector current reaches about
-0.73 of its bias at tt, above the 0.70 that the swing budget allowed. The
-recorded ``make p1db`` run in ``doc/records/`` shows what this costs.
+The price is linearity. By hand estimate, stage 1's current gain at 4 GHz
+rises from about 6.5 to about 8.8, so at -22 dBm its peak collector
+current reaches about 0.73 of its bias at tt, above the 0.70 that the
+swing budget allowed. The recorded ``make p1db`` run at ff_cold still
+reads -15.9 dBm (``doc/records/p1db_ff_cold_lo.rst``).
 
 Tank resistors set the noise of the later stages
 ------------------------------------------------
@@ -68,3 +69,32 @@ meant to hold, because the band is not centred on 4 GHz on a log scale.
 Both resistors are now set at 3.9 GHz, the geometric centre of 3.1 and
 4.9 GHz, so Q is 9.74 at both edges and 10 at 3.9 GHz
 (``tests/test_coil.py``).
+
+Headroom at ss_cold and thin-oxide stress in low gain
+-----------------------------------------------------
+
+The first run of the headroom bench (transient from power-up, -22 dBm
+tone in low gain) found four faults.
+
+- An off steering device in low gain has its gate at VL and its drain on
+  tank 3, so with VL at 0.26 of VDD its gate-drain voltage reached 1.204 V
+  at tt. VL is now 0.34 of VDD, which holds the worst thin-oxide stress to
+  1.13 V at ff_cold. The off devices still sit more than 0.8 V below
+  threshold.
+- With VL raised, the range inverters failed at ss_cold. Their 1 um
+  thick-oxide NMOS had 0.07 V of overdrive and could not discharge the
+  1 pF gate capacitor, so one phase stopped at 1.08 V instead of VL. The
+  inverters are now 8 um NMOS and 16 um PMOS, and both phases reach their
+  rails.
+- Q3 saturated at the -22 dBm peak at ss_cold (VCE 0.21 V). Stage 1 swings
+  0.3 V at tank 1, and Q3's emitter follows its base through Le3 while M4's
+  source falls with the current peak. M4 went from 40 to 120 um, tank 1's
+  damping from 187 to 140 ohm, and the steering units from 10 to 20 um for
+  the same reason in stage 3. Q3 now keeps 0.41 V at ss_cold, and the
+  noise figure at ss_hot rose from 3.7 to 3.9 dB.
+- The buffer's sink M8 ran at 68 uA/um and was 0.05 V from triode at the
+  bottom of the output swing. It is now 120 um wide with a 6 um diode.
+
+High gain is read with a -34 dBm tone, which gives the output that low
+gain gives at -22 dBm. These figures are rows of our own configuration at
+ss_cold and ff_cold.

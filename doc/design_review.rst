@@ -46,23 +46,23 @@ the row or run that now covers it. Rows named ``spec:...`` are rows of
      - serious
      - sg13_lv common-gate devices with gates on VDD, inductive
        degeneration with no DC drop, Q2's base fed from VDD.
-     - headroom bench at ss_cold and ff_cold in both ranges, with the
-       -22 dBm tone
+     - spec:headroom_vce_hi, spec:headroom_vce_lo and spec:headroom_mos_lo
+       (headroom bench at ss_cold and ff_cold, -22 dBm in low gain)
    * - R5
      - Thin-oxide steering gates driven 0 to VDD see 1.575 V across gate
        and drain at ff_cold.
      - serious
      - Steering gates swing between VDD and VL (0.34 of VDD) from two
        sg13_hv inverters supplied between VDD and VL.
-     - headroom bench at ff_cold (largest thin-oxide VGS, VGD, VDS),
-       spec:gain_step at ss_cold
+     - spec:stress_hi and spec:stress_lo (largest thin-oxide VGS, VGD or
+       VDS at ss_cold and ff_cold), spec:gain_step at ss_cold
    * - R6
      - At ff_cold in low gain the later stages ran at 0.85 and 0.94 of
        their bias at the -22 dBm peak.
      - serious
      - Swing budget at ff_cold, PTAT bias for Q1, model sweep to -19 dBm.
        The noise fix raised stage 1's current gain, so its own swing is
-       now about 0.73 of bias at tt.
+       now about 0.73 of bias at tt by hand estimate.
      - spec:p1db_lo from the model (pending), ``make p1db CORNER=ff_cold
        MODE=lo`` recorded in doc/records
    * - R7
@@ -86,8 +86,9 @@ the row or run that now covers it. Rows named ``spec:...`` are rows of
    * - R10
      - An npn sink with an emitter resistor leaves under 0.4 V at ss_cold.
      - minor
-     - sg13_lv NMOS mirror sink.
-     - headroom bench at ss_cold
+     - sg13_lv NMOS mirror sink, 120 um wide so that it stays out of
+       triode at the bottom of the output swing.
+     - spec:headroom_mos_hi and spec:headroom_mos_lo at ss_cold
    * - C1
      - The stability coils set Q = 10 with their series R, which at 16 GHz
        also carries the DC current and starves Q3 to about 1.5 mA, so mu
@@ -97,7 +98,8 @@ the row or run that now covers it. Rows named ``spec:...`` are rows of
        AC resistance (ngspice ``ac=``). A design run showed ``ac=`` acting
        in ``.sp`` and Q3's collector current unchanged in the 16 GHz
        octave.
-     - sparams bench prints the stage currents of every octave run
+     - spec:octave_bias (largest change of a stage current between an
+       octave run and the in-band run, at most 1 %) at every corner
    * - C2
      - No configuration holds the extracted core to the binding limits,
        so a layout that loses gain to wiring capacitance would pass on the
