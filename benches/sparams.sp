@@ -20,21 +20,15 @@ set filetype=ascii
 set strict_errorhandling
 
 * in band, 25 MHz steps so that 3.1, 4.0 and 4.9 GHz are grid points
-sp lin 781 0.5e9 20e9
-write sp_hi.raw frequency s_1_1 s_1_2 s_2_1 s_2_2
-alter vhi dc=0
-sp lin 781 0.5e9 20e9
-write sp_lo.raw frequency s_1_1 s_1_2 s_2_1 s_2_2
-
-* collector currents with the in-band coils
-reset
+* The collector currents come from each sp run's own operating point.
 set ranges = ( hi lo )
 foreach step 1 2
   set range = $ranges[$step]
   if $step = 2
     alter vhi dc=0
   end
-  op
+  sp lin 781 0.5e9 20e9
+  write sp_{$range}.raw frequency s_1_1 s_1_2 s_2_1 s_2_2
   let ic1 = 1e3*@q.xdut.xcore.xin.xq1_1.qnpn13g2[ic]
   let ic3 = 1e3*@q.xdut.xcore.xgain.xq3_1.qnpn13g2[ic]
   let ic5 = 1e3*@q.xdut.xcore.xsw.xq5_1.qnpn13g2[ic]
