@@ -1,15 +1,15 @@
 * bias: reference, Widlar PTAT cell, replicas and VL divider
 
-.subckt bias iref vdd vb1 vb3 vb5 vbf vl gnd
+.subckt bias iref vdd vb1 vb3 vb5 vbf vl vss
 
 * reference diode on IREF
-xqw1 iref iref gnd gnd npn13G2 Nx=1
+xqw1 iref iref vss vss npn13G2 Nx=1
 
 * Widlar cell, 8:1 emitter ratio
 * VT ln(8 x 100 uA / I) across 186 ohm gives 200 uA at 27 C, rising with
 * absolute temperature.
-xqw2 nw iref ew gnd npn13G2 Nx=8
-xrw ew gnd gnd rppd w=4u l=2.6u
+xqw2 nw iref ew vss npn13G2 Nx=8
+xrw ew vss vss rppd w=4u l=2.6u
 
 * PMOS mirror, 10 uA/um
 * Low density keeps VSD under 0.6 V at ss_cold.
@@ -23,25 +23,28 @@ xcnw nw vdd cap_cmim w=20u l=20u
 * Q1 replica, one of Q1's 20 devices at 300 uA
 * Its base resistor is 20 times Q1's feed resistor, so the base-current
 * drops match and cancel over beta and temperature.
-xqr1 vb1 br1 gnd gnd npn13G2 Nx=10
-xrr1 vb1 br1 gnd rppd w=0.5u l=157u
+xqr1 vb1 br1 er1 vss npn13G2 Nx=10
+xrr1 vb1 br1 vss rppd w=0.5u l=157u
+xre1 er1 vss vss rppd w=23.5u l=0.5u
 
 * Q3 and Q5 replicas, Nx=1 against 20 units
-xqr3 vb3 br3 gnd gnd npn13G2 Nx=1
-xrr3 vb3 br3 gnd rppd w=0.5u l=81u
-xqr5 vb5 br5 gnd gnd npn13G2 Nx=1
-xrr5 vb5 br5 gnd rppd w=0.5u l=81u
+xqr3 vb3 br3 er3 vss npn13G2 Nx=1
+xrr3 vb3 br3 vss rppd w=0.5u l=81u
+xre3 er3 vss vss rppd w=3u l=0.72u
+xqr5 vb5 br5 er5 vss npn13G2 Nx=1
+xrr5 vb5 br5 vss rppd w=0.5u l=81u
+xre5 er5 vss vss rppd w=4u l=0.805u
 
 * M8 diode, 1:20
-xmnf vbf vbf gnd gnd sg13_lv_nmos w=6u l=0.5u ng=1
-xcvbf vbf gnd cap_cmim w=30u l=30u
+xmnf vbf vbf vss vss sg13_lv_nmos w=6u l=0.5u ng=1
+xcvbf vbf vss cap_cmim w=30u l=30u
 
 * VL at 0.34 of VDD, 20 and 10.3 kOhm
 * An off steering device in low gain has its gate at VL and its drain on
 * tank 3, which swings 0.11 V at -22 dBm. VL must stay above 0.32 of VDD
 * to hold that under 1.2 V at 1.575 V.
-xrl1 vdd vl gnd rppd w=0.5u l=39u
-xrl2 vl gnd gnd rppd w=0.5u l=20u
-xcvl vl gnd cap_cmim w=30u l=30u
+xrl1 vdd vl vss rppd w=0.5u l=39u
+xrl2 vl vss vss rppd w=0.5u l=20u
+xcvl vl vss cap_cmim w=30u l=30u
 
 .ends bias

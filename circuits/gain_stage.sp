@@ -1,33 +1,29 @@
 * gain_stage: stage 2, Q3 with emitter coil under common-gate M4
 
-.subckt gain_stage c1 e3 c2 vdd vb3 gnd
+.subckt gain_stage c1 e3 c2 vdd vb3 vss
 
 * coupling from tank 1, 0.6 pF
 xcc1 c1 b3 cap_cmim w=20u l=20u
-xpb3 b3 gnd cparasitic c=20f
 
 * base feed, 2 kOhm and 1.35 pF
-xrb3 vb3 b3 gnd rppd w=0.5u l=3.8u
-xcvb3 vb3 gnd cap_cmim w=30u l=30u
+xrb3 vb3 b3 vss rppd w=0.5u l=3.8u
+xcvb3 vb3 vss cap_cmim w=30u l=30u
 
 * Q3, 4 x Nx=5 at 0.8 mA (160 uA per unit, fT 135 GHz)
 * 20 units against a Nx=1 replica at the same density.
-xq3_1 q3c b3 e3 gnd npn13G2 Nx=5
-xq3_2 q3c b3 e3 gnd npn13G2 Nx=5
-xq3_3 q3c b3 e3 gnd npn13G2 Nx=5
-xq3_4 q3c b3 e3 gnd npn13G2 Nx=5
-xpe3 e3 gnd cparasitic c=30f
-xpq3c q3c gnd cparasitic c=20f
+xq3_1 q3c b3 e3 vss npn13G2 Nx=5
+xq3_2 q3c b3 e3 vss npn13G2 Nx=5
+xq3_3 q3c b3 e3 vss npn13G2 Nx=5
+xq3_4 q3c b3 e3 vss npn13G2 Nx=5
 
 * M4 common gate, gate on VDD
 * An npn cascode would leave Q3 under 0.4 V at ss_cold, so a thin-oxide
 * device holds Q3's collector one VGS below VDD. At 27 uA/um (gm/ID near
 * 10) that VGS leaves Q3 0.4 V at the -22 dBm peak at ss_cold, where
 * 80 uA/um left it 0.21 V.
-xm4 c2 vdd q3c gnd sg13_lv_nmos w=120u l=0.13u ng=24
+xm4 c2 vdd q3c vss sg13_lv_nmos w=120u l=0.13u ng=24
 
 * tank 2, 100 ohm damping
-xr2 c2 vdd gnd rppd w=8u l=2.8u
-xpc2 c2 gnd cparasitic c=40f
+xr2 c2 vdd vss rppd w=8u l=2.8u
 
 .ends gain_stage

@@ -1,61 +1,63 @@
 * input_stage: Q1 array with cascode Q2 and the series match capacitor
 
-.subckt input_stage rf_in lg_a b1 e1 c1 vdd vb1 gnd
+.subckt input_stage rf_in lg_a b1 e1 c1 vdd vb1 vss vss_rf
 
 * series match capacitor, 2 pF
 * With Lm at the pad it makes the second resonance of the match, and it
 * blocks DC because Lm grounds the pad.
 xcin rf_in lg_a cap_cmim w=36.5u l=36.5u
-xpin lg_a gnd cparasitic c=60f
 
 * base feed, 4 kOhm and 1.35 pF
 * 4 kOhm rather than 2 halves its noise at the base. With the array's
 * 1 pF the base settles in 4 ns.
-xrb1 vb1 b1 gnd rppd w=0.5u l=7.6u
-xcvb1 vb1 gnd cap_cmim w=30u l=30u
+xrb1 vb1 b1 vss rppd w=0.5u l=7.6u
+xcvb1 vb1 vss_rf cap_cmim w=30u l=30u
 
 * Q1, 20 x Nx=10 at 0.3 mA (30 uA per emitter unit)
 * The table gives fT = 37 GHz and Cpi = 48 fF per device here, so the
 * array's own capacitance (about 1 pF) sets fT_eff near 35 GHz with no
 * outside base-emitter capacitor. rb/20 is 0.6 ohm.
-xq1_1 q1c b1 e1 gnd npn13G2 Nx=10
-xq1_2 q1c b1 e1 gnd npn13G2 Nx=10
-xq1_3 q1c b1 e1 gnd npn13G2 Nx=10
-xq1_4 q1c b1 e1 gnd npn13G2 Nx=10
-xq1_5 q1c b1 e1 gnd npn13G2 Nx=10
-xq1_6 q1c b1 e1 gnd npn13G2 Nx=10
-xq1_7 q1c b1 e1 gnd npn13G2 Nx=10
-xq1_8 q1c b1 e1 gnd npn13G2 Nx=10
-xq1_9 q1c b1 e1 gnd npn13G2 Nx=10
-xq1_10 q1c b1 e1 gnd npn13G2 Nx=10
-xq1_11 q1c b1 e1 gnd npn13G2 Nx=10
-xq1_12 q1c b1 e1 gnd npn13G2 Nx=10
-xq1_13 q1c b1 e1 gnd npn13G2 Nx=10
-xq1_14 q1c b1 e1 gnd npn13G2 Nx=10
-xq1_15 q1c b1 e1 gnd npn13G2 Nx=10
-xq1_16 q1c b1 e1 gnd npn13G2 Nx=10
-xq1_17 q1c b1 e1 gnd npn13G2 Nx=10
-xq1_18 q1c b1 e1 gnd npn13G2 Nx=10
-xq1_19 q1c b1 e1 gnd npn13G2 Nx=10
-xq1_20 q1c b1 e1 gnd npn13G2 Nx=10
-xpb1 b1 gnd cparasitic c=40f
-xpe1 e1 gnd cparasitic c=40f
-xpq1c q1c gnd cparasitic c=30f
+xq1_1 q1c b1 e1 vss npn13G2 Nx=10
+xq1_2 q1c b1 e1 vss npn13G2 Nx=10
+xq1_3 q1c b1 e1 vss npn13G2 Nx=10
+xq1_4 q1c b1 e1 vss npn13G2 Nx=10
+xq1_5 q1c b1 e1 vss npn13G2 Nx=10
+xq1_6 q1c b1 e1 vss npn13G2 Nx=10
+xq1_7 q1c b1 e1 vss npn13G2 Nx=10
+xq1_8 q1c b1 e1 vss npn13G2 Nx=10
+xq1_9 q1c b1 e1 vss npn13G2 Nx=10
+xq1_10 q1c b1 e1 vss npn13G2 Nx=10
+xq1_11 q1c b1 e1 vss npn13G2 Nx=10
+xq1_12 q1c b1 e1 vss npn13G2 Nx=10
+xq1_13 q1c b1 e1 vss npn13G2 Nx=10
+xq1_14 q1c b1 e1 vss npn13G2 Nx=10
+xq1_15 q1c b1 e1 vss npn13G2 Nx=10
+xq1_16 q1c b1 e1 vss npn13G2 Nx=10
+xq1_17 q1c b1 e1 vss npn13G2 Nx=10
+xq1_18 q1c b1 e1 vss npn13G2 Nx=10
+xq1_19 q1c b1 e1 vss npn13G2 Nx=10
+xq1_20 q1c b1 e1 vss npn13G2 Nx=10
 
 * Q2 cascode, 3 x Nx=10 at 2 mA (fT 156 GHz)
 * Q1's Cmu makes its collector node about 7 ohm at 4 GHz, so the cascode's
 * own rb and re noise reaches the output. Three devices cut it by three.
-xq2_1 c1 b2 q1c gnd npn13G2 Nx=10
-xq2_2 c1 b2 q1c gnd npn13G2 Nx=10
-xq2_3 c1 b2 q1c gnd npn13G2 Nx=10
+xq2_1 c1 b2 q1c vss npn13G2 Nx=10
+xq2_2 c1 b2 q1c vss npn13G2 Nx=10
+xq2_3 c1 b2 q1c vss npn13G2 Nx=10
 
 * cascode base from VDD, 2 kOhm and 4.5 pF (9 ns)
-xrb2 vdd b2 gnd rppd w=0.5u l=3.8u
-xcb2 b2 gnd cap_cmim w=55u l=55u
+xrb2 vdd b2 vss rppd w=0.5u l=3.8u
+xcb2 b2 vss_rf cap_cmim w=55u l=55u
 
 * tank 1, 187 ohm damping and 0.15 pF trim
-xr1 c1 vdd gnd rppd w=8u l=4.1u
-xct1 c1 gnd cap_cmim w=10u l=10u
-xpc1 c1 gnd cparasitic c=40f
+xr1 c1 vdd vss rppd w=8u l=4.1u
+xct1 c1 vss cap_cmim w=10u l=10u
+
+* local supply plate at L1, 2 pF to VSS_RF through 9.7 ohm
+* Stage 1 closes its RF loop here, so its signal current does not leave
+* through one ground lead and come back through the other. Undamped, the
+* plate rang with the VSS lead near 8 GHz and mu fell to -2.2.
+xcd_rf vdd prf cap_cmim w=36.5u l=36.5u
+xrd_rf prf vss_rf vss rppd w=17u l=0.5u
 
 .ends input_stage

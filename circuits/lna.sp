@@ -2,25 +2,25 @@
 
 * flow = 0 selects the in-band coils. A positive flow selects the
 * stability coils of the octave starting at flow.
-.subckt lna rf_in rf_out vdd gnd iref hi flow=0
+.subckt lna rf_in rf_out vdd vss vss_rf iref hi flow=0
 + lm=3.5n lg=1.5n le=0.35n le3=3.5n le5=2.5n l1=3.6n l2=2.8n l3=5n
-xcore rf_in rf_out vdd gnd iref hi lg_a b1 e1 e3 e5 c1 c2 c3 lna_core
+xcore rf_in rf_out vdd vss vss_rf iref hi lg_a b1 e1 e3 e5 c1 c2 c3 lna_core
 
 .if (flow > 0)
-xlm rf_in gnd coil_octave l={lm} flow={flow}
+xlm rf_in vss_rf coil_octave l={lm} flow={flow}
 xlg lg_a b1 coil_octave l={lg} flow={flow}
-xle e1 gnd coil_octave l={le} flow={flow}
-xle3 e3 gnd coil_octave l={le3} flow={flow}
-xle5 e5 gnd coil_octave l={le5} flow={flow}
+xle e1 vss_rf coil_octave l={le} flow={flow}
+xle3 e3 vss coil_octave l={le3} flow={flow}
+xle5 e5 vss coil_octave l={le5} flow={flow}
 xl1 vdd c1 coil_octave l={l1} flow={flow}
 xl2 vdd c2 coil_octave l={l2} flow={flow}
 xl3 vdd c3 coil_octave l={l3} flow={flow}
 .else
-xlm rf_in gnd coil l={lm}
+xlm rf_in vss_rf coil l={lm}
 xlg lg_a b1 coil l={lg}
-xle e1 gnd coil l={le}
-xle3 e3 gnd coil l={le3}
-xle5 e5 gnd coil l={le5}
+xle e1 vss_rf coil l={le}
+xle3 e3 vss coil l={le3}
+xle5 e5 vss coil l={le5}
 xl1 vdd c1 coil l={l1}
 xl2 vdd c2 coil l={l2}
 xl3 vdd c3 coil l={l3}

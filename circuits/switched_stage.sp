@@ -1,42 +1,39 @@
 * switched_stage: stage 3, Q5 with four steering units and the range inverters
 
-.subckt switched_stage c2 e5 c3 vdd vb5 vl hi gnd
+.subckt switched_stage c2 e5 c3 vdd vb5 vl hi vss
 
 * coupling from tank 2, 0.6 pF
 xcc2 c2 b5 cap_cmim w=20u l=20u
-xpb5 b5 gnd cparasitic c=20f
 
 * base feed, 2 kOhm and 1.35 pF
-xrb5 vb5 b5 gnd rppd w=0.5u l=3.8u
-xcvb5 vb5 gnd cap_cmim w=30u l=30u
+xrb5 vb5 b5 vss rppd w=0.5u l=3.8u
+xcvb5 vb5 vss cap_cmim w=30u l=30u
 
 * Q5, 4 x Nx=5 at 0.875 mA (fT 143 GHz)
-xq5_1 q5c b5 e5 gnd npn13G2 Nx=5
-xq5_2 q5c b5 e5 gnd npn13G2 Nx=5
-xq5_3 q5c b5 e5 gnd npn13G2 Nx=5
-xq5_4 q5c b5 e5 gnd npn13G2 Nx=5
-xpe5 e5 gnd cparasitic c=30f
-xpq5c q5c gnd cparasitic c=40f
+xq5_1 q5c b5 e5 vss npn13G2 Nx=5
+xq5_2 q5c b5 e5 vss npn13G2 Nx=5
+xq5_3 q5c b5 e5 vss npn13G2 Nx=5
+xq5_4 q5c b5 e5 vss npn13G2 Nx=5
 
 * steering units, 20 um each at 0.875 mA (44 uA/um, gm/ID near 8)
 * Wide enough that their sources hold Q5 above 0.4 V at ss_cold.
 * Unit 1 always feeds the tank. Units 2 to 4 feed it in high gain and
 * dump into VDD in low gain, so the step is 20 log10(4) by device ratio.
-xm6_1 c3 vdd q5c gnd sg13_lv_nmos w=20u l=0.13u ng=4
-xm6_2 c3 range q5c gnd sg13_lv_nmos w=20u l=0.13u ng=4
-xm6_3 c3 range q5c gnd sg13_lv_nmos w=20u l=0.13u ng=4
-xm6_4 c3 range q5c gnd sg13_lv_nmos w=20u l=0.13u ng=4
-xm6_2d vdd range_b q5c gnd sg13_lv_nmos w=20u l=0.13u ng=4
-xm6_3d vdd range_b q5c gnd sg13_lv_nmos w=20u l=0.13u ng=4
-xm6_4d vdd range_b q5c gnd sg13_lv_nmos w=20u l=0.13u ng=4
+xm6_1 c3 vdd q5c vss sg13_lv_nmos w=20u l=0.13u ng=4
+xm6_2 c3 range q5c vss sg13_lv_nmos w=20u l=0.13u ng=4
+xm6_3 c3 range q5c vss sg13_lv_nmos w=20u l=0.13u ng=4
+xm6_4 c3 range q5c vss sg13_lv_nmos w=20u l=0.13u ng=4
+xm6_2d vdd range_b q5c vss sg13_lv_nmos w=20u l=0.13u ng=4
+xm6_3d vdd range_b q5c vss sg13_lv_nmos w=20u l=0.13u ng=4
+xm6_4d vdd range_b q5c vss sg13_lv_nmos w=20u l=0.13u ng=4
 
 * range inverters between VDD and VL
 * Gates swing from VL to VDD so that no thin-oxide device sees more than
 * 1.2 V. Thick-oxide devices still switch with the 0.94 V left at ss_cold.
 xmi1p range_b hi vdd vdd sg13_hv_pmos w=16u l=0.45u ng=2
-xmi1n range_b hi vl gnd sg13_hv_nmos w=8u l=0.45u ng=2
+xmi1n range_b hi vl vss sg13_hv_nmos w=8u l=0.45u ng=2
 xmi2p range range_b vdd vdd sg13_hv_pmos w=16u l=0.45u ng=2
-xmi2n range range_b vl gnd sg13_hv_nmos w=8u l=0.45u ng=2
+xmi2n range range_b vl vss sg13_hv_nmos w=8u l=0.45u ng=2
 
 * steering gate decoupling, 1 pF
 * The inverters leave kilohm gates, which follow the sources through Cgs
@@ -45,7 +42,6 @@ xcr range vdd cap_cmim w=26u l=26u
 xcrb range_b vdd cap_cmim w=26u l=26u
 
 * tank 3, 267 ohm damping
-xr3 c3 vdd gnd rppd w=4u l=3.85u
-xpc3 c3 gnd cparasitic c=40f
+xr3 c3 vdd vss rppd w=4u l=3.85u
 
 .ends switched_stage
