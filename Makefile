@@ -15,6 +15,9 @@ HIGH_lo := 0
 HIGH = $(HIGH_$(MODE))
 
 .DEFAULT_GOAL := test
+
+# layout and record targets
+include $(wildcard mk/*.mk)
 .PHONY: setup test sparams nf p1db stability signoff tables check-mode
 
 check-mode:
