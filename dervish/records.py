@@ -1,0 +1,589 @@
+"""Records of the crossing, mismatch and package runs, written as reStructuredText."""
+
+import argparse
+import itertools
+import math
+import re
+import statistics
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+LIB_LINE = re.compile(r"^\.lib\s+\S*corner(MOSlv|MOShv|RES|CAP|HBT)\.lib\s+(\S+)", re.IGNORECASE)
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*")
+SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+         "n": 1e-9, "p": 1e-12, "f": 1e-15}
+GROUPS = {"moslv": "mos", "moshv": "mos", "res": "res", "cap": "cap", "hbt": "hbt"}
+
+
+class RecordError(Exception):
+    """Input that no record can be written from."""
+
+
+@dataclass(frozen=True)
+class Figure:
+    bench: str
+    name: str
+    label: str
+    unit: str = ""
+    frequency: str = ""
+    rows_of: str = ""
+    worst_is: str = "low"
+    short: str = ""
+
+    @property
+    def key(self):
+        return f"{self.rows_of or self.bench}.{self.name}"
+
+
+@dataclass
+class Limit:
+    low: float = None
+    high: float = None
+    corners: tuple = ()
+
+    def text(self):
+        if self.low is not None and self.high is not None:
+            text = f"{self.low:g} to {self.high:g}"
+        elif self.low is not None:
+            text = f"at least {self.low:g}"
+        elif self.high is not None:
+            text = f"at most {self.high:g}"
+        else:
+            return "none"
+        return f"{text} at {', '.join(self.corners)} only" if self.corners else text
+
+    def margin(self, value):
+        margins = []
+        if self.low is not None:
+            margins.append(value - self.low)
+        if self.high is not None:
+            margins.append(self.high - value)
+        return min(margins) if margins else None
+
+
+@dataclass
+class Point:
+    label: str
+    values: dict = field(default_factory=dict)
+    problems: list = field(default_factory=list)
+    deck: dict = None
+    pair: tuple = None
+
+
+CORNER_FIGURES = [
+    Figure("sparams", "s21_hi_min_db", "S21 least in band, high gain", "dB", "s21_hi_min_ghz",
+           short="S21 hi"),
+    Figure("sparams", "gain_step_db", "Gain step at 4 GHz", "dB", short="Step"),
+    Figure("sparams", "s11_hi_max_db", "S11 greatest in band, high gain", "dB", short="S11 hi"),
+    Figure("sparams", "s11_lo_max_db", "S11 greatest in band, low gain", "dB", short="S11 lo"),
+    Figure("sparams", "mu_hi_min", "mu least, high gain", "", "mu_hi_min_ghz", short="mu hi"),
+    Figure("sparams", "mu_lo_min", "mu least, low gain", "", "mu_lo_min_ghz", short="mu lo"),
+    Figure("noise", "nf_hi_max_db", "NF greatest in band, high gain", "dB", short="NF hi"),
+    Figure("function", "gain_hi_db", "Tone gain at 4 GHz, high gain", "dB", short="Gain hi"),
+    Figure("function", "power_hi_mw", "Supply power, high gain", "mW", worst_is="high",
+           short="Power hi"),
+]
+
+MC_FIGURES = [
+    Figure("sparams", "s21_hi_min_db", "S21 least in band, high gain", "dB", "s21_hi_min_ghz",
+           short="S21 hi"),
+    Figure("sparams", "s11_hi_max_db", "S11 greatest in band, high gain", "dB", short="S11 hi"),
+    Figure("sparams", "s11_lo_max_db", "S11 greatest in band, low gain", "dB", short="S11 lo"),
+    Figure("sparams", "gain_step_db", "Gain step at 4 GHz", "dB", short="Step"),
+]
+
+# The package bench prints the figures of the sparams post and has no rows of
+# its own, so it is judged by the sparams rows of the same figure.
+PACKAGE_FIGURES = [
+    Figure("package", "mu_hi_min", "mu least, high gain", "", "mu_hi_min_ghz", "sparams"),
+    Figure("package", "mu_lo_min", "mu least, low gain", "", "mu_lo_min_ghz", "sparams"),
+    Figure("package", "s11_hi_max_db", "S11 greatest in band, high gain", "dB", "", "sparams"),
+    Figure("package", "s21_hi_min_db", "S21 least in band, high gain", "dB", "s21_hi_min_ghz",
+           "sparams"),
+]
+
+
+# Reading runs
+
+def spice_number(text):
+    match = NUMBER.fullmatch(text.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def read_figures(path):
+    """Every `name = value` line of a post's log, values kept as text."""
+    figures = {}
+    for line in Path(path).read_text(errors="replace").splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            figures[match.group(1)] = match.group(2)
+    return figures
+
+
+def take_figures(point, folder, figures):
+    """Fill point.values from folder/post.log; a figure that is absent or unreadable is a problem."""
+    log = Path(folder) / "post.log"
+    if not log.is_file():
+        point.problems.append(f"no post.log in {folder}")
+        return
+    printed = read_figures(log)
+    for figure in figures:
+        for name in filter(None, (figure.name, figure.frequency)):
+            if name not in printed:
+                point.problems.append(f"{figure.bench} printed no {name}")
+                continue
+            try:
+                value = float(printed[name])
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                point.problems.append(f"{figure.bench} printed {name} = {printed[name]!r}")
+                continue
+            point.values[(figure.bench, name)] = value
+
+
+def read_deck(path):
+    """Corner sections, temperature, supply, seed and parameters from the header of a run deck."""
+    deck = {"sections": {}, "params": {}}
+    for line in Path(path).read_text(errors="replace").splitlines():
+        lib = LIB_LINE.match(line)
+        if lib:
+            deck["sections"].setdefault(GROUPS[lib.group(1).lower()], set()).add(lib.group(2))
+        elif line.startswith(".temp"):
+            deck["temp"] = spice_number(line.split()[1])
+        elif line.startswith(".option") and "seed=" in line:
+            deck["seed"] = int(re.search(r"seed=(\d+)", line).group(1))
+        elif re.fullmatch(r"\.param\s+\w+=\S+\s*", line):
+            name, _, value = line.split(None, 1)[1].strip().partition("=")
+            deck["params"][name] = value
+    return deck
+
+
+# Configuration and limits
+
+def load_config(path, seen=()):
+    """Spec rows and corners of a configuration and of everything it includes."""
+    path = Path(path)
+    if path in seen:
+        raise RecordError(f"{path} includes itself")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RecordError(f"cannot read {path}: {error}") from error
+
+    specs, corners = [], {}
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        more_specs, more_corners = load_config(name, seen + (path,))
+        specs += more_specs
+        corners.update(more_corners)
+    specs += data.get("spec", [])
+    corners.update({corner["name"]: corner for corner in data.get("corner", [])})
+    return specs, corners
+
+
+def limits_of(specs):
+    """The bar on each figure, from the rows that hold everywhere where there are any.
+
+    A figure judged only by rows with their own corners keeps those corners in
+    its limit, so that the record can say the limit is not stated elsewhere.
+    Stretch rows gate nothing and are left out.
+    """
+    limits = {}
+    for spec in sorted(specs, key=lambda spec: bool(spec.get("corners"))):
+        if spec.get("stretch"):
+            continue
+        corners = tuple(spec.get("corners", ()))
+        limit = limits.setdefault(spec["figure"], Limit(corners=corners))
+        if limit.corners != corners:
+            continue
+        if "min" in spec:
+            limit.low = spec["min"] if limit.low is None else max(limit.low, spec["min"])
+        if "max" in spec:
+            limit.high = spec["max"] if limit.high is None else min(limit.high, spec["max"])
+    return limits
+
+
+# Judging
+
+def worst(entries, limit, worst_is="low"):
+    """The (label, value) pair nearest to failing, or the extreme one where there is no limit.
+
+    The first of equal values wins, so that the order of the runs decides ties.
+    """
+    entries = [(label, value) for label, value in entries if value is not None]
+    if not entries:
+        return None
+    margin = limit.margin(entries[0][1]) if limit else None
+    if margin is None:
+        sign = 1 if worst_is == "low" else -1
+        return min(entries, key=lambda entry: sign * entry[1])
+    return min(entries, key=lambda entry: limit.margin(entry[1]))
+
+
+def missed(value, limit):
+    if value is None or limit is None:
+        return False
+    margin = limit.margin(value)
+    return margin is not None and margin < 0
+
+
+def failures(points, figures, limits):
+    """Every missing value and every missed limit, in run order."""
+    lines = []
+    for point in points:
+        lines += [f"{point.label}: {problem}" for problem in point.problems]
+        for figure in figures:
+            value = point.values.get((figure.bench, figure.name))
+            limit = limits.get(figure.key)
+            if missed(value, limit):
+                lines.append(f"{point.label}: {figure.label} is "
+                             f"{f'{value:.4g} {figure.unit}'.rstrip()} against a limit of "
+                             f"{limit.text()}")
+    return lines
+
+
+# Writing
+
+def table(header, rows):
+    """A reStructuredText simple table."""
+    rows = [[str(cell) if str(cell) else "-" for cell in row] for row in rows]
+    widths = [max(len(row[column]) for row in [header] + rows) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(),
+             rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
+              for row in rows]
+    lines.append(rule)
+    return "\n".join(lines)
+
+
+def number(value, digits=4):
+    return "no value" if value is None else f"{value:.{digits}g}"
+
+
+def circuit_state():
+    """Short commit and the tracked files that differ from it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                                 capture_output=True, text=True, check=True).stdout.split("\n")
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RecordError(f"git cannot name the commit: {error}") from error
+    return commit, [line[3:] for line in changed if line.strip()]
+
+
+def duration(seconds):
+    minutes, seconds = divmod(int(seconds), 60)
+    return f"{minutes} min {seconds} s" if minutes else f"{seconds} s"
+
+
+def preamble(title, target, arguments, summary):
+    commit, changed = circuit_state()
+    if changed:
+        state = (f"The circuit was that of commit {commit}, with uncommitted changes to "
+                 + ", ".join(changed) + ".")
+    else:
+        state = f"The circuit was that of commit {commit}, with a clean working tree."
+    if arguments.status:
+        outcome = (f"signoff sim exited with status {arguments.status}, which it does when a row "
+                   "is missed or a run fails.")
+    else:
+        outcome = "signoff sim exited with status 0."
+    return "\n".join([
+        title, "=" * len(title), "",
+        f"Generated by ``make {target}`` through ``python3 -m dervish.records {target}``.",
+        "Edits are lost when the target runs again.", "",
+        summary, state, f"The runs took {duration(arguments.seconds)}. {outcome}", "",
+        "The command was::", "", "    " + arguments.command, ""])
+
+
+def failure_section(lines, clean):
+    text = ["Failures", "--------", ""]
+    if lines:
+        text += [f"- {line}" for line in lines]
+    else:
+        text.append(clean)
+    return text + [""]
+
+
+def worst_rows(points, figures, limits):
+    rows = []
+    for figure in figures:
+        limit = limits.get(figure.key)
+        entries = [(point, point.values.get((figure.bench, figure.name))) for point in points]
+        pick = worst(entries, limit, figure.worst_is)
+        absent = sum(value is None for _, value in entries)
+        if pick is None:
+            value, where = None, "no run gave a value"
+        else:
+            point, value = pick
+            where = point.label
+            if figure.frequency:
+                where += f" at {number(point.values.get((figure.bench, figure.frequency)), 3)} GHz"
+        status = "missed" if missed(value, limit) else "met" if limit else "no limit"
+        if absent:
+            status = f"{absent} without a value" if value is None else \
+                f"{status}, {absent} without a value"
+        rows.append([figure.label, figure.unit, limit.text() if limit else "none",
+                     number(value), where, status])
+    return rows
+
+
+WORST_HEADER = ["Figure", "Unit", "Limit", "Worst", "Where", "Status"]
+
+
+# Targets
+
+def runs_folder(folder):
+    spec = Path(folder) / "spec"
+    if not spec.is_dir():
+        raise RecordError(f"{folder} holds no signoff runs (no spec folder)")
+    return spec
+
+
+def corner_points(spec, crossings, corners):
+    points = []
+    for name in crossings:
+        if name not in corners:
+            raise RecordError(f"the configuration has no corner {name}")
+        corner = corners[name]
+        point = Point(name)
+        expected = {"mos": f"mos_{corner['process']}"}
+        for group in ("res", "cap", "hbt"):
+            expected[group] = f"{group}_{corner.get(group, 'typ')}"
+
+        for bench in dict.fromkeys(figure.bench for figure in CORNER_FIGURES):
+            folder = spec / bench / name
+            if not (folder / "run.sp").is_file():
+                point.problems.append(f"{bench} left no run deck")
+                continue
+            deck = read_deck(folder / "run.sp")
+            for group, section in expected.items():
+                if deck["sections"].get(group) != {section}:
+                    found = ", ".join(sorted(deck["sections"].get(group, []))) or "nothing"
+                    point.problems.append(f"{bench} deck carries {found}, not {section}")
+            if deck.get("temp") != corner["temp"]:
+                point.problems.append(f"{bench} deck runs at {deck.get('temp')} C")
+            if deck["params"].get("vdd") is None or \
+                    not math.isclose(spice_number(deck["params"]["vdd"]), corner["vdd"]):
+                point.problems.append(f"{bench} deck has vdd {deck['params'].get('vdd')}")
+            if bench == CORNER_FIGURES[0].bench:
+                point.deck = deck
+            take_figures(point, folder, [f for f in CORNER_FIGURES if f.bench == bench])
+        points.append(point)
+    return points
+
+
+def corners_record(arguments):
+    spec = runs_folder(arguments.runs)
+    specs, corners = load_config(arguments.config)
+    limits = limits_of(specs)
+    crossings = arguments.corners.split(",")
+    points = corner_points(spec, crossings, corners)
+
+    summary = ("The sparams, noise and function benches ran once at each crossing of the "
+               "specification's process, temperature and supply ranges that is not a corner "
+               "of the limits file.")
+    text = [preamble("Crossings of the specification's ranges", "corners", arguments, summary)]
+
+    # crossings as the decks ran them
+    rows = []
+    for point in points:
+        deck = point.deck
+        if deck is None:
+            rows.append([point.label, "no deck", "", "", "", "", ""])
+            continue
+        sections = [", ".join(sorted(deck["sections"].get(group, []))) or "none"
+                    for group in ("mos", "res", "cap", "hbt")]
+        rows.append([point.label, *sections, f"{deck.get('temp', 'none'):g}",
+                     deck["params"].get("vdd", "none")])
+    text += ["Crossings", "---------", "",
+             "The kit's sections, temperature and supply, as read from the sparams run deck:", "",
+             table(["Crossing", "MOS", "Resistors", "Capacitors", "HBT", "Temp (C)", "VDD (V)"],
+                   rows), ""]
+
+    text += ["Worst cases", "-----------", "",
+             "Each figure's worst crossing is the one nearest to its limit:", "",
+             table(WORST_HEADER, worst_rows(points, CORNER_FIGURES, limits)), ""]
+
+    header = ["Crossing"] + [f"{figure.short} ({figure.unit})" if figure.unit else figure.short
+                             for figure in CORNER_FIGURES]
+    rows = [[point.label] + [number(point.values.get((figure.bench, figure.name)))
+                             for figure in CORNER_FIGURES] for point in points]
+    text += ["Values", "------", "", table(header, rows), ""]
+
+    lines = failures(points, CORNER_FIGURES, limits)
+    text += failure_section(lines, "Every crossing gave every value and met every limit.")
+    return "\n".join(text), points
+
+
+def mc_record(arguments):
+    spec = runs_folder(arguments.runs)
+    specs, _ = load_config(arguments.config)
+    limits = limits_of(specs)
+
+    nominal = Point(f"{arguments.corner} without mismatch")
+    take_figures(nominal, spec / "sparams" / arguments.corner, MC_FIGURES)
+
+    points = []
+    for sample in range(1, arguments.samples + 1):
+        folder = spec / "sparams" / f"{arguments.corner}_sample_{sample}"
+        point = Point(f"sample {sample}")
+        if not (folder / "run.sp").is_file():
+            point.problems.append("no run deck")
+        else:
+            deck = read_deck(folder / "run.sp")
+            if "seed" in deck:
+                point.label = f"seed {deck['seed']}"
+            else:
+                point.problems.append("run deck sets no seed")
+            plain = [section for sections in deck["sections"].values() for section in sections
+                     if not section.endswith("_mismatch")]
+            if plain or not deck["sections"]:
+                point.problems.append("run deck carries no mismatch sections")
+            take_figures(point, folder, MC_FIGURES)
+        points.append(point)
+
+    summary = (f"The sparams bench ran {arguments.samples} mismatch samples with fixed seeds at "
+               f"{arguments.corner}, and once without mismatch for reference.")
+    text = [preamble(f"Mismatch at {arguments.corner}", "mc", arguments, summary)]
+
+    text += ["Worst cases", "-----------", "",
+             "Each figure's worst seed is the one nearest to its limit:", "",
+             table(WORST_HEADER, worst_rows(points, MC_FIGURES, limits)), ""]
+
+    rows = []
+    for figure in MC_FIGURES:
+        values = [point.values[(figure.bench, figure.name)] for point in points
+                  if (figure.bench, figure.name) in point.values]
+        spread = statistics.stdev(values) if len(values) > 1 else None
+        rows.append([figure.label, figure.unit,
+                     number(nominal.values.get((figure.bench, figure.name))),
+                     number(statistics.fmean(values)) if values else "no value",
+                     number(spread, 3), number(min(values)) if values else "no value",
+                     number(max(values)) if values else "no value", len(values)])
+    text += ["Spread", "------", "",
+             table(["Figure", "Unit", "Nominal", "Mean", "Sigma", "Least", "Greatest", "Samples"],
+                   rows), ""]
+
+    lines = failures([nominal] + points, MC_FIGURES, limits)
+    text += failure_section(lines, "Every sample gave every value and met every limit.")
+    return "\n".join(text), [nominal] + points
+
+
+def package_points(spec, vss_leads, vss_rf_leads):
+    found = {}
+    for deck_path in sorted((spec / "package").glob("*/run.sp")):
+        params = read_deck(deck_path)["params"]
+        try:
+            pair = (spice_number(params["lvss"]), spice_number(params["lvss_rf"]))
+        except (KeyError, ValueError):
+            continue
+        found[pair] = deck_path.parent
+
+    points = []
+    for vss, vss_rf in itertools.product(vss_leads, vss_rf_leads):
+        point = Point(f"lvss {vss * 1e9:g} nH, lvss_rf {vss_rf * 1e9:g} nH")
+        point.pair = (vss, vss_rf)
+        folder = next((path for (a, b), path in found.items()
+                       if math.isclose(a, vss, abs_tol=1e-16)
+                       and math.isclose(b, vss_rf, abs_tol=1e-16)), None)
+        if folder is None:
+            point.problems.append("no run at this pair")
+        else:
+            take_figures(point, folder, PACKAGE_FIGURES)
+        points.append(point)
+    return points
+
+
+def package_record(arguments):
+    spec = runs_folder(arguments.runs)
+    specs, _ = load_config(arguments.config)
+    limits = limits_of(specs)
+    vss_leads = [spice_number(text) for text in arguments.lvss.split(",")]
+    vss_rf_leads = [spice_number(text) for text in arguments.lvss_rf.split(",")]
+    points = package_points(spec, vss_leads, vss_rf_leads)
+
+    summary = (f"The package bench ran at {arguments.corner} for every pair of VSS and VSS_RF "
+               "lead inductance below, with the VDD lead and the lead resistances as in the "
+               "bench. Its figures are judged by the sparams rows of the same figure.")
+    text = [preamble(f"Package leads at {arguments.corner}", "package", arguments, summary)]
+
+    text += ["Worst cases", "-----------", "",
+             "Each figure's worst lead pair is the one nearest to its limit:", "",
+             table(WORST_HEADER, worst_rows(points, PACKAGE_FIGURES, limits)), ""]
+
+    rows = []
+    for point in points:
+        row = [f"{point.pair[0] * 1e9:g}", f"{point.pair[1] * 1e9:g}"]
+        for figure in PACKAGE_FIGURES:
+            value = point.values.get((figure.bench, figure.name))
+            cell = number(value)
+            if figure.frequency and value is not None:
+                cell += f" ({number(point.values.get((figure.bench, figure.frequency)), 3)})"
+            row.append(cell)
+        lost = point.problems or failures([point], PACKAGE_FIGURES, limits)
+        row.append("fails" if lost else "met")
+        rows.append(row)
+    text += ["Sweep", "-----", "",
+             "Frequencies in GHz are given in parentheses.", "",
+             table(["lvss (nH)", "lvss_rf (nH)", "mu hi", "mu lo", "S11 hi (dB)", "S21 hi (dB)",
+                    "Status"], rows), ""]
+
+    lines = failures(points, PACKAGE_FIGURES, limits)
+    text += failure_section(lines, "Every lead pair gave every value and met every limit.")
+    return "\n".join(text), points
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dervish.records")
+    targets = parser.add_subparsers(dest="target", required=True)
+    for name in ("corners", "mc", "package"):
+        target = targets.add_parser(name)
+        target.add_argument("runs", help="--out folder of the signoff sim run")
+        target.add_argument("--output", required=True, help="record to write")
+        target.add_argument("--config", default="signoff/dervish_rx.toml",
+                            help="configuration holding the rows and corners")
+        target.add_argument("--command", required=True, help="signoff sim command that was run")
+        target.add_argument("--status", type=int, default=0, help="its exit status")
+        target.add_argument("--seconds", type=float, default=0, help="its run time")
+        if name == "corners":
+            target.add_argument("--corners", required=True, help="crossings, comma-separated")
+        else:
+            target.add_argument("--corner", default="tt")
+        if name == "mc":
+            target.add_argument("--samples", type=int, required=True)
+        if name == "package":
+            target.add_argument("--lvss", required=True, help="VSS lead values, comma-separated")
+            target.add_argument("--lvss-rf", required=True,
+                                help="VSS_RF lead values, comma-separated")
+    arguments = parser.parse_args(argv)
+
+    writers = {"corners": corners_record, "mc": mc_record, "package": package_record}
+    try:
+        text, points = writers[arguments.target](arguments)
+    except (RecordError, ValueError) as error:
+        print(f"records: {error}", file=sys.stderr)
+        return 2
+    Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.output).write_text(text.rstrip("\n") + "\n")
+    print(f"wrote {arguments.output}")
+
+    # A missing value means a run failed, so the target fails too, after the
+    # record has said where.
+    broken = [problem for point in points for problem in point.problems]
+    for problem in broken:
+        print(f"records: {problem}", file=sys.stderr)
+    return 1 if broken else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

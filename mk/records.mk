@@ -1,0 +1,35 @@
+# Recorded runs outside CI
+
+RECORDS := build/records
+CROSSINGS := ff_hot_low,ss_cold_bcs,ff_hot_wcs,tt_low,tt_high
+MC_SAMPLES := 100
+LVSS := 0,0.1n,0.2n,0.3n,0.4n,0.5n
+LVSS_RF := 0,0.05n,0.1n,0.15n,0.2n
+
+CORNERS_SIM := signoff sim records/crossings.toml sparams noise function --corner $(CROSSINGS) \
+  --samples 0 -j 2 --out $(RECORDS)/corners
+MC_SIM := signoff sim $(CONFIG) sparams --corner tt --samples $(MC_SAMPLES) -j 2 --out $(RECORDS)/mc
+PACKAGE_SIM := signoff sim $(CONFIG) package --corner tt --samples 0 --at lvss=$(LVSS) \
+  --at lvss_rf=$(LVSS_RF) -j 2 --out $(RECORDS)/package
+
+# signoff sim exits 1 when a row is missed, which a record must still show, so
+# its status is handed to the generator. The generator fails the target when
+# a run left no value.
+define record
+	mkdir -p $(RECORDS)
+	start=$$SECONDS; status=0; \
+	$(2) 2>&1 | tee $(RECORDS)/$(1).log || status=$$?; \
+	python3 -m dervish.records $(1) $(RECORDS)/$(1) --command "$(strip $(2))" \
+	  --status $$status --seconds $$((SECONDS - start)) --output doc/records/$(1).rst $(3)
+endef
+
+.PHONY: corners mc package
+
+corners: setup
+	$(call record,corners,$(CORNERS_SIM),--config records/crossings.toml --corners $(CROSSINGS))
+
+mc: setup
+	$(call record,mc,$(MC_SIM),--samples $(MC_SAMPLES))
+
+package: setup
+	$(call record,package,$(PACKAGE_SIM),--lvss $(LVSS) --lvss-rf $(LVSS_RF))

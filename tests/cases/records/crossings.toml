@@ -1,0 +1,72 @@
+kind = "models"
+
+[[corner]]
+name = "hot"
+process = "ff"
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
+vdd = 1.425
+temp = 85
+
+[[corner]]
+name = "cold"
+process = "ss"
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+vdd = 1.425
+temp = -40
+
+[[spec]]
+name = "s21_hi"
+figure = "sparams.s21_hi_min_db"
+min = 11
+
+[[spec]]
+name = "gain_step"
+figure = "sparams.gain_step_db"
+min = 9
+max = 15
+
+[[spec]]
+name = "s11_hi"
+figure = "sparams.s11_hi_max_db"
+max = -8
+
+[[spec]]
+name = "s11_lo"
+figure = "sparams.s11_lo_max_db"
+max = -8
+
+[[spec]]
+name = "mu_hi"
+figure = "sparams.mu_hi_min"
+min = 1
+
+[[spec]]
+name = "mu_lo"
+figure = "sparams.mu_lo_min"
+min = 1
+
+[[spec]]
+name = "nf_hi"
+figure = "noise.nf_hi_max_db"
+max = 4.5
+
+[[spec]]
+name = "nf_4g"
+figure = "noise.nf_hi_4g_db"
+max = 3.0
+stretch = true
+
+[[spec]]
+name = "function"
+figure = "function.gain_hi_db"
+min = 11
+
+[[spec]]
+name = "power"
+figure = "function.power_hi_mw"
+max = 26
+corners = ["tt"]
