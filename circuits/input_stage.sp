@@ -5,7 +5,7 @@
 * series match capacitor, 2 pF
 * With Lm at the pad it makes the second resonance of the match, and it
 * blocks DC because Lm grounds the pad.
-xcin rf_in lg_a cap_cmim w=36.5u l=36.5u
+xcin rf_in lg_a cap_cmim w=60u l=60u
 
 * base feed, 4 kOhm and 1.35 pF
 * 4 kOhm rather than 2 halves its noise at the base. With the array's

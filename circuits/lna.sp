@@ -3,7 +3,7 @@
 * flow = 0 selects the in-band coils. A positive flow selects the
 * stability coils of the octave starting at flow.
 .subckt lna rf_in rf_out vdd vss vss_rf iref hi flow=0
-+ lm=3.5n lg=1.5n le=0.35n le3=3.5n le5=2.5n l1=3.6n l2=2.8n l3=5n
++ lm=6.5n lg=1.25n le=0.36n le3=3.5n le5=2.5n l1=3.6n l2=2.8n l3=5n
 xcore rf_in rf_out vdd vss vss_rf iref hi lg_a b1 e1 e3 e5 c1 c2 c3 lna_core
 
 .if (flow > 0)
