@@ -285,13 +285,23 @@ def duration(seconds):
     return f"{minutes} min {seconds} s" if minutes else f"{seconds} s"
 
 
-def preamble(title, target, arguments, summary):
-    commit, changed = circuit_state()
+def state_text(commit, changed):
     if changed:
-        state = (f"The circuit was that of commit {commit}, with uncommitted changes to "
-                 + ", ".join(changed) + ".")
+        return f"commit {commit}, with uncommitted changes to " + ", ".join(changed)
+    return f"commit {commit}, with a clean working tree"
+
+
+def preamble(title, target, arguments, summary):
+    after = state_text(*circuit_state())
+    before = arguments.before
+    if before is None:
+        state = f"The record was written at {after}."
     else:
-        state = f"The circuit was that of commit {commit}, with a clean working tree."
+        before = state_text(before.split()[0], before.split()[1:])
+        state = f"The circuit was that of {before}."
+        if before != after:
+            state += (f" It changed while the benches ran, so the results may mix the two, "
+                      f"and the record was written at {after}.")
     if arguments.status:
         outcome = (f"signoff sim exited with status {arguments.status}, which it does when a row "
                    "is missed or a run fails.")
@@ -555,6 +565,7 @@ def main(argv=None):
         target.add_argument("--command", required=True, help="signoff sim command that was run")
         target.add_argument("--status", type=int, default=0, help="its exit status")
         target.add_argument("--seconds", type=float, default=0, help="its run time")
+        target.add_argument("--before", help="output of the state command ahead of the run")
         if name == "corners":
             target.add_argument("--corners", required=True, help="crossings, comma-separated")
         else:
@@ -565,7 +576,17 @@ def main(argv=None):
             target.add_argument("--lvss", required=True, help="VSS lead values, comma-separated")
             target.add_argument("--lvss-rf", required=True,
                                 help="VSS_RF lead values, comma-separated")
+    targets.add_parser("state", help="print the commit and the changed files, for --before")
     arguments = parser.parse_args(argv)
+
+    if arguments.target == "state":
+        try:
+            commit, changed = circuit_state()
+        except RecordError as error:
+            print(f"records: {error}", file=sys.stderr)
+            return 2
+        print(" ".join([commit, *changed]))
+        return 0
 
     writers = {"corners": corners_record, "mc": mc_record, "package": package_record}
     try:

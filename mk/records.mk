@@ -14,13 +14,15 @@ PACKAGE_SIM := signoff sim $(CONFIG) package --corner tt --samples 0 --at lvss=$
 
 # signoff sim exits 1 when a row is missed, which a record must still show, so
 # its status is handed to the generator. The generator fails the target when
-# a run left no value.
+# a run left no value. The circuit's state is taken ahead of the runs because
+# the circuit can change while they run.
 define record
 	mkdir -p $(RECORDS)
-	start=$$SECONDS; status=0; \
+	before="$$(python3 -m dervish.records state)"; start=$$SECONDS; status=0; \
 	$(2) 2>&1 | tee $(RECORDS)/$(1).log || status=$$?; \
 	python3 -m dervish.records $(1) $(RECORDS)/$(1) --command "$(strip $(2))" \
-	  --status $$status --seconds $$((SECONDS - start)) --output doc/records/$(1).rst $(3)
+	  --status $$status --seconds $$((SECONDS - start)) --before "$$before" \
+	  --output doc/records/$(1).rst $(3)
 endef
 
 .PHONY: corners mc package

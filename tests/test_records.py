@@ -133,3 +133,12 @@ def test_unknown_crossing_fails(run_module, tmp_path):
                                  CASES / "crossings.toml", "--corners", "hot,warm")
     assert result.returncode == 2
     assert "no corner warm" in result.stderr
+
+
+def test_a_circuit_changed_during_the_runs_is_named(run_module, tmp_path):
+    result, output = run_records(run_module, "mc", "mc", tmp_path, "--samples", "2",
+                                 "--before", "0000000 circuits/lna.sp")
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    assert "that of commit 0000000, with uncommitted changes to circuits/lna.sp." in text
+    assert "It changed while the benches ran" in text
