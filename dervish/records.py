@@ -127,7 +127,7 @@ def read_figures(path):
 
 
 def take_figures(point, folder, figures):
-    """Fill point.values from folder/post.log; a figure that is absent or unreadable is a problem."""
+    """Fill point.values from folder/post.log, and note every figure that is absent or unreadable."""
     log = Path(folder) / "post.log"
     if not log.is_file():
         point.problems.append(f"no post.log in {folder}")
@@ -244,8 +244,8 @@ def failures(points, figures, limits):
             limit = limits.get(figure.key)
             if missed(value, limit):
                 lines.append(f"{point.label}: {figure.label} is "
-                             f"{f'{value:.4g} {figure.unit}'.rstrip()} against a limit of "
-                             f"{limit.text()}")
+                             f"{f'{figure_number(figure, value)} {figure.unit}'.rstrip()} "
+                             f"against a limit of {limit.text()}")
     return lines
 
 
@@ -266,6 +266,13 @@ def table(header, rows):
 
 def number(value, digits=4):
     return "no value" if value is None else f"{value:.{digits}g}"
+
+
+def figure_number(figure, value):
+    """Decibels and milliwatts to 0.01, mu to 0.001."""
+    if value is None:
+        return "no value"
+    return f"{value:.2f}" if figure.unit else f"{value:.3f}"
 
 
 def circuit_state():
@@ -294,7 +301,7 @@ def state_text(commit, changed):
 def preamble(title, target, arguments, summary):
     after = state_text(*circuit_state())
     before = arguments.before
-    if before is None:
+    if not before:
         state = f"The record was written at {after}."
     else:
         before = state_text(before.split()[0], before.split()[1:])
@@ -343,7 +350,7 @@ def worst_rows(points, figures, limits):
             status = f"{absent} without a value" if value is None else \
                 f"{status}, {absent} without a value"
         rows.append([figure.label, figure.unit, limit.text() if limit else "none",
-                     number(value), where, status])
+                     figure_number(figure, value), where, status])
     return rows
 
 
@@ -426,7 +433,7 @@ def corners_record(arguments):
 
     header = ["Crossing"] + [f"{figure.short} ({figure.unit})" if figure.unit else figure.short
                              for figure in CORNER_FIGURES]
-    rows = [[point.label] + [number(point.values.get((figure.bench, figure.name)))
+    rows = [[point.label] + [figure_number(figure, point.values.get((figure.bench, figure.name)))
                              for figure in CORNER_FIGURES] for point in points]
     text += ["Values", "------", "", table(header, rows), ""]
 
@@ -476,10 +483,10 @@ def mc_record(arguments):
                   if (figure.bench, figure.name) in point.values]
         spread = statistics.stdev(values) if len(values) > 1 else None
         rows.append([figure.label, figure.unit,
-                     number(nominal.values.get((figure.bench, figure.name))),
-                     number(statistics.fmean(values)) if values else "no value",
-                     number(spread, 3), number(min(values)) if values else "no value",
-                     number(max(values)) if values else "no value", len(values)])
+                     figure_number(figure, nominal.values.get((figure.bench, figure.name))),
+                     figure_number(figure, statistics.fmean(values) if values else None),
+                     number(spread, 3), figure_number(figure, min(values) if values else None),
+                     figure_number(figure, max(values) if values else None), len(values)])
     text += ["Spread", "------", "",
              table(["Figure", "Unit", "Nominal", "Mean", "Sigma", "Least", "Greatest", "Samples"],
                    rows), ""]
@@ -536,7 +543,7 @@ def package_record(arguments):
         row = [f"{point.pair[0] * 1e9:g}", f"{point.pair[1] * 1e9:g}"]
         for figure in PACKAGE_FIGURES:
             value = point.values.get((figure.bench, figure.name))
-            cell = number(value)
+            cell = figure_number(figure, value)
             if figure.frequency and value is not None:
                 cell += f" ({number(point.values.get((figure.bench, figure.frequency)), 3)})"
             row.append(cell)
