@@ -1,0 +1,22 @@
+# drawn core
+
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORE_GDS := build/gds/lna_core.gds
+
+.PHONY: gds layout-png drc-core lvs-core
+
+gds: $(CORE_GDS)
+
+$(CORE_GDS): layout/lna_core.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/lna_core.py $@
+
+layout-png: $(CORE_GDS) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $(CORE_GDS) doc/lna_core_layout.png 1000
+
+drc-core: $(CORE_GDS)
+	$(PYTHON_EXE) $(KLAYOUT_TECH)/tech/drc/run_drc.py --path=$(CORE_GDS) --topcell=lna_core \
+	  --run_dir=build/drc/lna_core --mp=1 --no_density
+
+lvs-core: $(CORE_GDS)
+	signoff extract signoff/lna_core.toml
