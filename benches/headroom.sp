@@ -6,7 +6,9 @@ dervish-rx device headroom with a 4 GHz tone, both gain ranges
 
 * High gain is read at -34 dBm, which gives the output of low gain at
 * -22 dBm. Above that level the receiver is meant to be in low gain.
-.param ramp=1u pin_dbm=-34 high=1
+* Thin-oxide stress is read again at each range's input P1dB at ff_cold
+* (-27.7 and -16.96 dBm in the last sweeps), rounded up to whole dBm.
+.param ramp=1u settle=0.2u pin_dbm=-34 high=1
 .param amplitude={sqrt(8*50*1e-3*pow(10, pin_dbm/10))}
 
 * supply and reference, both ramped from zero
@@ -17,8 +19,10 @@ riref vdd iref 1meg
 * HI follows the supply in high gain and sits at ground in low gain
 ehi hi 0 vdd 0 {high}
 
-* tone from the end of the ramp
-vsrc src 0 dc 0 sin(0 {amplitude} 4g {ramp})
+* tone 200 ns after the ramp
+* The first range inverter's thick-oxide NMOS has about 0.1 V of overdrive
+* at ss_cold, so the steering gates need 100 ns to reach VL.
+vsrc src 0 dc 0 sin(0 {amplitude} 4g {ramp+settle})
 rsrc src in 50
 xdut in out vdd 0 0 iref hi lna
 rload out 0 50
@@ -52,13 +56,25 @@ set filetype=ascii
 set strict_errorhandling
 
 * only the last 5 ns are kept
-tran 1n 1.04u 1.035u
+tran 1n 1.24u 1.235u
 write headroom_hi.raw
 
 alterparam high=0
 alterparam pin_dbm=-22
 reset
-tran 1n 1.04u 1.035u
+tran 1n 1.24u 1.235u
 write headroom_lo.raw
+
+alterparam high=1
+alterparam pin_dbm=-27
+reset
+tran 1n 1.24u 1.235u
+write headroom_p1db_hi.raw
+
+alterparam high=0
+alterparam pin_dbm=-16
+reset
+tran 1n 1.24u 1.235u
+write headroom_p1db_lo.raw
 .endc
 .end

@@ -31,7 +31,7 @@ set strict_errorhandling
 * one transient per available input power, last 10 ns kept
 setplot const
 let point = 1
-foreach power -34 -31 -28 -25 -22 -20 -18 -16 -14 -12
+foreach power -40 -37 -34 -31 -28 -25 -22 -20 -18 -16 -14 -12
   set index = "$&point"
   alterparam pin_dbm=$power
   reset

@@ -43,8 +43,8 @@ xcvbf vbf vss cap_cmim w=30u l=30u
 * An off steering device in low gain has its gate at VL and its drain on
 * tank 3, which swings 0.11 V at -22 dBm. VL must stay above 0.32 of VDD
 * to hold that under 1.2 V at 1.575 V.
-xrl1 vdd vl vss rppd w=0.5u l=39u
-xrl2 vl vss vss rppd w=0.5u l=20u
+xrl1 vdd vl vss rppd w=0.5u l=36.7u
+xrl2 vl vss vss rppd w=0.5u l=22.3u
 xcvl vl vss cap_cmim w=30u l=30u
 
 .ends bias

@@ -30,10 +30,10 @@ xm6_4d vdd range_b q5c vss sg13_lv_nmos w=20u l=0.13u ng=4
 * range inverters between VDD and VL
 * Gates swing from VL to VDD so that no thin-oxide device sees more than
 * 1.2 V. Thick-oxide devices still switch with the 0.94 V left at ss_cold.
-xmi1p range_b hi vdd vdd sg13_hv_pmos w=16u l=0.45u ng=2
-xmi1n range_b hi vl vss sg13_hv_nmos w=8u l=0.45u ng=2
-xmi2p range range_b vdd vdd sg13_hv_pmos w=16u l=0.45u ng=2
-xmi2n range range_b vl vss sg13_hv_nmos w=8u l=0.45u ng=2
+xmi1p range_b hi vdd vdd sg13_hv_pmos w=48u l=0.45u ng=8
+xmi1n range_b hi vl vss sg13_hv_nmos w=24u l=0.45u ng=4
+xmi2p range range_b vdd vdd sg13_hv_pmos w=48u l=0.45u ng=8
+xmi2n range range_b vl vss sg13_hv_nmos w=24u l=0.45u ng=4
 
 * steering gate decoupling, 1 pF
 * The inverters leave kilohm gates, which follow the sources through Cgs

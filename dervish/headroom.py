@@ -256,7 +256,7 @@ def _vth_pair(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dervish.headroom", description=__doc__)
-    parser.add_argument("directory", nargs="?", help="folder that holds headroom_hi.raw and headroom_lo.raw")
+    parser.add_argument("directory", nargs="?", help="folder that holds headroom_NAME.raw for every range")
     parser.add_argument("--signoff", action="store_true", help="read the raw files from $SIGNOFF_DIR")
     parser.add_argument("--deck", required=True, help="headroom testbench deck, for the netlist")
     parser.add_argument("--top", default="xdut", help="instance of the LNA in the deck (default xdut)")
@@ -265,6 +265,8 @@ def main(argv=None):
                         help="threshold estimate MODEL=VOLTS for devices whose vth the deck does not save")
     parser.add_argument("--triode", action="append", default=[],
                         help="glob of further devices meant to run in triode, such as closed switches")
+    parser.add_argument("--ranges", nargs="+", default=list(RANGES),
+                        help="names of the transients to read, headroom_NAME.raw each (default hi lo)")
     parser.add_argument("--print-saves", action="store_true", help="print the .save statement the deck needs")
     args = parser.parse_args(argv)
 
@@ -286,7 +288,9 @@ def main(argv=None):
             parser.error("give DIR or --signoff")
 
         lines = []
-        for name in RANGES:
+        for name in args.ranges:
+            if not name.replace("_", "").isalnum():
+                raise HeadroomError(f"{name!r} is not a range name")
             path = folder / f"headroom_{name}.raw"
             plot = read_plot(path, "transient")
             try:

@@ -266,3 +266,18 @@ def test_ngspice_node_names(tmp_path, capsys):
     values = figures(out)
     assert 0.5 < values["vce_min_hi_v"] < 1.5
     assert 0.6 == pytest.approx(values["lv_stress_max_hi_v"], abs=0.5)
+
+
+def test_more_ranges_need_every_file(tmp_path, deck, capsys):
+    write_raw(tmp_path / "headroom_hi.raw", bench_voltages())
+    write_raw(tmp_path / "headroom_lo.raw", bench_voltages())
+    write_raw(tmp_path / "headroom_p1db_lo.raw", bench_voltages(True))
+
+    code, out, err = run(capsys, tmp_path, "--deck", deck, "--ranges", "hi", "p1db_lo")
+    assert code == 0, err
+    values = figures(out)
+    assert "lv_stress_max_p1db_lo_v" in values and "vce_min_lo_v" not in values
+
+    code, out, err = run(capsys, tmp_path, "--deck", deck, "--ranges", "hi", "p1db_hi")
+    assert code == 1
+    assert "headroom_p1db_hi.raw" in err
