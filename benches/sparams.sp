@@ -30,10 +30,10 @@ foreach step 1 2
   end
   sp lin 781 0.5e9 20e9
   write sp_{$range}.raw frequency s_1_1 s_1_2 s_2_1 s_2_2
-  let ic1 = 1e3*(@q.xdut.xcore.xin.xq1_1.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_2.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_3.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_4.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_5.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_6.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_7.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_8.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_9.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_10.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_11.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_12.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_13.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_14.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_15.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_16.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_17.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_18.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_19.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_20.qnpn13g2[ic])/20
-  let ic3 = 1e3*(@q.xdut.xcore.xgain.xq3_1.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq3_2.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq3_3.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq3_4.qnpn13g2[ic])/4
-  let ic5 = 1e3*(@q.xdut.xcore.xsw.xq5_1.qnpn13g2[ic] + @q.xdut.xcore.xsw.xq5_2.qnpn13g2[ic] + @q.xdut.xcore.xsw.xq5_3.qnpn13g2[ic] + @q.xdut.xcore.xsw.xq5_4.qnpn13g2[ic])/4
-  let ic7 = 1e3*@q.xdut.xcore.xbuf.xq7.qnpn13g2[ic]
+  let ic1 = 1e3*(@r.xdut.xle.rs[i] + @r.xdut.xle.rp[i])/20
+  let ic3 = 1e3*(@r.xdut.xle3.rs[i] + @r.xdut.xle3.rp[i])/4
+  let ic5 = 1e3*(@r.xdut.xle5.rs[i] + @r.xdut.xle5.rp[i])/4
+  let ic7 = 1e3*@q.xdut.xcore.xbuf_xq7.qnpn13g2[ic]
   echo "ic_q1_{$range}_ma = $&ic1"
   echo "ic_q3_{$range}_ma = $&ic3"
   echo "ic_q5_{$range}_ma = $&ic5"
@@ -58,10 +58,10 @@ foreach step 1 2
     end
     sp lin 41 $low $high
     write mu_{$range}_{$index}.raw frequency s_1_1 s_1_2 s_2_1 s_2_2
-    let ic1 = 1e3*(@q.xdut.xcore.xin.xq1_1.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_2.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_3.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_4.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_5.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_6.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_7.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_8.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_9.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_10.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_11.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_12.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_13.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_14.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_15.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_16.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_17.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_18.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_19.qnpn13g2[ic] + @q.xdut.xcore.xin.xq1_20.qnpn13g2[ic])/20
-    let ic3 = 1e3*(@q.xdut.xcore.xgain.xq3_1.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq3_2.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq3_3.qnpn13g2[ic] + @q.xdut.xcore.xgain.xq3_4.qnpn13g2[ic])/4
-    let ic5 = 1e3*(@q.xdut.xcore.xsw.xq5_1.qnpn13g2[ic] + @q.xdut.xcore.xsw.xq5_2.qnpn13g2[ic] + @q.xdut.xcore.xsw.xq5_3.qnpn13g2[ic] + @q.xdut.xcore.xsw.xq5_4.qnpn13g2[ic])/4
-    let ic7 = 1e3*@q.xdut.xcore.xbuf.xq7.qnpn13g2[ic]
+    let ic1 = 1e3*@r.xdut.xle.rs[i]/20
+    let ic3 = 1e3*@r.xdut.xle3.rs[i]/4
+    let ic5 = 1e3*@r.xdut.xle5.rs[i]/4
+    let ic7 = 1e3*@q.xdut.xcore.xbuf_xq7.qnpn13g2[ic]
     echo "ic_q1_{$range}_oct{$index}_ma = $&ic1"
     echo "ic_q3_{$range}_oct{$index}_ma = $&ic3"
     echo "ic_q5_{$range}_oct{$index}_ma = $&ic5"

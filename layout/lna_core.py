@@ -906,6 +906,20 @@ for k in range(int(XMAX / 6)):
     if all(abs(centre - edge.position) > 3 for edge in vss_edges) and all(abs(centre - x) > 1.5 for x in vss.taps):
         ptap(centre - 0.5, 1.5)
 
+# sizes that have drifted from the circuit files
+BLOCKS = {"input_stage": "xin/", "gain_stage": "xgain/", "switched_stage": "xsw/", "buffer": "xbuf/", "bias": "xbias/", "lna_core": ""}
+circuits = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits")
+for block, prefix in BLOCKS.items():
+    with open(os.path.join(circuits, block + ".sp")) as file:
+        for line in file:
+            words = line.split()
+            path = prefix + words[0] if words else ""
+            if path not in SIZES:
+                continue
+            given = {key: float(value.rstrip("u")) for key, value in (word.split("=") for word in words if "=" in word)}
+            if any(given.get(key) != value for key, value in SIZES[path].items()):
+                print(f"lna_core.py: {path} is {' '.join(words[-3:])} in {block}.sp, drawn as {SIZES[path]}", file=sys.stderr)
+
 # finish
 for bus in TRUNKS:
     bus.draw()
