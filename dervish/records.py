@@ -34,9 +34,12 @@ class Figure:
     worst_is: str = "low"
     short: str = ""
 
-    @property
-    def key(self):
-        return f"{self.rows_of or self.bench}.{self.name}"
+    def limit(self, limits):
+        """The bar of the bench's own row, else of the row that rows_of names."""
+        own = limits.get(f"{self.bench}.{self.name}")
+        if own is None and self.rows_of:
+            return limits.get(f"{self.rows_of}.{self.name}")
+        return own
 
 
 @dataclass
@@ -96,8 +99,8 @@ MC_FIGURES = [
     Figure("sparams", "gain_step_db", "Gain step at 4 GHz", "dB", short="Step"),
 ]
 
-# The package bench prints the figures of the sparams post and has no rows of
-# its own, so it is judged by the sparams rows of the same figure.
+# The package bench prints the figures of the sparams post. Where it has no row
+# of its own, a figure is judged by the sparams row of the same figure.
 PACKAGE_FIGURES = [
     Figure("package", "mu_hi_min", "mu least, high gain", "", "mu_hi_min_ghz", "sparams"),
     Figure("package", "mu_lo_min", "mu least, low gain", "", "mu_lo_min_ghz", "sparams"),
@@ -241,7 +244,7 @@ def failures(points, figures, limits):
         lines += [f"{point.label}: {problem}" for problem in point.problems]
         for figure in figures:
             value = point.values.get((figure.bench, figure.name))
-            limit = limits.get(figure.key)
+            limit = figure.limit(limits)
             if missed(value, limit):
                 lines.append(f"{point.label}: {figure.label} is "
                              f"{f'{figure_number(figure, value)} {figure.unit}'.rstrip()} "
@@ -334,7 +337,7 @@ def failure_section(lines, clean):
 def worst_rows(points, figures, limits):
     rows = []
     for figure in figures:
-        limit = limits.get(figure.key)
+        limit = figure.limit(limits)
         entries = [(point, point.values.get((figure.bench, figure.name))) for point in points]
         pick = worst(entries, limit, figure.worst_is)
         absent = sum(value is None for _, value in entries)
@@ -529,9 +532,14 @@ def package_record(arguments):
     vss_rf_leads = [spice_number(text) for text in arguments.lvss_rf.split(",")]
     points = package_points(spec, vss_leads, vss_rf_leads)
 
+    borrowed = [f"``{figure.name}``" for figure in PACKAGE_FIGURES
+                if f"{figure.bench}.{figure.name}" not in limits]
     summary = (f"The package bench ran at {arguments.corner} for every pair of VSS and VSS_RF "
                "lead inductance below, with the VDD lead and the lead resistances as in the "
-               "bench. Its figures are judged by the sparams rows of the same figure.")
+               "bench.")
+    if borrowed:
+        summary += (" Figures without a package row (" + ", ".join(borrowed) + ") are judged "
+                    "by the sparams row of the same figure.")
     text = [preamble(f"Package leads at {arguments.corner}", "package", arguments, summary)]
 
     text += ["Worst cases", "-----------", "",

@@ -150,3 +150,12 @@ def test_a_circuit_changed_during_the_runs_is_named(run_module, tmp_path):
     text = output.read_text()
     assert "that of commit 0000000, with uncommitted changes to circuits/lna.sp." in text
     assert "It changed while the benches ran" in text
+
+
+def test_package_rows_come_before_the_sparams_rows(run_module, tmp_path):
+    result, output = run_records(run_module, "package", "package", tmp_path, "--config",
+                                 CASES / "crossings.toml", "--lvss", "0,0.1n", "--lvss-rf", "0")
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    assert re.search(r"at most -7 +-7\.50 +lvss 0\.1 nH, lvss_rf 0 nH +met", text)
+    assert "(``mu_hi_min``, ``mu_lo_min``, ``s21_hi_min_db``) are judged by the sparams row" in text

@@ -70,3 +70,8 @@ name = "power"
 figure = "function.power_hi_mw"
 max = 26
 corners = ["tt"]
+
+[[spec]]
+name = "package_s11_hi"
+figure = "package.s11_hi_max_db"
+max = -7
