@@ -6,7 +6,7 @@
 xqw1 iref iref vss vss npn13G2 Nx=1
 
 * Widlar cell, 8:1 emitter ratio
-* VT ln(8 x 100 uA / I) across 186 ohm gives 200 uA at 27 C, rising with
+* VT ln(8 x 100 uA / I) across 186 ohm gives 205 uA at 27 C, rising with
 * absolute temperature.
 xqw2 nw iref ew vss npn13G2 Nx=8
 xrw ew vss vss rppd w=4u l=2.6u
@@ -20,14 +20,18 @@ xmp5 vb5 nw vdd vdd sg13_lv_pmos w=17.5u l=0.5u ng=4
 xmpf vbf nw vdd vdd sg13_lv_pmos w=12.5u l=0.5u ng=4
 xcnw nw vdd cap_cmim w=20u l=20u
 
-* Q1 replica, one of Q1's 20 devices at 300 uA
+* Q1 replica, one of Q1's 20 devices at 295 uA
 * Its base resistor is 20 times Q1's feed resistor, so the base-current
-* drops match and cancel over beta and temperature.
+* drops match and cancel over beta and temperature. Its emitter resistor
+* is 20 times Le's DC resistance (8.5 ohm for 0.43 ohm).
 xqr1 vb1 br1 er1 vss npn13G2 Nx=10
 xrr1 vb1 br1 vss rppd w=0.5u l=157u
 xre1 er1 vss vss rppd w=23.5u l=0.5u
 
 * Q3 and Q5 replicas, Nx=1 against 20 units
+* Emitter resistors are 20 times the coils' DC resistance (85.7 ohm for
+* Le3's 4.28 ohm, 61 ohm for Le5's 3.06 ohm). Without them the coils'
+* drop took 24 % off Q3's current at tt and 34 % at ff_cold.
 xqr3 vb3 br3 er3 vss npn13G2 Nx=1
 xrr3 vb3 br3 vss rppd w=0.5u l=81u
 xre3 er3 vss vss rppd w=3u l=0.72u
@@ -39,10 +43,10 @@ xre5 er5 vss vss rppd w=4u l=0.805u
 xmnf vbf vbf vss vss sg13_lv_nmos w=6u l=0.5u ng=1
 xcvbf vbf vss cap_cmim w=30u l=30u
 
-* VL at 0.34 of VDD, 20 and 10.3 kOhm
+* VL at 0.38 of VDD, 19.2 and 11.7 kOhm
 * An off steering device in low gain has its gate at VL and its drain on
-* tank 3, which swings 0.11 V at -22 dBm. VL must stay above 0.32 of VDD
-* to hold that under 1.2 V at 1.575 V.
+* tank 3. At the low-gain input P1dB at ff_cold its gate-drain voltage
+* reaches 1.18 V. A higher VL stalls the range inverters at ss_cold.
 xrl1 vdd vl vss rppd w=0.5u l=36.7u
 xrl2 vl vss vss rppd w=0.5u l=22.3u
 xcvl vl vss cap_cmim w=30u l=30u

@@ -18,9 +18,9 @@ xq3_4 q3c b3 e3 vss npn13G2 Nx=5
 
 * M4 common gate, gate on VDD
 * An npn cascode would leave Q3 under 0.4 V at ss_cold, so a thin-oxide
-* device holds Q3's collector one VGS below VDD. At 27 uA/um (gm/ID near
-* 10) that VGS leaves Q3 0.4 V at the -22 dBm peak at ss_cold, where
-* 80 uA/um left it 0.21 V.
+* device holds Q3's collector one VGS below VDD. At 16 uA/um (gm/ID near
+* 11) that VGS leaves Q3 0.42 V at the -22 dBm peak at ss_cold, where
+* 27 uA/um left it 0.38 V.
 xm4 c2 vdd q3c vss sg13_lv_nmos w=200u l=0.13u ng=40
 
 * tank 2, 100 ohm damping

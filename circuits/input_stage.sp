@@ -2,7 +2,7 @@
 
 .subckt input_stage rf_in lg_a b1 e1 c1 vdd vb1 vss vss_rf
 
-* series match capacitor, 2 pF
+* series match capacitor, 5.4 pF
 * With Lm at the pad it makes the second resonance of the match, and it
 * blocks DC because Lm grounds the pad.
 xcin rf_in lg_a cap_cmim w=60u l=60u
@@ -13,10 +13,10 @@ xcin rf_in lg_a cap_cmim w=60u l=60u
 xrb1 vb1 b1 vss rppd w=0.5u l=7.6u
 xcvb1 vb1 vss_rf cap_cmim w=30u l=30u
 
-* Q1, 20 x Nx=10 at 0.3 mA (30 uA per emitter unit)
-* The table gives fT = 37 GHz and Cpi = 48 fF per device here, so the
-* array's own capacitance (about 1 pF) sets fT_eff near 35 GHz with no
-* outside base-emitter capacitor. rb/20 is 0.6 ohm.
+* Q1, 20 x Nx=10 at 0.29 mA (29 uA per emitter unit)
+* The table gives fT = 35 GHz and Cpi = 48 fF per device here, so the
+* array's own capacitance (about 1 pF) sets fT_eff with no outside
+* base-emitter capacitor. rb/20 is 0.6 ohm.
 xq1_1 q1c b1 e1 vss npn13G2 Nx=10
 xq1_2 q1c b1 e1 vss npn13G2 Nx=10
 xq1_3 q1c b1 e1 vss npn13G2 Nx=10
@@ -38,7 +38,7 @@ xq1_18 q1c b1 e1 vss npn13G2 Nx=10
 xq1_19 q1c b1 e1 vss npn13G2 Nx=10
 xq1_20 q1c b1 e1 vss npn13G2 Nx=10
 
-* Q2 cascode, 3 x Nx=10 at 2 mA (fT 156 GHz)
+* Q2 cascode, 3 x Nx=10 at 1.96 mA (fT 155 GHz)
 * Q1's Cmu makes its collector node about 7 ohm at 4 GHz, so the cascode's
 * own rb and re noise reaches the output. Three devices cut it by three.
 xq2_1 c1 b2 q1c vss npn13G2 Nx=10
@@ -49,11 +49,11 @@ xq2_3 c1 b2 q1c vss npn13G2 Nx=10
 xrb2 vdd b2 vss rppd w=0.5u l=3.8u
 xcb2 b2 vss_rf cap_cmim w=55u l=55u
 
-* tank 1, 187 ohm damping and 0.15 pF trim
+* tank 1, 142 ohm damping and 0.15 pF trim
 xr1 c1 vdd vss rppd w=8u l=4.1u
 xct1 c1 vss cap_cmim w=10u l=10u
 
-* local supply plate at L1, 2 pF to VSS_RF through 9.7 ohm
+* local supply plate at L1, 2 pF to VSS_RF through 11.8 ohm
 * Stage 1 closes its RF loop here, so its signal current does not leave
 * through one ground lead and come back through the other. Undamped, the
 * plate rang with the VSS lead near 8 GHz and mu fell to -2.2.

@@ -9,13 +9,13 @@ xcc2 c2 b5 cap_cmim w=20u l=20u
 xrb5 vb5 b5 vss rppd w=0.5u l=3.8u
 xcvb5 vb5 vss cap_cmim w=30u l=30u
 
-* Q5, 4 x Nx=5 at 0.875 mA (fT 143 GHz)
+* Q5, 4 x Nx=5 at 0.9 mA (fT 145 GHz)
 xq5_1 q5c b5 e5 vss npn13G2 Nx=5
 xq5_2 q5c b5 e5 vss npn13G2 Nx=5
 xq5_3 q5c b5 e5 vss npn13G2 Nx=5
 xq5_4 q5c b5 e5 vss npn13G2 Nx=5
 
-* steering units, 20 um each at 0.875 mA (44 uA/um, gm/ID near 8)
+* steering units, 20 um each at 0.9 mA (45 uA/um, gm/ID near 8)
 * Wide enough that their sources hold Q5 above 0.4 V at ss_cold.
 * Unit 1 always feeds the tank. Units 2 to 4 feed it in high gain and
 * dump into VDD in low gain, so the step is 20 log10(4) by device ratio.
@@ -29,7 +29,10 @@ xm6_4d vdd range_b q5c vss sg13_lv_nmos w=20u l=0.13u ng=4
 
 * range inverters between VDD and VL
 * Gates swing from VL to VDD so that no thin-oxide device sees more than
-* 1.2 V. Thick-oxide devices still switch with the 0.94 V left at ss_cold.
+* 1.2 V. At ss_cold only 0.88 V is left, so the thick-oxide NMOS works
+* near threshold and the gates take about 100 ns to settle after
+* power-up; the devices are three times the width that switched at VL
+* = 0.34 VDD.
 xmi1p range_b hi vdd vdd sg13_hv_pmos w=48u l=0.45u ng=8
 xmi1n range_b hi vl vss sg13_hv_nmos w=24u l=0.45u ng=4
 xmi2p range range_b vdd vdd sg13_hv_pmos w=48u l=0.45u ng=8
