@@ -30,9 +30,9 @@ foreach step 1 2
   end
   sp lin 781 0.5e9 20e9
   write sp_{$range}.raw frequency s_1_1 s_1_2 s_2_1 s_2_2
-  let ic1 = 1e3*(@r.xdut.xle.rs[i] + @r.xdut.xle.rp[i])/20
-  let ic3 = 1e3*(@r.xdut.xle3.rs[i] + @r.xdut.xle3.rp[i])/4
-  let ic5 = 1e3*(@r.xdut.xle5.rs[i] + @r.xdut.xle5.rp[i])/4
+  let ic1 = 1e3*(@q.xdut.xcore.x196.qnpn13g2[ic] + @q.xdut.xcore.x197.qnpn13g2[ic] + @q.xdut.xcore.x198.qnpn13g2[ic] + @q.xdut.xcore.x199.qnpn13g2[ic] + @q.xdut.xcore.x200.qnpn13g2[ic] + @q.xdut.xcore.x201.qnpn13g2[ic] + @q.xdut.xcore.x202.qnpn13g2[ic] + @q.xdut.xcore.x203.qnpn13g2[ic] + @q.xdut.xcore.x204.qnpn13g2[ic] + @q.xdut.xcore.x205.qnpn13g2[ic] + @q.xdut.xcore.x206.qnpn13g2[ic] + @q.xdut.xcore.x207.qnpn13g2[ic] + @q.xdut.xcore.x208.qnpn13g2[ic] + @q.xdut.xcore.x209.qnpn13g2[ic] + @q.xdut.xcore.x210.qnpn13g2[ic] + @q.xdut.xcore.x211.qnpn13g2[ic] + @q.xdut.xcore.x212.qnpn13g2[ic] + @q.xdut.xcore.x213.qnpn13g2[ic] + @q.xdut.xcore.x214.qnpn13g2[ic] + @q.xdut.xcore.x215.qnpn13g2[ic])/20
+  let ic3 = 1e3*(@q.xdut.xcore.x192.qnpn13g2[ic] + @q.xdut.xcore.x193.qnpn13g2[ic] + @q.xdut.xcore.x194.qnpn13g2[ic] + @q.xdut.xcore.x195.qnpn13g2[ic])/4
+  let ic5 = 1e3*(@q.xdut.xcore.x217.qnpn13g2[ic] + @q.xdut.xcore.x218.qnpn13g2[ic] + @q.xdut.xcore.x219.qnpn13g2[ic] + @q.xdut.xcore.x220.qnpn13g2[ic])/4
   let ic7 = 1e3*@q.xdut.xcore.xbuf_xq7.qnpn13g2[ic]
   echo "ic_q1_{$range}_ma = $&ic1"
   echo "ic_q3_{$range}_ma = $&ic3"
@@ -58,9 +58,9 @@ foreach step 1 2
     end
     sp lin 41 $low $high
     write mu_{$range}_{$index}.raw frequency s_1_1 s_1_2 s_2_1 s_2_2
-    let ic1 = 1e3*@r.xdut.xle.rs[i]/20
-    let ic3 = 1e3*@r.xdut.xle3.rs[i]/4
-    let ic5 = 1e3*@r.xdut.xle5.rs[i]/4
+    let ic1 = 1e3*(@q.xdut.xcore.x196.qnpn13g2[ic] + @q.xdut.xcore.x197.qnpn13g2[ic] + @q.xdut.xcore.x198.qnpn13g2[ic] + @q.xdut.xcore.x199.qnpn13g2[ic] + @q.xdut.xcore.x200.qnpn13g2[ic] + @q.xdut.xcore.x201.qnpn13g2[ic] + @q.xdut.xcore.x202.qnpn13g2[ic] + @q.xdut.xcore.x203.qnpn13g2[ic] + @q.xdut.xcore.x204.qnpn13g2[ic] + @q.xdut.xcore.x205.qnpn13g2[ic] + @q.xdut.xcore.x206.qnpn13g2[ic] + @q.xdut.xcore.x207.qnpn13g2[ic] + @q.xdut.xcore.x208.qnpn13g2[ic] + @q.xdut.xcore.x209.qnpn13g2[ic] + @q.xdut.xcore.x210.qnpn13g2[ic] + @q.xdut.xcore.x211.qnpn13g2[ic] + @q.xdut.xcore.x212.qnpn13g2[ic] + @q.xdut.xcore.x213.qnpn13g2[ic] + @q.xdut.xcore.x214.qnpn13g2[ic] + @q.xdut.xcore.x215.qnpn13g2[ic])/20
+    let ic3 = 1e3*(@q.xdut.xcore.x192.qnpn13g2[ic] + @q.xdut.xcore.x193.qnpn13g2[ic] + @q.xdut.xcore.x194.qnpn13g2[ic] + @q.xdut.xcore.x195.qnpn13g2[ic])/4
+    let ic5 = 1e3*(@q.xdut.xcore.x217.qnpn13g2[ic] + @q.xdut.xcore.x218.qnpn13g2[ic] + @q.xdut.xcore.x219.qnpn13g2[ic] + @q.xdut.xcore.x220.qnpn13g2[ic])/4
     let ic7 = 1e3*@q.xdut.xcore.xbuf_xq7.qnpn13g2[ic]
     echo "ic_q1_{$range}_oct{$index}_ma = $&ic1"
     echo "ic_q3_{$range}_oct{$index}_ma = $&ic3"
