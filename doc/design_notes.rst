@@ -98,3 +98,69 @@ tone in low gain) found four faults.
 High gain is read with a -34 dBm tone, which gives the output that low
 gain gives at -22 dBm. These figures are rows of our own configuration at
 ss_cold and ff_cold.
+
+Ground ports named gnd
+----------------------
+
+Every block's ground port was named ``gnd``, which ngspice reads as node 0
+even as a subcircuit port, so nothing could be put between a block and
+the testbench ground and the first package runs measured an ideal ground.
+The ports are now ``vss``, and the input stage has its own pin,
+``vss_rf``, for Le, Lm, Q1's base-feed decoupling, Q2's base decoupling
+and a local plate at L1's supply end.
+
+Local plate rang with the VSS lead
+----------------------------------
+
+The first package run (VSS_RF through 0.05 nH, VSS through 0.2 nH, VDD
+through 1 nH) read mu -2.24 at 8 GHz at tt, with S11 above 0 dB and S12
+at -28 dB. The 2 pF plate from VDD to VSS_RF and the on-chip decoupling
+put the VSS lead in series with 2 pF, which resonates at 7.96 GHz. With
+the plate removed mu was 1.46, but then stage 1's RF loop closes through
+both leads. The plate now has an 11.8 ohm rppd in series, near the
+10 ohm characteristic impedance of the pair, and mu on the package is
+1.32 at ff_cold.
+
+S11 through the package at ff_cold
+----------------------------------
+
+With the package, S11 at 3.1 GHz read -7.3 dB at ff_cold while the ideal
+ground gave -9.1 dB, and at ss_hot the ideal ground was the worse one at
+4.9 GHz. The input's real part moves by a factor of about 1.7 between
+ff_cold and ss_hot, because Q1's current is far from PTAT once the res
+corner is counted (0.27 mA at ff_cold against 0.30 mA at ss_hot), and
+the 0.05 nH VSS_RF lead adds to Le. A grid of Le, Lg, Lm and C_in over
+both benches at ff_cold and ss_hot settled on a larger series capacitor
+(2 to 5.4 pF), Lm 6.5 nH, Lg 1.25 nH and Le 0.36 nH, which gives -9.6 dB
+on the package and -10.0 dB on the ideal ground at the worst corners. A
+Widlar cell with a 40:1 ratio for a steeper PTAT current gained only
+0.2 dB and was not kept.
+
+Bias replicas without the coils' resistance
+-------------------------------------------
+
+The replicas had no emitter resistor, so the emitter coils' DC drop took
+24 % off Q3's current at tt and 34 % at ff_cold. Each replica now has an
+rppd of 20 times its coil's DC resistance, and the sparams testbench
+prints each array's mean collector current: 0.295, 0.806 and 0.901 mA
+for Q1, Q3 and Q5 at tt.
+
+Q3 saturated at ss_cold after the bias fix
+------------------------------------------
+
+With Q3 back at its design current, its least VCE at the -22 dBm peak in
+low gain fell to 0.377 V at ss_cold, because M4's larger VGS pulls Q3's
+collector down. M4 went from 120 to 200 um (16 uA/um), which gives
+0.42 V.
+
+Range inverters stalled at VL = 0.40 VDD
+----------------------------------------
+
+Raising VL to cut thin-oxide stress leaves the range inverters' thick-oxide
+NMOS only 0.86 V at ss_cold. At 0.40 of VDD the first inverter never
+pulled its output to VL, and the dump devices sat 0.13 V below threshold.
+At 0.38 of VDD with NMOS 24 um and PMOS 48 um wide, the steering gates
+settle to within 7 mV of VL 100 ns after power-up at ss_cold, so the
+headroom testbench starts its tone 200 ns after the ramp. At -17 dBm in
+low gain (the input P1dB at ff_cold, rounded up) the worst thin-oxide
+voltage is 1.18 V.
