@@ -133,7 +133,7 @@ def take_figures(point, folder, figures):
     """Fill point.values from folder/post.log, and note every figure that is absent or unreadable."""
     log = Path(folder) / "post.log"
     if not log.is_file():
-        point.problems.append(f"no post.log in {folder}")
+        point.problems.append(f"no post.log in {folder}{first_error(Path(folder) / 'run.log')}")
         return
     printed = read_figures(log)
     for figure in figures:
@@ -149,6 +149,17 @@ def take_figures(point, folder, figures):
                 point.problems.append(f"{figure.bench} printed {name} = {printed[name]!r}")
                 continue
             point.values[(figure.bench, name)] = value
+
+
+def first_error(log):
+    """The first error line of an ngspice log, shortened, for a run that left no figures."""
+    if not log.is_file():
+        return ", and no run.log"
+    for line in log.read_text(errors="replace").splitlines():
+        if "error" in line.lower():
+            line = line.strip()
+            return f" (run.log: {line[:100]}{'...' if len(line) > 100 else ''})"
+    return ""
 
 
 def read_deck(path):
