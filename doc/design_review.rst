@@ -120,3 +120,76 @@ the row or run that now covers it. Rows named ``spec:...`` are rows of
        fail when the transistor sweep compresses by more than 1 dB at
        -22 dBm.
      - signoff/pending, row model
+   * - D1
+     - Every ground port was named ``gnd``, which ngspice reads as node 0,
+       so no package could reach the blocks. With the ports renamed and
+       one shared ground lead, mu fell to -0.24 near 1 GHz at tt.
+     - fatal
+     - Ground ports are ``vss``. The input stage has its own pin VSS_RF
+       for Le, Lm, Q1's base-feed decoupling, Q2's base decoupling and a
+       local plate at L1's supply end. The plate rang with the VSS lead
+       at 8 GHz (mu -2.24) until an 11.8 ohm rppd was put in series with
+       it, and the match was retuned for the package (design notes).
+     - spec:package_mu_hi, spec:package_mu_lo, spec:package_s11_hi and
+       spec:package_s21_hi at every corner; ``make package`` records mu
+       and S11 against both ground leads (doc/records/package.rst)
+   * - D2
+     - The bias replicas left out the emitter coils' DC resistance, so
+       Q3 ran 24 % and Q5 19 % under their design currents at tt.
+     - serious
+     - Each replica has an emitter rppd of 20 times its coil's DC
+       resistance. The sparams testbench prints the mean collector
+       current of each array over all its devices.
+     - the printed currents at every corner (ic_q1, ic_q3, ic_q5);
+       spec:octave_bias
+   * - D3
+     - Several device comments disagreed with the kit or the run by more
+       than 10 %.
+     - minor
+     - Every comment was rewritten from the tables and the tt operating
+       point after D2's fix.
+     - reading at review against the sparams testbench's printed
+       currents
+   * - D4
+     - Thin-oxide stress was read only at -22 dBm, while the off steering
+       devices reach 1.22 V near the low-gain input P1dB at ff_cold.
+     - serious
+     - VL is 0.38 of VDD, with range inverters three times wider so that
+       they still switch at ss_cold (100 ns to settle after power-up).
+       The stress rows are read at each range's input P1dB at ff_cold
+       from a transistor sweep, rounded up: -27 dBm in high gain and
+       -17 dBm in low gain.
+     - spec:stress_hi and spec:stress_lo at ss_cold and ff_cold;
+       ``make p1db`` records in doc/records
+   * - D5
+     - The buffer's base stopper was 0.4 um long, under rppd's 0.5 um
+       minimum.
+     - serious
+     - It is now 6 um by 0.7 um (42 ohm).
+     - the drawn core's DRC and LVS (signoff/lna_core.toml)
+   * - D6
+     - The thinnest schematic margins were S11 and NF, where the drawn
+       core's wiring capacitance bites.
+     - note
+     - The drawn core's extracted netlist replaces the estimated wire
+       loads, and every binding row is judged on it.
+     - every row of signoff/dervish_rx.toml on the extracted core
+   * - E1
+     - One Le cannot serve both the ideal ground and a package that adds
+       0.2 nH to stage 1's ground.
+     - serious
+     - VSS_RF has its own short lead (0.05 nH), and the match was tuned
+       over both benches at ff_cold and ss_hot.
+     - spec:s11_hi, spec:s11_lo and spec:package_s11_hi at every corner
+   * - E2
+     - Two grounds that both tap the substrate are one net to LVS.
+     - serious
+     - VSS_RF is metal only. Every substrate pin and tap is on VSS.
+     - the drawn core's LVS; the layout fault with a tap on VSS_RF
+   * - E3
+     - Stage 1's RF current looped through both ground leads when its
+       supply decoupling returned to VSS.
+     - serious
+     - Q2's base decoupling and the damped local plate at L1 return to
+       VSS_RF.
+     - spec:package_mu_hi and spec:package_mu_lo at every corner
