@@ -408,7 +408,8 @@ def corner_points(spec, crossings, corners):
                 point.problems.append(f"{bench} deck has vdd {deck['params'].get('vdd')}")
             if bench == CORNER_FIGURES[0].bench:
                 point.deck = deck
-            take_figures(point, folder, [f for f in CORNER_FIGURES if f.bench == bench])
+            take_figures(point, folder,
+                         [figure for figure in CORNER_FIGURES if figure.bench == bench])
         points.append(point)
     return points
 
