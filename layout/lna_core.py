@@ -109,13 +109,12 @@ def label(text, x, y, level):
     top.shapes(layout.layer(number, 25)).insert(db.DText(text, x, y))
 
 
-def place(pcell, params, x, y, rotation=0):
-    cell = layout.create_cell(pcell, "SG13_dev", {key: value for key, value in params.items()})
+def place(pcell, params, x, y):
+    cell = layout.create_cell(pcell, "SG13_dev", params)
     if cell is None:
         raise RuntimeError(f"SG13_dev has no PCell {pcell}")
-    trans = db.DCplxTrans(1, rotation, False, x, y)
-    top.insert(db.DCellInstArray(cell.cell_index(), trans))
-    return cell, trans
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+    return cell
 
 
 def um(value):
@@ -338,35 +337,18 @@ def on_bar(bar, fraction):
     return (snap(x0 + 0.25 + (x1 - x0 - 0.5) * fraction), y, M1)
 
 
-def rppd(path, x, y, across=False):
-    """rppd with its first contact at (x, y) side; across turns it to run left to right."""
+def rppd(path, x, y):
+    """rppd with its body's lower-left corner at (x, y); returns the centres of its lower and upper contacts."""
     size = SIZES[path]
     w, length = size["w"], size["l"]
-    if across:
-        place("rppd", {"w": um(w), "l": um(length)}, x + length, y, 90)
-        # after the turn the body spans x .. x + l, y - w .. y
-        ends = [(x + length + 0.28, y - w / 2, M1), (x - 0.28, y - w / 2, M1)]
-    else:
-        place("rppd", {"w": um(w), "l": um(length)}, x, y)
-        ends = [(x + w / 2, y - 0.28, M1), (x + w / 2, y + length + 0.28, M1)]
-    return ends
-
-
-def rppd_contact(end, size, across):
-    """Via pads along a resistor's contact: several cuts on a wide one."""
-    cuts = max(1, min(8, int((size - 0.3) / 0.41)))
-    x, y, level = end
-    if across:
-        via(x, y, M1, M3, rows=cuts)
-    else:
-        via(x, y, M1, M3, columns=cuts)
-    return (x, y, M3)
+    place("rppd", {"w": um(w), "l": um(length)}, x, y)
+    return (x + w / 2, y - 0.28, M1), (x + w / 2, y + length + 0.28, M1)
 
 
 def cmim(path, x, y):
     """cmim with its MIM's lower-left corner at (x, y); returns the top plate's TopMetal1 box and the size."""
     size = SIZES[path]
-    cell, _ = place("cmim", {"w": um(size["w"]), "l": um(size["l"])}, x, y)
+    cell = place("cmim", {"w": um(size["w"]), "l": um(size["l"])}, x, y)
     plate = cell.dbbox_per_layer(layout.layer(*LAYER["TopMetal1"]))
     return dict(x=x, y=y, w=size["w"], l=size["l"], plate=plate.moved(x, y))
 
@@ -438,12 +420,6 @@ def resistor_string(path, x, y, segments, pitch=2.0):
     return (ends[0][0][0], ends[0][0][1], M1), (last[0], last[1], M1)
 
 
-def pad(pin, level):
-    """Lift a pin to another metal in place."""
-    via(pin[0], pin[1], pin[2], level)
-    return (pin[0], pin[1], level)
-
-
 def check_trunks():
     """Two trunks on one line must not overlap."""
     for one in TRUNKS:
@@ -468,16 +444,7 @@ def column(pins, width=1.0):
     wire(M3, pins[0][0], min(ys), pins[0][0], max(ys), width)
 
 
-def end_at(pin, y, width=1.0):
-    wire(M3, pin[0], min(pin[1], y), pin[0], max(pin[1], y), width)
-    return (pin[0], y, M3)
-
-
 NPN_PITCH_Y = 7.11
-
-
-def npn_width(nx):
-    return (nx - 1) * 1.85 + 6.7
 
 
 # floor plan (um): bias band along the bottom, then stage 1, 2, 3 and the buffer from left to right
@@ -557,7 +524,6 @@ rr1_a, rr1_b = resistor_string("xbias/xrr1", 60, 20, 5)
 br1 = trunk("br1", "v", 51.0, 0.6)
 link(npn_base(qr1, 4.0), br1)
 link(rr1_b, br1)
-br1.reach(rr1_b[1])
 link(rr1_a, vb1)
 er1 = trunk("er1", "h", 83.5, 1.0)
 link(npn_emitter(qr1, 9.0), er1)
@@ -840,6 +806,7 @@ link(rl2_a, vss)
 link(rl2_b, vl)
 
 # stage 1 feeds, local decoupling and its own ground
+# VSS_RF is metal only. A tap on it would join it to VSS through the substrate.
 vss_rf = trunk("vss_rf", "v", 42.0)
 label("vss_rf", 42.0, 150, M3)
 vdd_s1 = trunk("vdd", "h", 207, 2.0)

@@ -1,6 +1,7 @@
 # drawn core
 
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE ?= python3
 CORE_GDS := build/gds/lna_core.gds
 
 .PHONY: gds layout-png drc-core lvs-core
