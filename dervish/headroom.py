@@ -3,6 +3,8 @@
 import argparse
 import fnmatch
 import os
+import re
+import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -243,6 +245,69 @@ def load_devices(deck, top):
     return devices
 
 
+SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+INCLUDE_LINE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+
+def _defined_subckts(path):
+    return {name.lower() for name in SUBCKT_LINE.findall(Path(path).read_text(errors="replace"))}
+
+
+def bench_deck(bench, header, netlist, root, saves=()):
+    """The testbench with the run's models and cells, ready for ngspice.
+
+    Includes of files whose every subcircuit the run's netlist already holds
+    are dropped, so the extracted core replaces its schematic. The bench's
+    own .save statement gives way to the one given.
+    """
+    bench, root = Path(bench), Path(root)
+    provided = _defined_subckts(netlist)
+    lines = bench.read_text(errors="replace").splitlines()
+    if not lines:
+        raise HeadroomError(f"{bench}: empty testbench")
+    body = []
+    in_save = False
+    for line in lines[1:]:
+        stripped = line.strip()
+        if in_save and stripped.startswith("+"):
+            continue
+        in_save = False
+        if stripped.lower().startswith(".save"):
+            in_save = True
+            continue
+        match = INCLUDE_LINE.match(line)
+        if match:
+            target = (root / match.group(1)).resolve()
+            if not target.is_file():
+                raise HeadroomError(f"{bench}: included file {match.group(1)} is missing")
+            defined = _defined_subckts(target)
+            if defined and defined <= provided:
+                continue
+            line = f".include {target}"
+        body.append(line)
+    head = [lines[0], f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
+    return "\n".join(head + list(saves) + body) + "\n"
+
+
+def simulate(bench, ranges, folder, top="xdut"):
+    """Run the headroom testbench on the run's netlist inside a sign-off command bench."""
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        raise HeadroomError(f"--bench needs {missing.args[0]} in the environment") from None
+    deck = Path(folder) / "run.sp"
+    deck.write_text(bench_deck(bench, header, netlist, Path.cwd()))
+    devices = load_devices(deck, top)
+    deck.write_text(bench_deck(bench, header, netlist, Path.cwd(), save_lines(devices)))
+    for name in ranges:
+        (Path(folder) / f"headroom_{name}.raw").unlink(missing_ok=True)
+    with open(Path(folder) / "run.log", "w") as log:
+        finished = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if finished.returncode != 0:
+        raise HeadroomError(f"ngspice exited with {finished.returncode}; see {Path(folder) / 'run.log'}")
+    return deck, devices
+
+
 def _vth_pair(text):
     model, separator, value = text.partition("=")
     model = model.strip().lower()
@@ -258,7 +323,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dervish.headroom", description=__doc__)
     parser.add_argument("directory", nargs="?", help="folder that holds headroom_NAME.raw for every range")
     parser.add_argument("--signoff", action="store_true", help="read the raw files from $SIGNOFF_DIR")
-    parser.add_argument("--deck", required=True, help="headroom testbench deck, for the netlist")
+    parser.add_argument("--deck", help="headroom testbench deck, for the netlist")
+    parser.add_argument("--bench", help="with --signoff: build the deck from this testbench and the run's "
+                        "$SIGNOFF_HEADER and $SIGNOFF_NETLIST, simulate it in $SIGNOFF_DIR and read it")
     parser.add_argument("--top", default="xdut", help="instance of the LNA in the deck (default xdut)")
     parser.add_argument("--window", type=float, help="seconds at the end of the transient to check (default all)")
     parser.add_argument("--vth", type=_vth_pair, action="append", default=[],
@@ -270,8 +337,18 @@ def main(argv=None):
     parser.add_argument("--print-saves", action="store_true", help="print the .save statement the deck needs")
     args = parser.parse_args(argv)
 
+    if bool(args.deck) == bool(args.bench):
+        parser.error("give exactly one of --deck and --bench")
+    if args.bench and not args.signoff:
+        parser.error("--bench runs only inside a sign-off command bench (--signoff)")
+
     try:
-        devices = load_devices(args.deck, args.top)
+        if args.bench:
+            if not os.environ.get("SIGNOFF_DIR"):
+                raise HeadroomError("--signoff needs SIGNOFF_DIR in the environment")
+            _, devices = simulate(args.bench, args.ranges, os.environ["SIGNOFF_DIR"], args.top)
+        else:
+            devices = load_devices(args.deck, args.top)
         if args.print_saves:
             print("\n".join(save_lines(devices)))
             return 0

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from dervish import headroom
 from dervish.headroom import load_devices, main, save_lines
 
 CELL = """headroom synthetic bench
@@ -281,3 +282,42 @@ def test_more_ranges_need_every_file(tmp_path, deck, capsys):
     code, out, err = run(capsys, tmp_path, "--deck", deck, "--ranges", "hi", "p1db_hi")
     assert code == 1
     assert "headroom_p1db_hi.raw" in err
+
+
+def test_bench_deck_swaps_cells_and_saves(tmp_path):
+    (tmp_path / "core.sp").write_text(".subckt core a b\nr1 a b 1k\n.ends\n")
+    (tmp_path / "top.sp").write_text(".subckt top a b\nxc a b core\n.ends\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt core a b\nr9 a b 2k\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    bench = tmp_path / "bench.sp"
+    bench.write_text("title\n.include core.sp\n.include top.sp\nxdut x 0 top\n.save all\n+ @n.old[vth]\n.end\n")
+
+    text = headroom.bench_deck(bench, header, netlist, tmp_path, [".save all", "+ @n.new[vth]"])
+
+    lines = text.splitlines()
+    assert lines[0] == "title"
+    assert lines[1:3] == [f".include {header.resolve()}", f".include {netlist.resolve()}"]
+    assert f".include {(tmp_path / 'top.sp').resolve()}" in lines
+    assert not any(line.endswith("core.sp") for line in lines)
+    assert "+ @n.new[vth]" in lines and "+ @n.old[vth]" not in lines
+
+
+def test_bench_deck_missing_include_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    bench = tmp_path / "bench.sp"
+    bench.write_text("title\n.include gone.sp\n.end\n")
+    with pytest.raises(headroom.HeadroomError, match="gone.sp"):
+        headroom.bench_deck(bench, netlist, netlist, tmp_path)
+
+
+def test_bench_needs_signoff_environment(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    bench = tmp_path / "bench.sp"
+    bench.write_text("title\n.end\n")
+    code = headroom.main(["--signoff", "--bench", str(bench)])
+    assert code == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
