@@ -30,8 +30,11 @@ VTH_ESTIMATE_V = {
 }
 
 # The range-control inverters of the switched stage run their conducting device
-# at zero VDS, so they are listed and never counted in the margin.
+# at zero VDS, so they are listed and never counted in the margin. They are
+# found by the nets they drive, because an extracted netlist renumbers its
+# devices but keeps the net names (xsw.range becomes xsw_range).
 TRIODE_BY_DESIGN = ("*.xsw.xmi*",)
+TRIODE_NETS = ("v(*xsw[._]range)", "v(*xsw[._]range_b)")
 
 
 class HeadroomError(Exception):
@@ -116,7 +119,8 @@ def _trace(plot, node, mask):
     return np.asarray(plot[node], dtype=float)[mask]
 
 
-def measure(plot, devices, name="", window_s=None, vth_override=None, triode=TRIODE_BY_DESIGN):
+def measure(plot, devices, name="", window_s=None, vth_override=None, triode=TRIODE_BY_DESIGN,
+            triode_nets=TRIODE_NETS):
     checked = [device for device in devices if is_npn(device) or is_mos(device)]
     if not checked:
         raise HeadroomError("the netlist holds no npn13G2 or MOS device to check")
@@ -165,7 +169,9 @@ def measure(plot, devices, name="", window_s=None, vth_override=None, triode=TRI
             result.off.append(Reading(device.name, float(overdrive.mean())))
             continue
         margin = float((vds - overdrive).min())
-        if any(fnmatch.fnmatchcase(device.name, pattern.lower()) for pattern in triode):
+        channel = (device.terminals["d"] or "", device.terminals["s"] or "")
+        if (any(fnmatch.fnmatchcase(device.name, pattern.lower()) for pattern in triode)
+                or any(fnmatch.fnmatchcase(node, pattern.lower()) for node in channel for pattern in triode_nets)):
             result.triode.append(Reading(device.name, margin))
         else:
             result.margin.append(Reading(device.name, margin))

@@ -321,3 +321,29 @@ def test_bench_needs_signoff_environment(tmp_path, capsys, monkeypatch):
     code = headroom.main(["--signoff", "--bench", str(bench)])
     assert code == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def test_range_inverters_found_by_their_nets(tmp_path, capsys):
+    # Extracted devices have numbers for names, so the inverter driving
+    # xsw_range must be known by that net alone.
+    deck = tmp_path / "bench.sp"
+    deck.write_text(CELL.replace("xn1 d1 g1 0 0", "x17 xsw_range g1 0 0")
+                    .replace(".subckt cell in out vdd", ".subckt cell in out vdd xsw_range"))
+    deck.write_text(deck.read_text().replace("xdut in out vdd cell", "xdut in out vdd rng cell"))
+    voltages = bench_voltages()
+    voltages["v(rng)"] = voltages.pop("v(xdut.d1)")
+    write_raw(tmp_path / "headroom_hi.raw", voltages)
+    write_raw(tmp_path / "headroom_lo.raw", voltages)
+
+    code, out, err = run(capsys, tmp_path, "--deck", deck)
+    assert code == 0, err
+    assert "# triode by design hi device xdut.x17" not in out
+
+    deck.write_text(deck.read_text().replace("xdut in out vdd rng cell", "xdut in out vdd xsw_range cell"))
+    voltages["v(xsw_range)"] = voltages.pop("v(rng)")
+    write_raw(tmp_path / "headroom_hi.raw", voltages)
+    write_raw(tmp_path / "headroom_lo.raw", voltages)
+
+    code, out, err = run(capsys, tmp_path, "--deck", deck)
+    assert code == 0, err
+    assert "# triode by design hi device xdut.x17" in out
