@@ -33,14 +33,14 @@ $(VENV)/installed: pyproject.toml
 test: setup
 	python3 -m pytest
 
-sparams: check-mode setup
+sparams: check-mode setup gds
 	mkdir -p build
 	signoff sim $(CONFIG) sparams --corner $(CORNER) --samples 0
 	cp $(RUNS).sparams/spec/sparams/$(CORNER)/lna_$(MODE).s2p build/lna_$(MODE)_$(CORNER).s2p
 	python3 -m dervish.sparams $(RUNS).sparams/spec/sparams/$(CORNER) --mode $(MODE)
 	@echo "wrote build/lna_$(MODE)_$(CORNER).s2p"
 
-nf: check-mode setup
+nf: check-mode setup gds
 	signoff sim $(CONFIG) noise --corner $(CORNER) --samples 0
 	@if [ $(MODE) = lo ]; then \
 	  grep -E '^(nf|share)_lo_' $(RUNS).noise/spec/noise/$(CORNER)/post.log; \
@@ -48,15 +48,15 @@ nf: check-mode setup
 	  grep -E '^(nf_hi_|share_)' $(RUNS).noise/spec/noise/$(CORNER)/post.log | grep -v '^share_lo_'; \
 	fi
 
-p1db: check-mode setup
+p1db: check-mode setup gds
 	signoff sim $(CONFIG) p1db --corner $(CORNER) --samples 0 --at high=$(HIGH)
 	cat $(RUNS).p1db/spec/p1db/$(CORNER)*/post.log
 
-stability: setup
+stability: setup gds
 	signoff sim $(CONFIG) sparams --corner $(CORNER) --samples 0
 	python3 -m dervish.sparams $(RUNS).sparams/spec/sparams/$(CORNER) --stability
 
-signoff: setup
+signoff: setup gds
 	signoff run $(CONFIG)
 
 tables: setup

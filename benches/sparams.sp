@@ -20,24 +20,25 @@ set filetype=ascii
 set strict_errorhandling
 
 * in band, 25 MHz steps so that 3.1, 4.0 and 4.9 GHz are grid points
-* Each array's mean collector current comes from the sp run's own
-* operating point.
+* An op ahead of each sp gives each array's mean emitter current from its
+* emitter coil, which has the same name on the schematic and on the
+* extracted core. It is 1/beta (about 0.13 %) above the collector current.
+* Resistor currents read after an sp are small-signal values.
 set ranges = ( hi lo )
 foreach step 1 2
   set range = $ranges[$step]
   if $step = 2
     alter vhi dc=0
   end
+  op
+  let ic1 = 1e3*(@r.xdut.xle.rs[i] + @r.xdut.xle.rp[i])/20
+  let ic3 = 1e3*(@r.xdut.xle3.rs[i] + @r.xdut.xle3.rp[i])/4
+  let ic5 = 1e3*(@r.xdut.xle5.rs[i] + @r.xdut.xle5.rp[i])/4
+  echo "ie_q1_{$range}_ma = $&ic1"
+  echo "ie_q3_{$range}_ma = $&ic3"
+  echo "ie_q5_{$range}_ma = $&ic5"
   sp lin 781 0.5e9 20e9
   write sp_{$range}.raw frequency s_1_1 s_1_2 s_2_1 s_2_2
-  let ic1 = 1e3*(@q.xdut.xcore.x196.qnpn13g2[ic] + @q.xdut.xcore.x197.qnpn13g2[ic] + @q.xdut.xcore.x198.qnpn13g2[ic] + @q.xdut.xcore.x199.qnpn13g2[ic] + @q.xdut.xcore.x200.qnpn13g2[ic] + @q.xdut.xcore.x201.qnpn13g2[ic] + @q.xdut.xcore.x202.qnpn13g2[ic] + @q.xdut.xcore.x203.qnpn13g2[ic] + @q.xdut.xcore.x204.qnpn13g2[ic] + @q.xdut.xcore.x205.qnpn13g2[ic] + @q.xdut.xcore.x206.qnpn13g2[ic] + @q.xdut.xcore.x207.qnpn13g2[ic] + @q.xdut.xcore.x208.qnpn13g2[ic] + @q.xdut.xcore.x209.qnpn13g2[ic] + @q.xdut.xcore.x210.qnpn13g2[ic] + @q.xdut.xcore.x211.qnpn13g2[ic] + @q.xdut.xcore.x212.qnpn13g2[ic] + @q.xdut.xcore.x213.qnpn13g2[ic] + @q.xdut.xcore.x214.qnpn13g2[ic] + @q.xdut.xcore.x215.qnpn13g2[ic])/20
-  let ic3 = 1e3*(@q.xdut.xcore.x192.qnpn13g2[ic] + @q.xdut.xcore.x193.qnpn13g2[ic] + @q.xdut.xcore.x194.qnpn13g2[ic] + @q.xdut.xcore.x195.qnpn13g2[ic])/4
-  let ic5 = 1e3*(@q.xdut.xcore.x217.qnpn13g2[ic] + @q.xdut.xcore.x218.qnpn13g2[ic] + @q.xdut.xcore.x219.qnpn13g2[ic] + @q.xdut.xcore.x220.qnpn13g2[ic])/4
-  let ic7 = 1e3*@q.xdut.xcore.xbuf_xq7.qnpn13g2[ic]
-  echo "ic_q1_{$range}_ma = $&ic1"
-  echo "ic_q3_{$range}_ma = $&ic3"
-  echo "ic_q5_{$range}_ma = $&ic5"
-  echo "ic_q7_{$range}_ma = $&ic7"
 end
 
 * stability, one octave per run
@@ -56,16 +57,15 @@ foreach step 1 2
     if $step = 2
       alter vhi dc=0
     end
+    op
+    let ic1 = 1e3*@r.xdut.xle.rs[i]/20
+    let ic3 = 1e3*@r.xdut.xle3.rs[i]/4
+    let ic5 = 1e3*@r.xdut.xle5.rs[i]/4
+    echo "ie_q1_{$range}_oct{$index}_ma = $&ic1"
+    echo "ie_q3_{$range}_oct{$index}_ma = $&ic3"
+    echo "ie_q5_{$range}_oct{$index}_ma = $&ic5"
     sp lin 41 $low $high
     write mu_{$range}_{$index}.raw frequency s_1_1 s_1_2 s_2_1 s_2_2
-    let ic1 = 1e3*(@q.xdut.xcore.x196.qnpn13g2[ic] + @q.xdut.xcore.x197.qnpn13g2[ic] + @q.xdut.xcore.x198.qnpn13g2[ic] + @q.xdut.xcore.x199.qnpn13g2[ic] + @q.xdut.xcore.x200.qnpn13g2[ic] + @q.xdut.xcore.x201.qnpn13g2[ic] + @q.xdut.xcore.x202.qnpn13g2[ic] + @q.xdut.xcore.x203.qnpn13g2[ic] + @q.xdut.xcore.x204.qnpn13g2[ic] + @q.xdut.xcore.x205.qnpn13g2[ic] + @q.xdut.xcore.x206.qnpn13g2[ic] + @q.xdut.xcore.x207.qnpn13g2[ic] + @q.xdut.xcore.x208.qnpn13g2[ic] + @q.xdut.xcore.x209.qnpn13g2[ic] + @q.xdut.xcore.x210.qnpn13g2[ic] + @q.xdut.xcore.x211.qnpn13g2[ic] + @q.xdut.xcore.x212.qnpn13g2[ic] + @q.xdut.xcore.x213.qnpn13g2[ic] + @q.xdut.xcore.x214.qnpn13g2[ic] + @q.xdut.xcore.x215.qnpn13g2[ic])/20
-    let ic3 = 1e3*(@q.xdut.xcore.x192.qnpn13g2[ic] + @q.xdut.xcore.x193.qnpn13g2[ic] + @q.xdut.xcore.x194.qnpn13g2[ic] + @q.xdut.xcore.x195.qnpn13g2[ic])/4
-    let ic5 = 1e3*(@q.xdut.xcore.x217.qnpn13g2[ic] + @q.xdut.xcore.x218.qnpn13g2[ic] + @q.xdut.xcore.x219.qnpn13g2[ic] + @q.xdut.xcore.x220.qnpn13g2[ic])/4
-    let ic7 = 1e3*@q.xdut.xcore.xbuf_xq7.qnpn13g2[ic]
-    echo "ic_q1_{$range}_oct{$index}_ma = $&ic1"
-    echo "ic_q3_{$range}_oct{$index}_ma = $&ic3"
-    echo "ic_q5_{$range}_oct{$index}_ma = $&ic5"
-    echo "ic_q7_{$range}_oct{$index}_ma = $&ic7"
     setplot const
     let octave = octave + 1
   end

@@ -170,14 +170,14 @@ def standalone(folder, modes, s2p=None, stability=False, input_port=1):
     return figures
 
 
-BIAS_LINE = re.compile(r"^ic_(q\d+)_(hi|lo)(?:_oct(\d+))?_ma = (\S+)$")
+BIAS_LINE = re.compile(r"^i[ce]_(q\d+)_(hi|lo)(?:_oct(\d+))?_ma = (\S+)$")
 
 
 def octave_bias_error(log_path):
-    """Largest change in percent of a collector current between an octave run and the in-band run.
+    """Largest change in percent of a stage current between an octave run and the in-band run.
 
-    The deck prints ic_<device>_<range>_ma for the in-band coils and
-    ic_<device>_<range>_oct<N>_ma for each stability octave.
+    The deck prints ie_<device>_<range>_ma (or ic_...) for the in-band coils
+    and ie_<device>_<range>_oct<N>_ma for each stability octave.
     """
     reference, octaves = {}, {}
     for line in Path(log_path).read_text(errors="replace").splitlines():
