@@ -49,8 +49,8 @@ nf: check-mode setup gds
 	fi
 
 p1db: check-mode setup gds
-	signoff sim $(CONFIG) p1db --corner $(CORNER) --samples 0 --at high=$(HIGH)
-	cat $(RUNS).p1db/spec/p1db/$(CORNER)*/post.log
+	signoff sim $(CONFIG) p1db --corner $(CORNER) --samples 0 --at high=$(HIGH) --out $(RUNS).p1db_$(MODE)
+	cat $(RUNS).p1db_$(MODE)/spec/p1db/$(CORNER)*/post.log
 
 stability: setup gds
 	signoff sim $(CONFIG) sparams --corner $(CORNER) --samples 0
