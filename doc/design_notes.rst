@@ -164,3 +164,32 @@ settle to within 7 mV of VL 100 ns after power-up at ss_cold, so the
 headroom testbench starts its tone 200 ns after the ramp. At -17 dBm in
 low gain (the input P1dB at ff_cold, rounded up) the worst thin-oxide
 voltage is 1.18 V.
+
+Testbench probes on the extracted core
+--------------------------------------
+
+Once lna_core was simulated from its layout, the sparams testbench failed
+on its collector-current probes. The extracted netlist is flat and gives
+the array devices numbers (Q1's twenty devices became X196 to X215), so a
+probe by schematic name finds nothing and a probe by number breaks with
+the next layout change. Resistor currents read after an ``sp`` run are
+small-signal values, so the coil currents could not simply be read there
+either. The testbench now runs an ``op`` ahead of each ``sp`` and reads
+each array's current from its emitter coil, which sits outside the core
+and keeps its name.
+
+The headroom testbench had the same fault in its ``.save`` list of MOS
+thresholds, and it counted the range inverters (found by name) as devices
+out of saturation: the margin rows read -0.37 and -0.96 V at ff_cold on
+the extracted core. It now runs as a command bench that writes its
+``.save`` list from the run's own netlist, and the inverters are known by
+the nets they drive (``xsw_range`` and ``xsw_range_b`` survive
+extraction).
+
+Range-phase fault on the drawn core
+-----------------------------------
+
+The range-phase fault patched the schematic only. With the core simulated
+from its layout, function_tt did not move and the fault was reported as
+not caught. The patch now makes the same slip in the layout script, and
+the fault rebuilds the GDS (``make gds``) before the run.
