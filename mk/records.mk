@@ -25,13 +25,15 @@ define record
 	  --output doc/records/$(1).rst $(3)
 endef
 
+# The drawn core is simulated wherever the configuration lists its layout, so
+# the GDS is remade first when its script is newer.
 .PHONY: corners mc package
 
-corners: setup
+corners: setup $(CORE_GDS)
 	$(call record,corners,$(CORNERS_SIM),--config records/crossings.toml --corners $(CROSSINGS))
 
-mc: setup
+mc: setup $(CORE_GDS)
 	$(call record,mc,$(MC_SIM),--samples $(MC_SAMPLES))
 
-package: setup
+package: setup $(CORE_GDS)
 	$(call record,package,$(PACKAGE_SIM),--lvss $(LVSS) --lvss-rf $(LVSS_RF))

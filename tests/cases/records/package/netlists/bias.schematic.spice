@@ -1,0 +1,3 @@
+* bias
+.subckt bias a b
+.ends
