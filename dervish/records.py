@@ -290,11 +290,16 @@ def figure_number(figure, value):
 
 
 def circuit_state():
-    """Short commit and the tracked files that differ from it."""
+    """Short commit and the tracked files that differ from it.
+
+    The records themselves are left out, because a target that runs after
+    another would otherwise report the first one's fresh record as a change.
+    """
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                                 text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                                  ".", ":!doc/records"],
                                  capture_output=True, text=True, check=True).stdout.split("\n")
     except (OSError, subprocess.CalledProcessError) as error:
         raise RecordError(f"git cannot name the commit: {error}") from error
@@ -304,6 +309,17 @@ def circuit_state():
 def duration(seconds):
     minutes, seconds = divmod(int(seconds), 60)
     return f"{minutes} min {seconds} s" if minutes else f"{seconds} s"
+
+
+def committed_between(first, last):
+    """The files that commits between first and last touched, as a sentence."""
+    if first == last:
+        return ""
+    result = subprocess.run(["git", "diff", "--name-only", first, last], capture_output=True,
+                            text=True)
+    if result.returncode:
+        return f" The files changed from {first} to {last} could not be listed."
+    return f" From {first} to {last}, commits changed " + ", ".join(result.stdout.split()) + "."
 
 
 def state_text(commit, changed):
@@ -340,6 +356,7 @@ def preamble(title, target, arguments, summary):
         if before != after:
             state += (f" It changed while the benches ran, so the results may mix the two, "
                       f"and the record was written at {after}.")
+            state += committed_between(arguments.before.split()[0], circuit_state()[0])
     if arguments.status:
         outcome = (f"signoff sim exited with status {arguments.status}, which it does when a row "
                    "is missed or a run fails.")

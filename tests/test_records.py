@@ -152,6 +152,7 @@ def test_a_circuit_changed_during_the_runs_is_named(run_module, tmp_path):
     text = output.read_text()
     assert "that of commit 0000000, with uncommitted changes to circuits/lna.sp." in text
     assert "It changed while the benches ran" in text
+    assert "The files changed from 0000000 to" in text
 
 
 def test_package_rows_come_before_the_sparams_rows(run_module, tmp_path):
