@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -115,6 +116,12 @@ def group_of(device, dut=DUT):
     instances = parts[1:-1]
     if not instances:
         return f"{dut}.{parts[-1]}"
+    # An extracted cell is flat: its devices are numbered (x23) or keep their
+    # block in a prefix (xbias_xqr3). Numbered ones are pooled in the cell.
+    if len(instances) >= 2 and re.fullmatch(r"x\d+", instances[1]):
+        return ".".join([dut, instances[0]])
+    if len(instances) >= 2 and "_" in instances[1]:
+        return ".".join([dut, instances[0], instances[1].split("_")[0]])
     return ".".join([dut] + instances[:2])
 
 

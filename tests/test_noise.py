@@ -71,6 +71,12 @@ def test_group_names():
     assert noise.group_of("rsource") == "rsource"
 
 
+def test_group_names_of_an_extracted_core():
+    assert noise.group_of("r.xdut.xcore.x23.nr1") == "xdut.xcore"
+    assert noise.group_of("q.xdut.xcore.xbias_xqr3.qnpn13g2") == "xdut.xcore.xbias"
+    assert noise.group_of("r.xdut.xle3.rs") == "xdut.xle3"
+
+
 def test_missing_temperature_fails(ngspice, run_module, tmp_path):
     folder = ngspice("pad_3db.sp", tmp_path)
     result = run_module("dervish.noise", folder)

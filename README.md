@@ -16,66 +16,127 @@ across the whole band.
         |             |        |                  |                         |                  |
        Lm        Q1 x20 - Q2 x3 +- Cc1 - Q3 x4 - M4 -+- Cc2 - Q5 x4 - M6 x4 ---+- Rbf - Q7 -+- C_out - RF_OUT
         |             |                 |                  |                                |
-       GND           Le                Le3                Le5                            M8 sink
-                      |                 |                  |
-                     GND               GND                GND
- bias: IREF -> Widlar (PTAT) -> PMOS mirror -> replicas VB1 VB3 VB5 VBF, and VL = 0.34 VDD
+      VSS_RF         Le                Le3                Le5                            M8 sink
+                      |                 |                  |                                |
+                    VSS_RF             VSS                VSS                              VSS
+ stage 1's local plate (VDD to VSS_RF, 2 pF in series with 11.8 ohm) and Q2's base plate return to VSS_RF
+ bias: IREF -> Widlar (PTAT) -> PMOS mirror -> replicas VB1 VB3 VB5 VBF, and VL = 0.38 VDD
  range: HI -> two sg13_hv inverters between VDD and VL -> steering gates of M6 units 2 to 4
 ```
 
 The eight coils are lumped models with a Q of 10 (`circuits/coil.sp`) and
 stay outside the core. The core (`circuits/lna_core.sp`) holds the
-transistors, the kit's rppd resistors and cap_cmim capacitors, and
-estimated wire loads (`cparasitic`). Each block is one hand-written SPICE
-subcircuit in `circuits/`, sized from the gm/ID and fT tables in `tables/`
-that `python3 -m dervish.tables` builds from the kit's models.
+transistors and the kit's rppd resistors and cap_cmim capacitors. Each
+block is one hand-written SPICE subcircuit in `circuits/`, sized from the
+gm/ID and fT tables in `tables/` that `python3 -m dervish.tables` builds
+from the kit's models. The input stage returns its RF currents to its own
+ground pin, VSS_RF, which is a metal net that taps no substrate. Every
+substrate pin and tap is on VSS.
 
 | Port | Direction | Level |
 |---|---|---|
-| VDD, GND | supply | 1.425 to 1.575 V |
+| VDD, VSS | supply | 1.425 to 1.575 V |
+| VSS_RF | ground | the input stage's own ground pin (Le, Lm, stage 1's decoupling) |
 | RF_IN | input | 50 ohm, DC at 0 V through Lm |
 | RF_OUT | output | 50 ohm, AC coupled |
 | IREF | input | 100 uA into the pin, sourced from VDD |
 | HI | input | static, VDD for high gain, 0 V for low gain |
 
+## Layout
+
+`layout/lna_core.py` draws the core from the kit's PCells with KLayout's
+Python interface, and `make gds` writes `build/gds/lna_core.gds` (not
+committed). The core is 475 by 302 um (0.144 mm2). The signal runs from
+RF_IN on the left to RF_OUT on the right, the bias band lies along the
+bottom edge and the supply plates along the top. The Q1, Q3 and Q5 arrays
+each sit with their replicas below them, the seven steering devices of
+stage 3 share one row with load and dump units alternating and a dummy
+at each end, and the PMOS mirror is a common-centroid row. Every port,
+the eight coil taps included, is labelled on metal in the top cell.
+
+![lna_core layout](doc/lna_core_layout.png)
+
 ## Results
 
-Every figure below is from `signoff run signoff/dervish_rx.toml` on the
-circuit of commit 546ca89, on the schematic (transistors with estimated
-wire loads; no layout exists yet), worst case over the corners tt, ss_cold,
-ss_hot and ff_cold, and over ten mismatch samples at tt where marked.
+Every figure below is from `signoff run signoff/dervish_rx.toml --out
+build/me/run3 -j 4` on commit 92d6648, where lna_core is simulated from
+its extracted layout (Magic, capacitance only, 1512 fF of wiring) with
+its eight coils, worst case over the corners tt, ss_cold, ss_hot and
+ff_cold, and over ten mismatch samples at tt where marked. The stress
+rows are from `signoff sim signoff/dervish_rx.toml headroom --corner
+ss_cold,ff_cold` on commit 0446310, after their input levels moved to
+the extracted core's P1dB.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| S21, 3.1 to 4.9 GHz, high gain | at least 11 dB | 19.17 dB | ss_hot | schematic |
-| S21 with mismatch | at least 11 dB | 18.96 dB | tt, sample 6 | schematic |
-| Gain step at 4 GHz | 9 to 15 dB | 12.19 to 12.33 dB | every corner | schematic |
-| Gain step with mismatch | 9 to 15 dB | 12.05 to 12.45 dB | tt samples | schematic |
-| S11, high gain | at most -8 dB | -9.38 dB | ff_cold | schematic |
-| S11, low gain | at most -8 dB | -9.38 dB | ff_cold | schematic |
-| mu, 0.5 to 20 GHz, high gain | above 1 | 1.282 | ff_cold | schematic |
-| mu, 0.5 to 20 GHz, low gain | above 1 | 1.281 | ff_cold | schematic |
-| NF, 3.1 to 4.9 GHz, high gain | at most 4.5 dB | 3.90 dB | ss_hot | schematic |
-| NF at 4 GHz, tt (stretch) | at most 3.0 dB | 2.10 dB | tt | schematic |
-| 4 GHz tone gain from power-up, tt | at least 11 dB | 21.23 dB | tt | schematic |
-| 4 GHz tone gain from power-up | at least 11 dB | 20.80 dB | ss_hot | schematic |
-| Supply power, tt | at most 26 mW | 22.24 mW | tt | schematic |
+| S21, 3.1 to 4.9 GHz, high gain | at least 11 dB | 20.24 dB | ss_hot | extracted |
+| S21 with mismatch | at least 11 dB | 20.57 dB | tt, sample 5 | extracted |
+| Gain step at 4 GHz | 9 to 15 dB | 12.09 to 12.18 dB | every corner | extracted |
+| Gain step with mismatch | 9 to 15 dB | 12.10 to 12.38 dB | tt samples | extracted |
+| S11, high gain | at most -8 dB | -9.74 dB | ss_hot | extracted |
+| S11, low gain | at most -8 dB | -9.74 dB | ss_hot | extracted |
+| mu, 0.5 to 20 GHz, high gain | above 1 | 1.281 | ff_cold | extracted |
+| mu, 0.5 to 20 GHz, low gain | above 1 | 1.280 | ff_cold | extracted |
+| NF, 3.1 to 4.9 GHz, high gain | at most 4.5 dB | 3.50 dB | ss_hot | extracted |
+| NF at 4 GHz, tt (stretch) | at most 3.0 dB | 1.87 dB | tt | extracted |
+| 4 GHz tone gain from power-up, tt | at least 11 dB | 21.85 dB | tt | extracted |
+| 4 GHz tone gain from power-up | at least 11 dB | 21.26 dB | ss_hot | extracted |
+| Supply power, tt | at most 26 mW | 24.96 mW | tt | extracted |
 | Input P1dB at 4 GHz, low gain | at least -22 dBm | not yet measured | | model (not built) |
 | Model S21 error, each range | at most 0.5 dB | not yet measured | | model (not built) |
+| S21 of the extracted core alone (signoff/lna_core.toml) | at least 11 dB | 20.24 dB | ss_hot | extracted |
 
-The transistor sweep behind the P1dB row, `make p1db CORNER=ff_cold
-MODE=lo`, reads -15.9 dBm (`doc/records/p1db_ff_cold_lo.rst`). It is a
-record, not the specification's figure, which comes from the model. The
-headroom rows of our own (VCE, MOS saturation margin and thin-oxide
-stress at ss_cold and ff_cold) are met in the same run. What is still open
-is listed in `signoff/pending`, which CI prints.
+The supply power row is stated on the schematic, and the extracted core
+gives it here because the schematic is no longer simulated. Its
+extraction adds capacitance only, so the DC currents are those of the
+schematic.
+
+Rows of our own, in the same run:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| mu through the package, high gain | at least 1 | 1.316 | ff_cold |
+| mu through the package, low gain | at least 1 | 1.324 | ff_cold |
+| S11 through the package, high gain | at most -8 dB | -9.71 dB | ff_cold |
+| S21 through the package, high gain | at least 11 dB | 19.57 dB | ss_hot |
+| Stage current change between stability octaves | at most 1 % | 0 % | every corner |
+| Least VCE, -34 dBm high gain / -22 dBm low gain | at least 0.4 V | 0.530 / 0.426 V | ss_cold |
+| Least MOS margin above saturation, high / low gain | at least 0.1 V | 0.228 / 0.242 V | ss_cold |
+| Thin-oxide stress at -28 dBm, high gain | at most 1.2 V | 1.105 V | ff_cold |
+| Thin-oxide stress at -17 dBm, low gain | at most 1.2 V | 1.164 V | ff_cold |
+
+The package bench (`benches/package.sp`) reaches VSS_RF through 0.05 nH
+and 0.02 ohm, VSS through 0.2 nH and 0.05 ohm and VDD through 1 nH and
+0.1 ohm, with the output port on VSS. The stress rows are read at each
+range's input P1dB at ff_cold, rounded up to the next whole dBm.
+
+Mean current of each array (from its emitter coil, which is 1/beta or
+about 0.13 % above the collector current) and supply power in high gain:
+
+| Corner | Q1 (mA per device) | Q3 (mA per device) | Q5 (mA per device) | Power (mW) |
+|---|---|---|---|---|
+| tt | 0.296 | 0.809 | 0.903 | 24.96 |
+| ss_cold | 0.242 | 0.670 | 0.747 | 19.41 |
+| ss_hot | 0.299 | 0.822 | 0.910 | 23.94 |
+| ff_cold | 0.273 | 0.742 | 0.837 | 24.40 |
+
+The transistor sweeps behind the P1dB and stress levels, `make p1db
+CORNER=ff_cold MODE=lo` and `MODE=hi`, read -17.31 dBm and -28.59 dBm
+on the extracted core (`doc/records/p1db_ff_cold_lo.rst` and
+`doc/records/p1db_ff_cold_hi.rst`). They are records, not the
+specification's figure, which comes from the model. What is still open is
+listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
 The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`
-(`ihp-sg13g2`), Python 3.11 with `venv`, and `signoff`, the machine's
-sign-off command. `signoff run signoff/dervish_rx.toml` simulates every row
-at every corner and prints a verdict as its last line. Only SIGNOFF PASS
+(`ihp-sg13g2`), KLayout's Python module in `$PYTHON_EXE` (for the layout
+script), Magic and Netgen (for the extraction and LVS that `signoff`
+runs), Python 3.11 with `venv`, and `signoff`, the machine's sign-off
+command. `signoff run signoff/dervish_rx.toml` simulates every row
+at every corner on the extracted core, `signoff run signoff/lna_core.toml`
+adds the kit's DRC and LVS of the drawn core, and each prints a verdict
+as its last line. Only SIGNOFF PASS
 means signed off. SIGNOFF OPEN means every failing item is on the pending
 list, and FAIL or ERROR means the run does not land.
 
@@ -95,15 +156,20 @@ Other targets take `MODE=hi|lo` and `CORNER=tt|ss_cold|ss_hot|ff_cold`:
 | Target | Does |
 |---|---|
 | `make sparams MODE=lo CORNER=ss_cold` | writes `build/lna_lo_ss_cold.s2p` and prints S21, S11 and the gain step |
-| `make nf MODE=lo` | NF over the band from `.noise`, referred to a 50 ohm source at 290 K, with each block's share |
-| `make p1db CORNER=ff_cold MODE=lo` | single-tone amplitude sweep at 4 GHz on the transistors, about 4 minutes |
+| `make nf MODE=lo` | NF over the band from `.noise`, referred to a 50 ohm source at 290 K, with the share of each coil and block (the extracted core's numbered devices are pooled under `xdut.xcore`) |
+| `make p1db CORNER=ff_cold MODE=lo` | single-tone amplitude sweep at 4 GHz on the extracted core, about 10 minutes |
 | `make stability` | mu-factor from 0.5 to 20 GHz, octave by octave |
-| `make signoff` | the whole sign-off run, about 1.5 minutes |
+| `make signoff` | the sign-off run of `signoff/dervish_rx.toml`, about 6 minutes on 4 cores |
+| `make gds` | the drawn core, `build/gds/lna_core.gds`, from `layout/lna_core.py` |
+| `make layout-png` | the layout picture `doc/lna_core_layout.png` |
+| `make corners` | the sparams, noise and function benches at the crossings of the supply, temperature and process ranges, recorded in `doc/records/corners.rst` |
+| `make mc` | a hundred fixed mismatch seeds at tt on S21, S11 and the gain step, recorded in `doc/records/mc.rst` |
+| `make package` | mu and S11 against the VSS and VSS_RF lead inductance, recorded in `doc/records/package.rst` |
 | `make tables` | the gm/ID and fT tables of one corner |
 
-CI runs `bash .ci/run`: it installs what it needs, runs `make test`, then
-`signoff run` on each configuration in `signoff/`, and prints
-`signoff/pending`.
+CI runs `bash .ci/run`: it installs what it needs, runs `make test`,
+draws the core with `make gds`, then runs `signoff run` on each
+configuration in `signoff/` and prints `signoff/pending`.
 
 ## Documents
 
