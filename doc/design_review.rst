@@ -5,7 +5,7 @@ The plan was reviewed before any design work, by reading and hand
 calculation, and a second set of cases was raised against the plan later.
 This table keeps each failing case that held, what was done about it, and
 the row or run that now covers it. Rows named ``spec:...`` are rows of
-``signoff/dervish_rx.toml``. Rows still open are listed in
+``signoff/dervish_rx.toml`` unless another file is named. Rows still open are listed in
 ``signoff/pending``.
 
 .. list-table::
@@ -105,11 +105,13 @@ the row or run that now covers it. Rows named ``spec:...`` are rows of
        so a layout that loses gain to wiring capacitance would pass on the
        schematic.
      - serious
-     - Not built yet. The core is not drawn. When it is, an analog
-       configuration for lna_core attaches the coils to the extracted
-       netlist and applies the S21, gain step, NF, S11 and mu limits at
-       all four corners.
-     - signoff/pending, row layout_configuration
+     - The core is drawn (``layout/lna_core.py``). In
+       signoff/dervish_rx.toml lna_core is the listed cell with its
+       layout, so every binding row simulates the extracted core with its
+       eight coils at every corner. signoff/lna_core.toml adds the kit's
+       DRC and LVS and its own S21 row.
+     - every row of signoff/dervish_rx.toml; spec:core_s21_hi, drc and
+       lvs in signoff/lna_core.toml
    * - C3
      - A cubic term fitted by least squares to six points up to -19 dBm can
        report a P1dB above -22 dBm while the transistors compress by more
