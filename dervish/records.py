@@ -241,6 +241,11 @@ def worst(entries, limit, worst_is="low"):
     return min(entries, key=lambda entry: limit.margin(entry[1]))
 
 
+def applies(limit, label):
+    """A limit stated at some corners only is not judged at a point of another name."""
+    return limit is not None and (not limit.corners or label in limit.corners)
+
+
 def missed(value, limit):
     if value is None or limit is None:
         return False
@@ -256,7 +261,7 @@ def failures(points, figures, limits):
         for figure in figures:
             value = point.values.get((figure.bench, figure.name))
             limit = figure.limit(limits)
-            if missed(value, limit):
+            if applies(limit, point.label) and missed(value, limit):
                 lines.append(f"{point.label}: {figure.label} is "
                              f"{f'{figure_number(figure, value)} {figure.unit}'.rstrip()} "
                              f"against a limit of {limit.text()}")
@@ -393,7 +398,10 @@ def worst_rows(points, figures, limits):
             where = point.label
             if figure.frequency:
                 where += f" at {number(point.values.get((figure.bench, figure.frequency)), 3)} GHz"
-        status = "missed" if missed(value, limit) else "met" if limit else "no limit"
+        if limit and pick is not None and not applies(limit, pick[0].label):
+            status = "not judged here"
+        else:
+            status = "missed" if missed(value, limit) else "met" if limit else "no limit"
         if absent:
             status = f"{absent} without a value" if value is None else \
                 f"{status}, {absent} without a value"

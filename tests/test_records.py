@@ -130,8 +130,9 @@ def test_corners_record_checks_the_decks(run_module, tmp_path):
     assert re.search(r"1\.100 +cold at 2 GHz +met", text)
     assert re.search(r"1\.200 +hot at 0\.5 GHz +met", text)
     assert "cold: S11 greatest in band, low gain is -7.00 dB against a limit of at most -8" in text
-    assert "hot: Supply power, high gain is 27.00 mW against a limit of at most 26 at tt only" \
-        in text
+    # the power limit is stated at tt, so no crossing is judged by it
+    assert re.search(r"27\.00 +hot +not judged here", text)
+    assert "Supply power, high gain is 27.00 mW against" not in text
 
     result, output = run_records(run_module, "corners", "corners_wrong", tmp_path, *config)
     assert result.returncode == 1
