@@ -193,3 +193,19 @@ The range-phase fault patched the schematic only. With the core simulated
 from its layout, function_tt did not move and the fault was reported as
 not caught. The patch now makes the same slip in the layout script, and
 the fault rebuilds the GDS (``make gds``) before the run.
+
+How long the VSS_RF lead may be
+-------------------------------
+
+``make package`` sweeps the VSS lead from 0 to 0.5 nH and the VSS_RF lead
+from 0 to 0.2 nH at tt (``doc/records/package.rst``). Every pair with
+VSS_RF at 0.15 nH or less keeps mu above 1.45, but at 0.2 nH mu falls to
+-1.3 to -1.8 near 0.72 GHz in both ranges, whatever the VSS lead. S12 is
+then -60 dB, so this is not a loop through the amplifier: |S11| passes 1,
+that is the input stage alone shows a negative real part once its ground
+lead is that long. A design run at ff_cold put the edge between 0.15 and
+0.175 nH, and S11 there exceeds -8 dB above 0.1 nH. A larger or more
+heavily damped local plate, or Q2's base plate damped to VSS_RF, did not
+move the edge in design runs. The package must therefore keep the VSS_RF
+lead at 0.1 nH or less (the bench uses 0.05 nH), and this is stated with
+the pins.

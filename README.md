@@ -36,7 +36,7 @@ substrate pin and tap is on VSS.
 | Port | Direction | Level |
 |---|---|---|
 | VDD, VSS | supply | 1.425 to 1.575 V |
-| VSS_RF | ground | the input stage's own ground pin (Le, Lm, stage 1's decoupling) |
+| VSS_RF | ground | the input stage's own ground pin (Le, Lm, stage 1's decoupling), with a lead of 0.1 nH or less |
 | RF_IN | input | 50 ohm, DC at 0 V through Lm |
 | RF_OUT | output | 50 ohm, AC coupled |
 | IREF | input | 100 uA into the pin, sourced from VDD |
@@ -107,7 +107,11 @@ Rows of our own, in the same run:
 
 The package bench (`benches/package.sp`) reaches VSS_RF through 0.05 nH
 and 0.02 ohm, VSS through 0.2 nH and 0.05 ohm and VDD through 1 nH and
-0.1 ohm, with the output port on VSS. The stress rows are read at each
+0.1 ohm, with the output port on VSS. The lead sweep of `make package`
+(`doc/records/package.rst`) keeps every row met for VSS_RF leads up to
+0.1 nH and any VSS lead up to 0.3 nH at tt. At 0.2 nH on VSS_RF the
+input stage turns unstable near 0.72 GHz, which is why the pin table
+bounds that lead. The stress rows are read at each
 range's input P1dB at ff_cold, rounded up to the next whole dBm.
 
 Mean current of each array (from its emitter coil, which is 1/beta or
