@@ -108,8 +108,9 @@ Rows of our own, in the same run:
 The package bench (`benches/package.sp`) reaches VSS_RF through 0.05 nH
 and 0.02 ohm, VSS through 0.2 nH and 0.05 ohm and VDD through 1 nH and
 0.1 ohm, with the output port on VSS. The lead sweep of `make package`
-(`doc/records/package.rst`) keeps every row met for VSS_RF leads up to
-0.1 nH and any VSS lead up to 0.3 nH at tt. At 0.2 nH on VSS_RF the
+(`doc/records/package.rst`) keeps every row met at tt for VSS_RF leads up to
+0.1 nH with any VSS lead up to 0.5 nH (S11 is -8.01 dB at 0.5 and
+0.1 nH). At 0.2 nH on VSS_RF the
 input stage turns unstable near 0.72 GHz, which is why the pin table
 bounds that lead. The stress rows are read at each
 range's input P1dB at ff_cold, rounded up to the next whole dBm.
