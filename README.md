@@ -58,14 +58,11 @@ the eight coil taps included, is labelled on metal in the top cell.
 
 ## Results
 
-Every figure below is from `signoff run signoff/dervish_rx.toml --out
-build/me/run3 -j 4` on commit 92d6648, where lna_core is simulated from
-its extracted layout (Magic, capacitance only, 1512 fF of wiring) with
-its eight coils, worst case over the corners tt, ss_cold, ss_hot and
-ff_cold, and over ten mismatch samples at tt where marked. The stress
-rows are from `signoff sim signoff/dervish_rx.toml headroom --corner
-ss_cold,ff_cold` on commit 0446310, after their input levels moved to
-the extracted core's P1dB.
+Every figure below is from `bash .ci/run` on a clean clone of commit
+a9b9542 (its `signoff run` of both configurations), where lna_core is
+simulated from its extracted layout (Magic, capacitance only, 1512 fF of
+wiring) with its eight coils, worst case over the corners tt, ss_cold,
+ss_hot and ff_cold, and over ten mismatch samples at tt where marked.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
