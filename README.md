@@ -177,4 +177,8 @@ configuration in `signoff/` and prints `signoff/pending`.
 
 - `doc/design_notes.rst`: the design failures met so far, with cause and fix.
 - `doc/design_review.rst`: the findings of the design review and how each is covered.
-- `doc/records/`: records of runs too long for CI.
+- `doc/records/`: records of runs too long for CI: the P1dB sweeps at
+  ff_cold (`p1db_ff_cold_lo.rst`, `p1db_ff_cold_hi.rst`), the crossings
+  (`corners.rst`), a hundred mismatch seeds (`mc.rst`) and the package
+  lead sweep (`package.rst`), each with its command and commit.
+- `doc/lna_core_layout.png`: the drawn core, from `make layout-png`.
