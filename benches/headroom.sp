@@ -27,28 +27,10 @@ rsrc src in 50
 xdut in out vdd 0 0 iref hi lna
 rload out 0 50
 
-* node voltages and every MOS threshold, from
-* python3 -m dervish.headroom --deck RUN/run.sp --print-saves
+* node voltages and every MOS threshold
+* The command bench puts each device's vth after .save all, named from
+* the run's own netlist, because extraction renumbers the devices.
 .save all
-+ @n.xdut.xcore.xgain.xm4.nsg13_lv_nmos[vth]
-+ @n.xdut.xcore.xsw.xm6_1.nsg13_lv_nmos[vth]
-+ @n.xdut.xcore.xsw.xm6_2.nsg13_lv_nmos[vth]
-+ @n.xdut.xcore.xsw.xm6_3.nsg13_lv_nmos[vth]
-+ @n.xdut.xcore.xsw.xm6_4.nsg13_lv_nmos[vth]
-+ @n.xdut.xcore.xsw.xm6_2d.nsg13_lv_nmos[vth]
-+ @n.xdut.xcore.xsw.xm6_3d.nsg13_lv_nmos[vth]
-+ @n.xdut.xcore.xsw.xm6_4d.nsg13_lv_nmos[vth]
-+ @n.xdut.xcore.xsw.xmi1p.nsg13_hv_pmos[vth]
-+ @n.xdut.xcore.xsw.xmi1n.nsg13_hv_nmos[vth]
-+ @n.xdut.xcore.xsw.xmi2p.nsg13_hv_pmos[vth]
-+ @n.xdut.xcore.xsw.xmi2n.nsg13_hv_nmos[vth]
-+ @n.xdut.xcore.xbuf.xm8.nsg13_lv_nmos[vth]
-+ @n.xdut.xcore.xbias.xmp0.nsg13_lv_pmos[vth]
-+ @n.xdut.xcore.xbias.xmp1.nsg13_lv_pmos[vth]
-+ @n.xdut.xcore.xbias.xmp3.nsg13_lv_pmos[vth]
-+ @n.xdut.xcore.xbias.xmp5.nsg13_lv_pmos[vth]
-+ @n.xdut.xcore.xbias.xmpf.nsg13_lv_pmos[vth]
-+ @n.xdut.xcore.xbias.xmnf.nsg13_lv_nmos[vth]
 
 .control
 set num_threads=1

@@ -31,12 +31,12 @@ foreach step 1 2
     alter vhi dc=0
   end
   op
-  let ic1 = 1e3*(@r.xdut.xle.rs[i] + @r.xdut.xle.rp[i])/20
-  let ic3 = 1e3*(@r.xdut.xle3.rs[i] + @r.xdut.xle3.rp[i])/4
-  let ic5 = 1e3*(@r.xdut.xle5.rs[i] + @r.xdut.xle5.rp[i])/4
-  echo "ie_q1_{$range}_ma = $&ic1"
-  echo "ie_q3_{$range}_ma = $&ic3"
-  echo "ie_q5_{$range}_ma = $&ic5"
+  let ie1 = 1e3*(@r.xdut.xle.rs[i] + @r.xdut.xle.rp[i])/20
+  let ie3 = 1e3*(@r.xdut.xle3.rs[i] + @r.xdut.xle3.rp[i])/4
+  let ie5 = 1e3*(@r.xdut.xle5.rs[i] + @r.xdut.xle5.rp[i])/4
+  echo "ie_q1_{$range}_ma = $&ie1"
+  echo "ie_q3_{$range}_ma = $&ie3"
+  echo "ie_q5_{$range}_ma = $&ie5"
   sp lin 781 0.5e9 20e9
   write sp_{$range}.raw frequency s_1_1 s_1_2 s_2_1 s_2_2
 end
@@ -58,12 +58,12 @@ foreach step 1 2
       alter vhi dc=0
     end
     op
-    let ic1 = 1e3*@r.xdut.xle.rs[i]/20
-    let ic3 = 1e3*@r.xdut.xle3.rs[i]/4
-    let ic5 = 1e3*@r.xdut.xle5.rs[i]/4
-    echo "ie_q1_{$range}_oct{$index}_ma = $&ic1"
-    echo "ie_q3_{$range}_oct{$index}_ma = $&ic3"
-    echo "ie_q5_{$range}_oct{$index}_ma = $&ic5"
+    let ie1 = 1e3*@r.xdut.xle.rs[i]/20
+    let ie3 = 1e3*@r.xdut.xle3.rs[i]/4
+    let ie5 = 1e3*@r.xdut.xle5.rs[i]/4
+    echo "ie_q1_{$range}_oct{$index}_ma = $&ie1"
+    echo "ie_q3_{$range}_oct{$index}_ma = $&ie3"
+    echo "ie_q5_{$range}_oct{$index}_ma = $&ie5"
     sp lin 41 $low $high
     write mu_{$range}_{$index}.raw frequency s_1_1 s_1_2 s_2_1 s_2_2
     setplot const

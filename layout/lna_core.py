@@ -536,6 +536,23 @@ vb1_link = trunk("vb1", "v", 57.0, 1.0)
 join(vb1_local, vb1_link)
 join(vb1, vb1_link)
 
+def replica(stage, x, vb):
+    """Nx=1 replica of stage 2 or 3 below its array, with base string and emitter rppd."""
+    device = npn(f"xbias/xqr{stage}", x, 92)
+    link(npn_collector(device, -0.5), vb)
+    base = trunk(f"br{stage}", "v", x - 8.0, 0.6)
+    link(npn_base(device, 0.5), base)
+    string_a, string_b = resistor_string(f"xbias/xrr{stage}", x - 14, 20, 3)
+    link(string_b, base)
+    link(string_a, vb)
+    emitter = trunk(f"er{stage}", "v", x + 7.5, 0.6)
+    link(npn_side_emitter(device), emitter)
+    end_a, end_b = rppd(f"xbias/xre{stage}", x + 9, 40)
+    middle = x + 9 + SIZES[f"xbias/xre{stage}"]["w"] / 2
+    link((middle, end_b[1], M1), emitter)
+    link((middle, end_a[1], M1), vss)
+
+
 # stage 2: Q3 array, two by two, M4 above
 Q3_X = [180.0, 194.1]
 q3_rows = [Y_SIG, Y_SIG + NPN_PITCH_Y]
@@ -596,18 +613,7 @@ rb3_a, rb3_b = rppd("xgain/xrb3", 168, 96)
 link(rb3_b, b3)
 link(rb3_a, vb3)
 
-qr3 = npn("xbias/xqr3", 200, 92)
-link(npn_collector(qr3, -0.5), vb3)
-br3 = trunk("br3", "v", 192.0, 0.6)
-link(npn_base(qr3, 0.5), br3)
-rr3_a, rr3_b = resistor_string("xbias/xrr3", 186, 20, 3)
-link(rr3_b, br3)
-link(rr3_a, vb3)
-er3 = trunk("er3", "v", 207.5, 0.6)
-link(npn_side_emitter(qr3), er3)
-re3_a, re3_b = rppd("xbias/xre3", 209, 40)
-link((210.5, re3_b[1], M1), er3)
-link((210.5, re3_a[1], M1), vss)
+replica(3, 200, vb3)
 
 cvb3 = cmim("xgain/xcvb3", 152, 12)
 link(cap_top(cvb3, "top", 25), vb3)
@@ -689,18 +695,7 @@ rb5_a, rb5_b = rppd("xsw/xrb5", 258, 96)
 link(rb5_b, b5)
 link(rb5_a, vb5)
 
-qr5 = npn("xbias/xqr5", 290, 92)
-link(npn_collector(qr5, -0.5), vb5)
-br5 = trunk("br5", "v", 282.0, 0.6)
-link(npn_base(qr5, 0.5), br5)
-rr5_a, rr5_b = resistor_string("xbias/xrr5", 276, 20, 3)
-link(rr5_b, br5)
-link(rr5_a, vb5)
-er5 = trunk("er5", "v", 297.5, 0.6)
-link(npn_side_emitter(qr5), er5)
-re5_a, re5_b = rppd("xbias/xre5", 299, 40)
-link((301, re5_b[1], M1), er5)
-link((301, re5_a[1], M1), vss)
+replica(5, 290, vb5)
 
 cvb5 = cmim("xsw/xcvb5", 236, 12)
 link(cap_top(cvb5, "top", 20), vb5)
