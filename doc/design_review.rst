@@ -117,11 +117,12 @@ the row or run that now covers it. Rows named ``spec:...`` are rows of
        report a P1dB above -22 dBm while the transistors compress by more
        than 1 dB there.
      - serious
-     - Not built yet. The model's cubic term will be fitted so that it
-       reproduces the sweep's own 1 dB point, and the model command will
-       fail when the transistor sweep compresses by more than 1 dB at
-       -22 dBm.
-     - signoff/pending, row model
+     - The model's cubic is set from each transistor sweep's own 1 dB
+       point, and the model bench refuses to fit when the low-gain
+       transistor sweep compresses by more than 1 dB at -22 dBm.
+     - spec:p1db_lo, spec:model_hi and spec:model_lo at every corner; the
+       refusal and the recovered cubic in tests/test_model.py; the
+       dump-phase fault, which the refusal catches at every corner
    * - D1
      - Every ground port was named ``gnd``, which ngspice reads as node 0,
        so no package could reach the blocks. With the ports renamed and
@@ -195,3 +196,21 @@ the row or run that now covers it. Rows named ``spec:...`` are rows of
      - Q2's base decoupling and the damped local plate at L1 return to
        VSS_RF.
      - spec:package_mu_hi and spec:package_mu_lo at every corner
+   * - E4
+     - The buffer bounds the output swing, so high gain compresses near
+       -28 dBm at the input. One cubic at the input, fitted in low gain,
+       would put high gain's P1dB about 11 dB too high.
+     - serious
+     - The model's cubic sits after the range gain, with its own
+       saturation level in each range, each set from that range's sweep.
+     - the model bench in both ranges (it prints both ranges' P1dB, model
+       and transistors); the curves in doc/records/linearity.rst and the
+       datasheet
+   * - E5
+     - A sweep that stops short of the low-gain 1 dB point leaves the
+       printed P1dB an extrapolation.
+     - serious
+     - The sweep runs from -34 dBm to -22 dBm in high gain and to -10 dBm
+       in low gain, and the bench fails when it does not bracket the 1 dB
+       point of either range.
+     - the model bench's refusal and its test in tests/test_model.py
