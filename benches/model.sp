@@ -4,11 +4,13 @@ dervish-rx short runs for the behavioural model, both gain ranges
 .include circuits/lna.sp
 .include circuits/coil.sp
 
-* Each range's sweep climbs from -34 dBm in 2 dB steps. A step lasts a whole
-* number of tone periods, so the tone passes zero at every change of level,
-* and the last 5 ns of each step are measured. The tone settles within
-* 10 ns of a step, and the bias needs no new ramp.
-.param pin_start=-34 pin_step=2 dwell=12n
+* Each range's sweep climbs in 2 dB steps, from -40 dBm in high gain and
+* from -34 dBm in low gain. High gain starts lower because its 1 dB point
+* lies near -31 dBm at ss_cold. A step lasts a whole number of tone periods
+* and moves to its new level over its first 1 ns along a raised cosine, and
+* the last 5 ns of each step are measured. The tone settles within 10 ns of
+* a step, and the bias needs no new ramp.
+.param pin_start=-34 pin_step=2 dwell=12n ramp=1n
 
 * The sweeps integrate by the trapezoidal rule. Gear's damping of the tone
 * at 10 ps steps changes with the level, as the steps shorten with the
@@ -21,7 +23,9 @@ ehi hi 0 vdd 0 {high}
 
 * 50 ohm source: vsrc for the small-signal runs, btone for the sweep
 .param tone_on=0 steps=1 high=1
-.func level(t) {min(pin_start + pin_step*floor(t/dwell), pin_start + pin_step*(steps - 1))}
+.func stepno(t) {min(floor(t/dwell), steps - 1)}
+.func blend(t) {min(1, (t - stepno(t)*dwell)/ramp)}
+.func level(t) {pin_start + pin_step*(stepno(t) - 0.5 - 0.5*cos(pi*blend(t)))}
 btone tone src v = tone_on*sqrt(8*50*1e-3*pow(10, level(time)/10))*sin(2*pi*4e9*time)
 vsrc src 0 dc 0 ac 1
 rsrc tone in 50
@@ -66,15 +70,17 @@ foreach step 1 2
 end
 
 * amplitude sweeps, one transient per range from the operating point
-* 7 steps in high gain (to -22 dBm) and 13 in low gain (to -10 dBm)
+* 10 steps in high gain (to -22 dBm) and 13 in low gain (to -10 dBm)
 alterparam tone_on=1
 alterparam high=1
-alterparam steps=7
+alterparam pin_start=-40
+alterparam steps=10
 reset
-tran 10p 84n
+tran 10p 120n
 write sweep_hi.raw time v(tone) v(out)
 
 alterparam high=0
+alterparam pin_start=-34
 alterparam steps=13
 reset
 tran 10p 156n

@@ -209,3 +209,86 @@ heavily damped local plate, or Q2's base plate damped to VSS_RF, did not
 move the edge in design runs. The package must therefore keep the VSS_RF
 lead at 0.1 nH or less (the bench uses 0.05 nH), and this is stated with
 the pins.
+
+Model sweep on the extracted core
+---------------------------------
+
+The first model bench stepped its tone every 30 ns in 1 dB steps, and the
+fourteen high-gain levels alone took four minutes on the extracted core at
+tt. The gain at each step settled to within 0.005 dB 10 ns after the step,
+because the bias does not move with the tone at these levels, so each step
+now lasts 12 ns and the levels are 2 dB apart. Each sweep runs from the
+operating point with no supply ramp. The whole bench takes about 2 min 15 s
+a corner (``signoff sim signoff/dervish_rx.toml model --corner tt,ff_cold``
+at b7f9fd7).
+
+Small-signal gain of a sweep that starts compressed
+---------------------------------------------------
+
+The p1db module takes the lowest level as the small-signal gain and asks
+that the two lowest agree within 0.2 dB. High gain compresses by 0.2 to
+0.25 dB already at -34 dBm, since its 1 dB point is near -28 dBm, so the
+model bench would have refused its own sweep. The model bench instead draws
+the line through the two lowest levels, with gain in volts per volt
+against input power in milliwatts, and reads the small-signal gain at zero
+power. For a cubic that is exact, and so is the 1 dB point read on the
+same line between the two levels that bracket it. The lowest level must
+still lie within 0.5 dB of the small-signal gain.
+
+Gear's damping moved the 1 dB point
+-----------------------------------
+
+With the configuration's Gear integration and 10 ps steps, the swept gain
+at -34 dBm read 0.2 dB under the AC gain, and the damping changes with the
+level because the steps shorten as the harmonics grow. The low-gain 1 dB
+point read -17.37 dBm at tt with Gear and -17.75 dBm with the trapezoidal
+rule, which gave -17.73 dBm at 5 ps steps and matches the AC gain at low
+level. The model and linearity decks set ``method=trap``. The stress rows,
+read at -17 dBm from the older ``make p1db`` sweep, sit above either figure.
+
+High gain already compressed at -34 dBm at ss_cold
+--------------------------------------------------
+
+At ss_cold the high-gain 1 dB point lies near -31 dBm, and the first
+sweep, which started at -34 dBm, was refused there because its lowest
+level was 0.51 dB compressed (``make linearity`` at b7f9fd7). The
+high-gain sweep now starts at -40 dBm, still in 2 dB steps to -22 dBm.
+
+The trapezoidal rule stalled at a level step
+--------------------------------------------
+
+In the same run at ss_hot, the low-gain transient stopped with a time step
+too small 1.7 ns after the step to -10 dBm, at an npn13G2 device of the
+extracted core. The level changed at once, which gives the tone a kink,
+and the trapezoidal rule does not damp what that starts in a hard-driven
+stage. Each step now moves to its level over 1 ns along a raised cosine,
+which leaves 6 ns to settle before the 5 ns that are measured.
+
+The model's own transient against the cubic's closed form
+---------------------------------------------------------
+
+The cubic's saturation is set so that its 1 dB point falls on the
+transistors', but the model's own sweep landed 0.16 dB away at ff_cold in
+low gain under Gear, and about 0.04 dB away under the trapezoidal rule.
+The bench now runs the model once, corrects each range's saturation by the
+difference, and runs it again, so the printed P1dB is the model's own.
+
+Supply current counted twice
+----------------------------
+
+The model took its supply current from the bench's supply, which also
+feeds the 100 uA into IREF, and then sank IREF at its own pin, so the model
+drew 100 uA too much. A test of the model against its own equations showed
+it. The fit now takes IREF off.
+
+Which slip the model's fault plants
+-----------------------------------
+
+By the device ratio, a single dump device on the load phase would leave
+low gain with one unit in three instead of one in four, 2.5 dB more gain.
+If low gain compresses in the buffer, its 1 dB point then moves from
+-17.45 dBm to about -20 dBm at ff_cold, still above -22 dBm, so no row
+would catch it (this was worked out, not simulated). The fault planted for
+the model bench puts all three dump devices on the load phase, which leaves
+the first unit alone in low gain. A model bench run on a patched copy at tt
+read 3.8 dB of compression at -22 dBm in low gain and refused to fit.
