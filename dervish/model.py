@@ -237,19 +237,6 @@ def compression(pin_dbm, gain_db, compression_db=COMPRESSION_DB, start_db=START_
     return Compression(float(small_db), float(ip1db), list(zip(pin.tolist(), gain.tolist())))
 
 
-def check_low_gain(sweep, level_dbm=LOW_GAIN_LEVEL_DBM, limit_db=COMPRESSION_DB):
-    """Compression of the low-gain transistor sweep at level_dbm, refused above limit_db.
-
-    A cubic fitted to a sweep that is already past its 1 dB point there
-    would report a P1dB that the transistors miss.
-    """
-    drop = sweep.drop_at(level_dbm)
-    if drop > limit_db:
-        raise ModelError(f"the transistors compress by {drop:.3f} dB at {level_dbm:g} dBm in low gain, "
-                         f"more than {limit_db:g} dB, so no fit may stand for them")
-    return drop
-
-
 # Reading runs
 
 def sweep_points(path, dwell=DWELL, window=WINDOW, freq=FREQ):
@@ -381,7 +368,10 @@ def fit(folder, temp_c):
         params[f"gain_{name}"] = signs[name] * gains[name]
         params[f"vsat_{name}"] = saturation_for(gains[name] * drive * source)
 
-    drop = check_low_gain(compressions["lo"])
+    # Compression at -22 dBm is printed and judged by its own row, not
+    # refused here: a bench that exits non-zero gives no figure, and a fault
+    # that makes low gain compress early must fail a row by its value.
+    drop = compressions["lo"].drop_at(LOW_GAIN_LEVEL_DBM)
 
     noise = {name: noise_figure(folder, name, temp_c) for name in RANGES}
     params.update({

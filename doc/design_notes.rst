@@ -292,3 +292,27 @@ would catch it (this was worked out, not simulated). The fault planted for
 the model bench puts all three dump devices on the load phase, which leaves
 the first unit alone in low gain. A model bench run on a patched copy at tt
 read 3.8 dB of compression at -22 dBm in low gain and refused to fit.
+
+A refusal that hid the fault
+----------------------------
+
+The model bench first refused to fit, and exited non-zero, when the
+low-gain transistor sweep compressed by more than 1 dB at -22 dBm. The
+dump-phase fault did trip it (3.9 dB at tt), yet signoff reported the
+fault as not caught, because a bench that exits non-zero gives no figure
+and its rows count as errors, not as items that went from pass to fail
+(``signoff run`` at c1e3093). The bench now fits and prints in that case
+too. The cubic still falls on the transistors' own 1 dB point, so the
+model's P1dB can never be better than the transistors', and the
+compression at -22 dBm is printed and judged by a row of its own
+(compression_lo, at most 1 dB). The bench still exits non-zero when a
+sweep does not reach its 1 dB point or a run fails.
+
+Two faults drawing the core at once
+-----------------------------------
+
+With two circuit faults that both rebuild the GDS, signoff built them side
+by side and one drawing failed: importing the kit's PCell library writes
+and deletes ``/tmp/via_stack_code_pre.py``, and the second import found it
+gone (``signoff run --only faults,spec`` after c1e3093). The drawing now
+holds a lock file under /tmp while it runs, so two builds take turns.

@@ -118,11 +118,13 @@ the row or run that now covers it. Rows named ``spec:...`` are rows of
        than 1 dB there.
      - serious
      - The model's cubic is set from each transistor sweep's own 1 dB
-       point, and the model bench refuses to fit when the low-gain
-       transistor sweep compresses by more than 1 dB at -22 dBm.
-     - spec:p1db_lo, spec:model_hi and spec:model_lo at every corner; the
-       refusal and the recovered cubic in tests/test_model.py; the
-       dump-phase fault, which the refusal catches at every corner
+       point, so the model's P1dB is never better than the transistors'.
+       The compression of the low-gain transistor sweep at -22 dBm is
+       printed by the model bench and held to 1 dB by its own row.
+     - spec:p1db_lo, spec:compression_lo, spec:model_hi and spec:model_lo
+       at every corner; the recovered cubic and the compression at
+       -22 dBm in tests/test_model.py; the dump-phase fault, caught by
+       spec:p1db_lo
    * - D1
      - Every ground port was named ``gnd``, which ngspice reads as node 0,
        so no package could reach the blocks. With the ports renamed and
@@ -210,7 +212,8 @@ the row or run that now covers it. Rows named ``spec:...`` are rows of
      - A sweep that stops short of the low-gain 1 dB point leaves the
        printed P1dB an extrapolation.
      - serious
-     - The sweep runs from -34 dBm to -22 dBm in high gain and to -10 dBm
-       in low gain, and the bench fails when it does not bracket the 1 dB
-       point of either range.
+     - The sweep runs from -40 dBm to -22 dBm in high gain and from
+       -34 dBm to -10 dBm in low gain, and the bench fails when it does not
+       bracket the 1 dB point of either range. High gain starts lower
+       because at ss_cold -34 dBm is already 0.5 dB compressed.
      - the model bench's refusal and its test in tests/test_model.py

@@ -8,9 +8,12 @@ CORE_GDS := build/gds/lna_core.gds
 
 gds: $(CORE_GDS)
 
+# The kit's PCell library writes and deletes a fixed file under /tmp when
+# it is imported, so two drawings at once (the faults build theirs side by
+# side) take turns on a lock there.
 $(CORE_GDS): layout/lna_core.py
 	mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/lna_core.py $@
+	KLAYOUT_PATH=$(KLAYOUT_TECH) flock /tmp/dervish-rx-pycell.lock $(PYTHON_EXE) layout/lna_core.py $@
 
 layout-png: $(CORE_GDS) layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $(CORE_GDS) doc/lna_core_layout.png 1000

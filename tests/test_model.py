@@ -78,18 +78,18 @@ def test_sweep_starting_too_high_refused():
         model.compression(levels, _cubic_gains(levels, 0.05))
 
 
-def test_low_gain_compressing_early_refused():
+def test_low_gain_compressing_early_is_reported():
     # 1 dB points at -23.2 and -19.6 dBm
     levels = np.arange(-34.0, -19.0, 2.0)
     early = model.compression(levels, _cubic_gains(levels, 0.033))
     assert early.ip1db_dbm < -22
-    with pytest.raises(model.ModelError, match="compress by"):
-        model.check_low_gain(early)
+    assert early.drop_at(-22.0) > 1
 
     levels = np.arange(-34.0, -15.0, 2.0)
     late = model.compression(levels, _cubic_gains(levels, 0.05))
-    assert model.check_low_gain(late) == pytest.approx(late.drop_at(-22.0))
-    assert late.drop_at(-22.0) < 1
+    assert 0 < late.drop_at(-22.0) < 1
+    with pytest.raises(model.ModelError, match="outside the sweep"):
+        late.drop_at(-40.0)
 
 
 # Linear fits

@@ -58,11 +58,16 @@ the eight coil taps included, is labelled on metal in the top cell.
 
 ## Results
 
-Every figure below is from `bash .ci/run` on a clean clone of commit
-a9b9542 (its `signoff run` of both configurations), where lna_core is
-simulated from its extracted layout (Magic, capacitance only, 1512 fF of
-wiring) with its eight coils, worst case over the corners tt, ss_cold,
-ss_hot and ff_cold, and over ten mismatch samples at tt where marked.
+The datasheet, `doc/datasheet.rst`, holds every row with its run, the
+pins and ratings, the currents at each corner and the plots. The figures
+below are from `signoff run signoff/dervish_rx.toml` at commit c1e3093,
+where lna_core is simulated from its extracted layout (Magic, capacitance
+only, 1512 fF of wiring) with its eight coils, worst case over the corners
+tt, ss_cold, ss_hot and ff_cold, and over ten mismatch samples at tt where
+marked. The circuits and the layout are those of a9b9542, whose clean-clone
+CI run gave the same figures for every row that it had. The model rows
+come from `model/lna.va`, fitted by the model bench at each corner to the
+extracted core.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
@@ -79,8 +84,9 @@ ss_hot and ff_cold, and over ten mismatch samples at tt where marked.
 | 4 GHz tone gain from power-up, tt | at least 11 dB | 21.85 dB | tt | extracted |
 | 4 GHz tone gain from power-up | at least 11 dB | 21.26 dB | ss_hot | extracted |
 | Supply power, tt | at most 26 mW | 24.96 mW | tt | extracted |
-| Input P1dB at 4 GHz, low gain | at least -22 dBm | not yet measured | | model (not built) |
-| Model S21 error, each range | at most 0.5 dB | not yet measured | | model (not built) |
+| Input P1dB at 4 GHz, low gain | at least -22 dBm | -20.48 dBm | ss_cold | model |
+| Model S21 error at 4 GHz, high gain | at most 0.5 dB | 0.026 dB | ss_hot | model |
+| Model S21 error at 4 GHz, low gain | at most 0.5 dB | 0.017 dB | ss_hot | model |
 | S21 of the extracted core alone (signoff/lna_core.toml) | at least 11 dB | 20.24 dB | ss_hot | extracted |
 
 The supply power row is stated on the schematic, and the extracted core
@@ -92,6 +98,7 @@ Rows of our own, in the same run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
+| Low-gain transistor compression at -22 dBm (model bench) | at most 1 dB | 0.69 dB | ss_cold |
 | mu through the package, high gain | at least 1 | 1.316 | ff_cold |
 | mu through the package, low gain | at least 1 | 1.324 | ff_cold |
 | S11 through the package, high gain | at most -8 dB | -9.71 dB | ff_cold |
@@ -122,16 +129,17 @@ about 0.13 % above the collector current) and supply power in high gain:
 | ss_hot | 0.299 | 0.822 | 0.910 | 23.94 |
 | ff_cold | 0.273 | 0.742 | 0.837 | 24.40 |
 
-The transistor sweeps behind the P1dB and stress levels, `make p1db
-CORNER=ff_cold MODE=lo` and `MODE=hi`, read -17.31 dBm and -28.59 dBm
-on the extracted core (`doc/records/p1db_ff_cold_lo.rst` and
-`doc/records/p1db_ff_cold_hi.rst`). They are records, not the
-specification's figure, which comes from the model. What is still open is
-listed in `signoff/pending`, which CI prints.
+The stress levels come from the transistor sweeps `make p1db
+CORNER=ff_cold MODE=lo` and `MODE=hi`, which read -17.31 dBm and
+-28.59 dBm on the extracted core (`doc/records/p1db_ff_cold_lo.rst` and
+`doc/records/p1db_ff_cold_hi.rst`) with Gear integration. The model
+bench's trapezoidal sweeps read -17.45 and -28.59 dBm there, so both
+levels still lie above the 1 dB point. What is still open is listed in
+`signoff/pending`, which CI prints.
 
 ## Tools
 
-The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`
+The project needs ngspice 45, OpenVAF (for `model/lna.va`), the IHP SG13G2 PDK under `$PDK_ROOT`
 (`ihp-sg13g2`), KLayout's Python module in `$PYTHON_EXE` (for the layout
 script), Magic and Netgen (for the extraction and LVS that `signoff`
 runs), Python 3.11 with `venv`, and `signoff`, the machine's sign-off
@@ -145,7 +153,7 @@ list, and FAIL or ERROR means the run does not land.
 ## Use
 
 On a fresh machine, each of these two commands does its own set-up (a
-virtual environment in `.venv` with numpy, scikit-rf, matplotlib and
+virtual environment in `.venv` with numpy, scipy, scikit-rf, matplotlib and
 pytest from PyPI):
 
 ```
@@ -161,13 +169,16 @@ Other targets take `MODE=hi|lo` and `CORNER=tt|ss_cold|ss_hot|ff_cold`:
 | `make nf MODE=lo` | NF over the band from `.noise`, referred to a 50 ohm source at 290 K, with the share of each coil and block (the extracted core's numbered devices are pooled under `xdut.xcore`) |
 | `make p1db CORNER=ff_cold MODE=lo` | single-tone amplitude sweep at 4 GHz on the extracted core, about 10 minutes |
 | `make stability` | mu-factor from 0.5 to 20 GHz, octave by octave |
-| `make signoff` | the sign-off run of `signoff/dervish_rx.toml`, about 6 minutes on 4 cores |
+| `make signoff` | the sign-off run of `signoff/dervish_rx.toml`, about 10 minutes on 8 cores |
 | `make gds` | the drawn core, `build/gds/lna_core.gds`, from `layout/lna_core.py` |
 | `make layout-png` | the layout picture `doc/lna_core_layout.png` |
 | `make corners` | the sparams, noise and function benches at the crossings of the supply, temperature and process ranges, recorded in `doc/records/corners.rst` |
 | `make mc` | a hundred fixed mismatch seeds at tt on S21, S11 and the gain step, recorded in `doc/records/mc.rst` |
 | `make package` | mu and S11 against the VSS and VSS_RF lead inductance, recorded in `doc/records/package.rst` |
 | `make tables` | the gm/ID and fT tables of one corner |
+| `make linearity` | fits the Verilog-A model at the four corners, then its P1dB curves and two-tone IIP3 in both ranges, recorded in `doc/records/linearity.rst` |
+| `make twotone-tt` | the transistors' two-tone IIP3 at tt in both ranges, recorded in `doc/records/twotone_tt.rst` |
+| `make datasheet` | the datasheet's plots in `doc/datasheet/`, from fresh runs (and `make mc` and `make linearity` where their runs are missing) |
 
 CI runs `bash .ci/run`: it installs what it needs, runs `make test`,
 draws the core with `make gds`, then runs `signoff run` on each
@@ -175,10 +186,14 @@ configuration in `signoff/` and prints `signoff/pending`.
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, with pins, ratings, every row's worst
+  figure and the plots.
 - `doc/design_notes.rst`: the design failures met so far, with cause and fix.
 - `doc/design_review.rst`: the findings of the design review and how each is covered.
 - `doc/records/`: records of runs too long for CI: the P1dB sweeps at
   ff_cold (`p1db_ff_cold_lo.rst`, `p1db_ff_cold_hi.rst`), the crossings
-  (`corners.rst`), a hundred mismatch seeds (`mc.rst`) and the package
-  lead sweep (`package.rst`), each with its command and commit.
+  (`corners.rst`), a hundred mismatch seeds (`mc.rst`), the package
+  lead sweep (`package.rst`), the model's curves and intercepts at every
+  corner (`linearity.rst`) and the transistors' two-tone runs at tt
+  (`twotone_tt.rst`), each with its command and commit.
 - `doc/lna_core_layout.png`: the drawn core, from `make layout-png`.
