@@ -1,4 +1,5 @@
 import math
+import shutil
 import struct
 from pathlib import Path
 
@@ -9,7 +10,7 @@ from dervish import datasheet, noise
 from dervish.datasheet import DatasheetError, Runs
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
+CASES = Path(__file__).resolve().parent / "cases"
 CONFIG = ROOT / "signoff" / "dervish_rx.toml"
 
 # The corners of the limits file, as signoff writes them into each run deck.
@@ -146,8 +147,13 @@ def test_missing_corner_is_refused(tmp_path, write_raw):
         datasheet.corner_networks(runs)
 
 
-def test_garbled_raw_is_refused():
-    runs = Runs({"corners": CASES / "garbled"}, CONFIG, ("tt",))
+def test_garbled_raw_is_refused(tmp_path):
+    # The case is kept as .txt because the repository ignores raw files.
+    folder = tmp_path / "spec" / "sparams" / "tt"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "datasheet_garbled_run.sp", folder / "run.sp")
+    shutil.copy(CASES / "datasheet_garbled_sp_hi.txt", folder / "sp_hi.raw")
+    runs = Runs({"corners": tmp_path}, CONFIG, ("tt",))
     with pytest.raises(DatasheetError, match="sp_hi.raw: expected 3 points"):
         datasheet.corner_networks(runs)
 
