@@ -17,7 +17,7 @@ vhi hi 0 {vdd}
 
 vport1 in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 out 0 dc 0 ac 1 portnum 2 z0 50
-xdut in out vdd 0 0 iref hi lna
+xdut in out vdd 0 0 iref hi vdd lna
 
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ riref vdd iref 1meg
 * tone from the end of the ramp
 vsrc src 0 dc 0 sin(0 {amplitude} 4g {ramp})
 rsrc src in 50
-xdut in out vdd 0 0 iref vdd lna
+xdut in out vdd 0 0 iref vdd vdd lna
 rload out 0 50
 
 .save v(src) v(out) v(vdd) i(vsup)

@@ -33,7 +33,7 @@ rzap4 fan iref {pin == 4 ? 1m : 1T}
 rzap5 fan vss_rf {pin == 5 ? 1m : 1T}
 rzap6 fan vdd {pin == 6 ? 1m : 1T}
 
-xdut rf_in rf_out vdd vss vss_rf iref hi lna
+xdut rf_in rf_out vdd vss vss_rf iref hi vdd lna
 
 .save i(vzap) v(vss) v(rf_in) v(rf_out) v(hi) v(iref) v(vss_rf) v(vdd)
 + v(xdut.lg_a) v(xdut.b1) v(xdut.e1) v(xdut.xcore.xin_q1c) v(xdut.xcore.xin_b2)

@@ -24,7 +24,7 @@ ehi hi 0 vdd 0 {high}
 * at ss_cold, so the steering gates need 100 ns to reach VL.
 vsrc src 0 dc 0 sin(0 {amplitude} 4g {ramp+settle})
 rsrc src in 50
-xdut in out vdd 0 0 iref hi lna
+xdut in out vdd 0 0 iref hi vdd lna
 rload out 0 50
 
 * node voltages and every MOS threshold

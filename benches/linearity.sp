@@ -19,7 +19,7 @@ ehi hi 0 vdd 0 {high}
 .func level(t) {pin_start + pin_step*(stepno(t) - 0.5 - 0.5*cos(pi*blend(t)))}
 btone tone 0 v = sqrt(8*50*1e-3*pow(10, level(time)/10))*sin(2*pi*4e9*time)
 rsrc tone in 50
-xdut in out vdd 0 0 iref hi lna
+xdut in out vdd 0 0 iref hi vdd lna
 rload out 0 50
 
 .control

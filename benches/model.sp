@@ -29,7 +29,7 @@ ehi hi 0 vdd 0 {high}
 btone tone src v = tone_on*sqrt(8*50*1e-3*pow(10, level(time)/10))*sin(2*pi*4e9*time)
 vsrc src 0 dc 0 ac 1
 rsrc tone in 50
-xdut in out vdd 0 0 iref hi lna
+xdut in out vdd 0 0 iref hi vdd lna
 rload out 0 50 noisy=0
 
 * output drive for the output impedance

@@ -10,7 +10,7 @@ vhi hi 0 {vdd}
 
 vsrc src 0 dc 0 ac 1
 rsrc src in 50
-xdut in out vdd 0 0 iref hi lna
+xdut in out vdd 0 0 iref hi vdd lna
 rload out 0 50 noisy=0
 
 .control

@@ -18,7 +18,7 @@ ehi hi 0 vdd 0 {high}
 * tone from the end of the ramp
 vsrc src 0 dc 0 sin(0 {amplitude} 4g {ramp})
 rsrc src in 50
-xdut in out vdd 0 0 iref hi lna
+xdut in out vdd 0 0 iref hi vdd lna
 rload out 0 50
 
 .save v(src) v(out)

@@ -24,7 +24,7 @@ vhi hi 0 {vdd}
 * input on the board, output on the chip's ground next to the mixer
 vport1 in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 out vss dc 0 ac 1 portnum 2 z0 50
-xdut in out vdd vss vss_rf iref hi lna flow={flow}
+xdut in out vdd vss vss_rf iref hi vdd lna flow={flow}
 
 .control
 set num_threads=1

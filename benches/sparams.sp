@@ -12,7 +12,7 @@ vhi hi 0 {vdd}
 
 vport1 in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 out 0 dc 0 ac 1 portnum 2 z0 50
-xdut in out vdd 0 0 iref hi lna flow={flow}
+xdut in out vdd 0 0 iref hi vdd lna flow={flow}
 
 .control
 set num_threads=1

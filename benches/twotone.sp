@@ -26,7 +26,7 @@ ehi hi 0 vdd 0 {high}
 vlow src mid dc 0 sin(0 {amplitude} 3.9g)
 vhigh mid 0 dc 0 sin(0 {amplitude} 4.1g)
 rsrc src in 50
-xdut in out vdd 0 0 iref hi lna
+xdut in out vdd 0 0 iref hi vdd lna
 rload out 0 50
 
 .save v(src) v(out)

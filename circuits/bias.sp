@@ -1,6 +1,6 @@
 * bias: reference, Widlar PTAT cell, replicas and VL divider
 
-.subckt bias iref vdd vb1 vb3 vb5 vbf vl vss
+.subckt bias iref en vdd vb1 vb3 vb5 vbf vl vss
 
 * IREF's series resistor, 500 ohm
 * A discharge into IREF then goes to the pin's ESD diodes instead of
@@ -19,20 +19,20 @@ xrw ew vss vss rppd w=4u l=2.6u
 
 * PMOS mirror, 10 uA/um
 * Low density keeps VSD under 0.6 V at ss_cold.
-xmp0 nw nw vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-xmp1 vb1 nw vdd vdd sg13_lv_pmos w=30u l=0.5u ng=4
-xmp3 vb3 nw vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-xmp5 vb5 nw vdd vdd sg13_lv_pmos w=17.5u l=0.5u ng=4
-xmpf vbf nw vdd vdd sg13_lv_pmos w=12.5u l=0.5u ng=4
+xmp0 nw nw vdd vdd sg13_hv_pmos w=20u l=0.5u ng=4
+xmp1 vb1 nw vdd vdd sg13_hv_pmos w=15u l=0.5u ng=4
+xmp3 vb3 nw vdd vdd sg13_hv_pmos w=12.5u l=0.5u ng=4
+xmp5 vb5 nw vdd vdd sg13_hv_pmos w=9.5u l=0.5u ng=4
+xmpf vbf nw vdd vdd sg13_hv_pmos w=4.4u l=0.5u ng=2
 xcnw nw vdd cap_cmim w=20u l=20u
 
 * Q1 replica, one of Q1's 20 devices at 295 uA
 * Its base resistor is 20 times Q1's feed resistor, so the base-current
 * drops match and cancel over beta and temperature. Its emitter resistor
 * is 20 times Le's DC resistance (8.5 ohm for 0.43 ohm).
-xqr1 vb1 br1 er1 vss npn13G2 Nx=10
-xrr1 vb1 br1 vss rppd w=0.5u l=157u
-xre1 er1 vss vss rppd w=23.5u l=0.5u
+xqr1 vb1 br1 er1 vss npn13G2 Nx=5
+xrr1 vb1 br1 vss rppd w=0.5u l=314u
+xre1 er1 vss vss rppd w=11.75u l=0.5u
 
 * Q3 and Q5 replicas, Nx=1 against 20 units
 * Emitter resistors are 20 times the coils' DC resistance (85.7 ohm for
@@ -46,7 +46,7 @@ xrr5 vb5 br5 vss rppd w=0.5u l=81u
 xre5 er5 vss vss rppd w=4u l=0.805u
 
 * M8 diode, 1:20
-xmnf vbf vbf vss vss sg13_lv_nmos w=6u l=0.5u ng=1
+xmnf vbf vbf vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 xcvbf vbf vss cap_cmim w=30u l=30u
 
 * VL at 0.38 of VDD, 19.2 and 11.7 kOhm
@@ -54,7 +54,15 @@ xcvbf vbf vss cap_cmim w=30u l=30u
 * tank 3. At the low-gain input P1dB at ff_cold its gate-drain voltage
 * reaches 1.18 V. A higher VL stalls the range inverters at ss_cold.
 xrl1 vdd vl vss rppd w=0.5u l=36.7u
-xrl2 vl vss vss rppd w=0.5u l=22.3u
+xrl2 vl vlb vss rppd w=0.5u l=22.3u
+xmvl vlb en vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 xcvl vl vss cap_cmim w=30u l=30u
+
+* power-down
+xmei enb en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+xmen enb en vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmpu nw en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+xmrd ref enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xmfd vbf enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 
 .ends bias

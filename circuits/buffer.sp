@@ -15,9 +15,12 @@ xq7 vdd b7 e7 vss npn13G2 Nx=4
 * M8 sink, 1:20 mirror of the bias diode
 * 22 uA/um (gm/ID near 7) keeps it 0.2 V out of triode at the bottom of
 * the output swing at ss_cold.
-xm8 e7 vbf vss vss sg13_lv_nmos w=120u l=0.5u ng=24
+xm8 e7 vbf vss vss sg13_lv_nmos w=80u l=0.5u ng=16
 
 * output coupling, 6 pF
-xcout e7 rf_out cap_cmim w=63u l=63u
+xcout e7 eo cap_cmim w=63u l=63u
+
+* output match, 32 ohm
+xrout eo rf_out vss rppd w=20u l=2.2u
 
 .ends buffer

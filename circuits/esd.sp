@@ -1,6 +1,6 @@
 * esd: pin protection, the kit's 2 kV diodes and supply clamp
 
-.subckt esd rf_in rf_out hi iref vdd vss vss_rf
+.subckt esd rf_in rf_out hi en iref vdd vss vss_rf
 
 * RF_IN, 21 fF up and 33 fF down at 1.5 V reverse
 * The pad sits at 0 V through Lm, so both diodes stay reverse biased and
@@ -12,9 +12,11 @@ xdin_down vdd rf_in vss diodevss_2kv
 xdout_up vdd rf_out vss diodevdd_2kv
 xdout_down vdd rf_out vss diodevss_2kv
 
-* HI and IREF
+* HI, EN and IREF
 xdhi_up vdd hi vss diodevdd_2kv
 xdhi_down vdd hi vss diodevss_2kv
+xden_up vdd en vss diodevdd_2kv
+xden_down vdd en vss diodevss_2kv
 xdiref_up vdd iref vss diodevdd_2kv
 xdiref_down vdd iref vss diodevss_2kv
 

@@ -2,10 +2,10 @@
 
 * flow = 0 selects the in-band coils. A positive flow selects the
 * stability coils of the octave starting at flow.
-.subckt lna rf_in rf_out vdd vss vss_rf iref hi flow=0
+.subckt lna rf_in rf_out vdd vss vss_rf iref hi en flow=0
 + lm=6.5n lg=1.25n le=0.36n le3=3.5n le5=2.5n l1=3.6n l2=2.8n l3=5n lf=5n
 + lw_rf_in=0.2p lw_b1=17.9p lw_e1=17.8p lw_vss_rf=0.9p
-xcore core_rf_in rf_out vdd vss core_vss_rf iref hi lg_a core_b1 core_e1 e3 e5 c1 c2 c3 vdd1 lm lna_core
+xcore core_rf_in rf_out vdd vss core_vss_rf iref hi en lg_a core_b1 core_e1 e3 e5 c1 c2 c3 vdd1 lm lna_core
 
 * stage 1 wiring inductance, printed by make wiring (layout/lna_core.py --wiring)
 * Capacitance-only extraction never sees these, so they sit between the

@@ -1,13 +1,13 @@
 * lna_core: the drawn core, five blocks, pin protection and supply decoupling
 
-.subckt lna_core rf_in rf_out vdd vss vss_rf iref hi lg_a b1 e1 e3 e5 c1 c2 c3 vdd1 lm
+.subckt lna_core rf_in rf_out vdd vss vss_rf iref hi en lg_a b1 e1 e3 e5 c1 c2 c3 vdd1 lm
 
 xin rf_in lg_a b1 e1 c1 vdd vdd1 lm vb1 vss vss_rf input_stage
 xgain c1 e3 c2 vdd vb3 vss gain_stage
 xsw c2 e5 c3 vdd vb5 vl hi vss switched_stage
 xbuf c3 rf_out vdd vbf vss buffer
-xbias iref vdd vb1 vb3 vb5 vbf vl vss bias
-xesd rf_in rf_out hi iref vdd vss vss_rf esd
+xbias iref en vdd vb1 vb3 vb5 vbf vl vss bias
+xesd rf_in rf_out hi en iref vdd vss vss_rf esd
 
 * ground tie, 15 ohm from VSS_RF to VSS
 * With long leads on both grounds, the two leads and the 0.18 pF between the
