@@ -64,5 +64,8 @@ xmen enb en vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xmpu nw en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
 xmrd ref enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 xmfd vbf enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xmd1 vb1 enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xmd3 vb3 enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xmd5 vb5 enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 
 .ends bias
