@@ -89,6 +89,10 @@ CORNER_FIGURES = [
     Figure("function", "gain_hi_db", "Tone gain at 4 GHz, high gain", "dB", short="Gain hi"),
     Figure("function", "power_hi_mw", "Supply power, high gain", "mW", worst_is="high",
            short="Power hi"),
+    Figure("sparams", "s22_hi_max_db", "S22 greatest in band, high gain", "dB", short="S22 hi"),
+    Figure("sparams", "s22_lo_max_db", "S22 greatest in band, low gain", "dB", short="S22 lo"),
+    Figure("powerdown", "idd_standby_ua", "VDD current with EN low", "uA", worst_is="high",
+           short="Standby"),
 ]
 
 MC_FIGURES = [
@@ -464,7 +468,7 @@ def corners_record(arguments):
     crossings = arguments.corners.split(",")
     points = corner_points(spec, crossings, corners)
 
-    summary = ("The sparams, noise and function benches ran once at each crossing of the "
+    summary = ("The sparams, noise, function and powerdown benches ran once at each crossing of the "
                "specification's process, temperature and supply ranges that is not a corner "
                "of the limits file.")
     text = [preamble("Crossings of the specification's ranges", "corners", arguments, summary)]

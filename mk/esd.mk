@@ -1,7 +1,7 @@
 # Human-body-model record
 
 ESD_RUNS := build/records/esd
-ESD_PINS := 1,2,3,4,5,6
+ESD_PINS := 1,2,3,4,5,6,7
 ESD_SIM := signoff sim records/esd.toml hbm --corner tt --samples 0 --at pin=$(ESD_PINS) \
   --at vhbm=2000,-2000 -j 2 --out $(ESD_RUNS)
 

@@ -1,13 +1,13 @@
 # Recorded runs outside CI
 
 RECORDS := build/records
-CROSSINGS := ff_hot_low,ss_cold_bcs,ff_hot_wcs,tt_low,tt_high
+CROSSINGS := ff_hot_low,ff_hot_high,ss_cold_bcs,ff_hot_wcs,tt_low,tt_high
 MC_SAMPLES := 100
 LVSS := 0,0.1n,0.2n,0.3n,0.4n,0.5n
 LVSS_RF := 0,0.05n,0.1n,0.15n,0.2n,0.3n,0.4n,0.5n
 PACKAGE_CORNERS := tt ss_cold ss_hot ff_cold
 
-CORNERS_SIM := signoff sim records/crossings.toml sparams noise function --corner $(CROSSINGS) \
+CORNERS_SIM := signoff sim records/crossings.toml sparams noise function powerdown --corner $(CROSSINGS) \
   --samples 0 -j 2 --out $(RECORDS)/corners
 MC_SIM := signoff sim $(CONFIG) sparams --corner tt --samples $(MC_SAMPLES) -j 2 --out $(RECORDS)/mc
 package_sim = signoff sim $(CONFIG) package --corner $(1) --samples 0 --at lvss=$(LVSS) \

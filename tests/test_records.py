@@ -129,6 +129,8 @@ def test_corners_record_checks_the_decks(run_module, tmp_path):
     assert re.search(r"14\.50 +cold +met", text)
     assert re.search(r"1\.100 +cold at 2 GHz +met", text)
     assert re.search(r"1\.200 +hot at 0\.5 GHz +met", text)
+    assert re.search(r"12\.00 +hot +met", text)
+    assert re.search(r"-12\.00 +cold +met", text)
     assert "cold: S11 greatest in band, low gain is -7.00 dB against a limit of at most -8" in text
     # the power limit is stated at tt, so no crossing is judged by it
     assert re.search(r"27\.00 +hot +not judged here", text)
