@@ -89,8 +89,10 @@ CORNER_FIGURES = [
     Figure("function", "gain_hi_db", "Tone gain at 4 GHz, high gain", "dB", short="Gain hi"),
     Figure("function", "power_hi_mw", "Supply power, high gain", "mW", worst_is="high",
            short="Power hi"),
-    Figure("sparams", "s22_hi_max_db", "S22 greatest in band, high gain", "dB", short="S22 hi"),
-    Figure("sparams", "s22_lo_max_db", "S22 greatest in band, low gain", "dB", short="S22 lo"),
+    Figure("sparams", "s22_hi_max_db", "S22 greatest in band, high gain", "dB", worst_is="high",
+           short="S22 hi"),
+    Figure("sparams", "s22_lo_max_db", "S22 greatest in band, low gain", "dB", worst_is="high",
+           short="S22 lo"),
     Figure("powerdown", "idd_standby_ua", "VDD current with EN low", "uA", worst_is="high",
            short="Standby"),
 ]

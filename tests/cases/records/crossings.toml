@@ -75,3 +75,13 @@ corners = ["tt"]
 name = "package_s11_hi"
 figure = "package.s11_hi_max_db"
 max = -7
+
+[[spec]]
+name = "s22_hi"
+figure = "sparams.s22_hi_max_db"
+max = -10
+
+[[spec]]
+name = "standby"
+figure = "powerdown.idd_standby_ua"
+max = 25
