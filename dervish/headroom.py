@@ -11,7 +11,6 @@ from pathlib import Path
 
 import numpy as np
 
-from dervish.netlist import NetlistError, flatten, read_deck
 from dervish.raw import RawError, read_plot
 
 RANGES = ("hi", "lo")
@@ -36,9 +35,43 @@ VTH_ESTIMATE_V = {
 TRIODE_BY_DESIGN = ("*.xsw.xmi*",)
 TRIODE_NETS = ("v(*xsw[._]range)", "v(*xsw[._]range_b)")
 
+# ngspice's listing shows the element inside each kit cell and its model
+# card, not the cell, so the cell is known by its card. The element's name
+# would mislead, because the kit's nmoscl_2 clamp is an NMOS named
+# Nsg13_lv_pmos.
+KIT_CARDS = {
+    "npn13g2_nx_vbic": "npn13g2",
+    "npn13g2l_nx_vbic": "npn13g2l",
+    "npn13g2v_nx_vbic": "npn13g2v",
+    "sg13g2_lv_nmos_psp": "sg13_lv_nmos",
+    "sg13g2_lv_nmos_psp_rf": "sg13_lv_nmos",
+    "sg13g2_lv_pmos_psp": "sg13_lv_pmos",
+    "sg13g2_lv_pmos_psp_rf": "sg13_lv_pmos",
+    "sg13g2_hv_nmos_psp": "sg13_hv_nmos",
+    "sg13g2_hv_nmos_psp_rf": "sg13_hv_nmos",
+    "sg13g2_hv_pmos_psp": "sg13_hv_pmos",
+    "sg13g2_hv_pmos_psp_rf": "sg13_hv_pmos",
+}
+
+# nodes of those elements in order, the npn's substrate and thermal node unnamed
+NPN_NODES = ("c", "b", "e", "", "")
+MOS_NODES = ("d", "g", "s", "b")
+
+LISTING_LINE = re.compile(r"^\s*\d+ : (\S.*)$")
+KIT_ELEMENT = re.compile(r"^(qnpn13g2|nsg13_)")
+NODE = re.compile(r"^[^=:(){}'\"]+$")
+
 
 class HeadroomError(Exception):
     """A headroom figure that cannot be computed from the files given."""
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    terminals: dict
+    element: str
 
 
 @dataclass
@@ -61,12 +94,16 @@ class RangeResult:
     vth_estimated: int = 0
 
 
+def is_npn_model(model):
+    return model.startswith("npn13g2")
+
+
 def is_npn(device):
-    return not device.primitive and device.model.startswith("npn13g2")
+    return is_npn_model(device.model)
 
 
 def is_mos(device):
-    return not device.primitive and device.model in VTH_ESTIMATE_V
+    return device.model in VTH_ESTIMATE_V
 
 
 def is_lv(device):
@@ -75,7 +112,7 @@ def is_lv(device):
 
 def op_vector(device, quantity):
     """The save name of an operating-point output of the PSP instance inside a MOS device."""
-    return f"@n.{device.name}.n{device.model}[{quantity}]"
+    return f"@{device.element}[{quantity}]"
 
 
 def required_vectors(devices):
@@ -96,6 +133,111 @@ def save_lines(devices):
     for item in items[1:]:
         lines.append("+ " + item)
     return lines
+
+
+# Devices
+
+def listing_deck(text):
+    """The deck with its control blocks replaced by one that prints ngspice's expanded listing."""
+    body = []
+    in_control = False
+    for line in text.splitlines():
+        keyword = line.strip().lower()
+        if keyword.startswith(".control"):
+            in_control = True
+        elif keyword.startswith(".endc"):
+            in_control = False
+        elif not in_control and keyword != ".end":
+            body.append(line)
+    return "\n".join(body + [".control", "set num_threads=1", "listing e", "quit 0", ".endc", ".end"]) + "\n"
+
+
+def expanded_listing(text, folder):
+    """What ngspice prints for `listing e` on the deck text, read from folder."""
+    try:
+        finished = subprocess.run(["ngspice", "-b"], input=listing_deck(text), cwd=folder,
+                                  capture_output=True, text=True)
+    except OSError as error:
+        raise HeadroomError(f"cannot run ngspice: {error}") from None
+    if finished.returncode != 0:
+        errors = [line.strip() for line in (finished.stdout + finished.stderr).splitlines() if "error" in line.lower()]
+        raise HeadroomError(f"ngspice exited with {finished.returncode} on the listing of the deck: "
+                            + ("; ".join(errors[:4]) or "no message"))
+    return finished.stdout
+
+
+def read_listing(text, top):
+    """The npn13G2 and MOS devices below instance top, from ngspice's expanded listing."""
+    prefix = top.lower() + "."
+    devices = []
+    found_top = False
+    started = False
+    for line in text.splitlines():
+        match = LISTING_LINE.match(line)
+        if not started:
+            started = bool(match)
+        if not started or not line.strip():
+            continue
+        if not match:
+            raise HeadroomError(f"cannot read the listing line {line.strip()[:80]!r}")
+        tokens = match.group(1).split()
+        if tokens[0] == ".end":
+            break
+
+        # element q.xdut.x1.qnpn13g2 of cell xdut.x1 uses card xdut.x1:npn13g2_nx_vbic
+        name = tokens[0]
+        if name[1:2] != "." or not name[2:].startswith(prefix):
+            continue
+        found_top = True
+        path, _, leaf = name[2:].rpartition(".")
+        cards = [index for index, token in enumerate(tokens) if token.startswith(path + ":")]
+        if not cards:
+            # a kit element without its card is a damaged line, not a device to skip
+            if KIT_ELEMENT.match(leaf):
+                raise HeadroomError(f"cannot read the model card of {name} in the listing")
+            continue
+        model = KIT_CARDS.get(tokens[cards[0]].partition(":")[2])
+        if model is None:
+            continue
+
+        npn = is_npn_model(model)
+        ports = NPN_NODES if npn else MOS_NODES
+        nodes = tokens[1:cards[0]]
+        if (name[0] != ("q" if npn else "n") or len(nodes) != len(ports)
+                or not all(NODE.match(node) for node in nodes)):
+            raise HeadroomError(f"cannot read the nodes of {name} in the listing")
+        terminals = {port: None if node == "0" else f"v({node})" for port, node in zip(ports, nodes) if port}
+        devices.append(Device(path, model, terminals, name))
+    else:
+        if not started:
+            raise HeadroomError("ngspice printed no expanded listing")
+        raise HeadroomError("the listing stops before its .end line")
+
+    if not found_top:
+        raise HeadroomError(f"the listing holds no instance {top}")
+    if not devices:
+        raise HeadroomError(f"instance {top} holds no npn13G2 or MOS device")
+    return devices
+
+
+def load_devices(deck, top):
+    deck = Path(deck)
+    try:
+        text = deck.read_text(errors="replace")
+    except OSError as error:
+        raise HeadroomError(f"{deck}: {error.strerror}") from None
+    return read_listing(expanded_listing(text, deck.resolve().parent), top)
+
+
+def read_listing_file(path, top):
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise HeadroomError(f"{path}: {error.strerror}") from None
+    try:
+        return read_listing(text, top)
+    except HeadroomError as error:
+        raise HeadroomError(f"{path}: {error}") from None
 
 
 # Measurement
@@ -232,25 +374,6 @@ def report(result):
 
 # Command line
 
-def _project_root(deck):
-    for folder in [deck.resolve().parent, *deck.resolve().parents]:
-        if (folder / "pyproject.toml").is_file():
-            return folder
-    return None
-
-
-def load_devices(deck, top):
-    deck = Path(deck)
-    search = [Path.cwd()]
-    root = _project_root(deck)
-    if root is not None:
-        search.append(root)
-    devices = flatten(read_deck(deck, search=search), top)
-    if not devices:
-        raise HeadroomError(f"{deck}: instance {top} holds no device")
-    return devices
-
-
 SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 INCLUDE_LINE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 
@@ -301,9 +424,10 @@ def simulate(bench, ranges, folder, top="xdut"):
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
         raise HeadroomError(f"--bench needs {missing.args[0]} in the environment") from None
+    listing = expanded_listing(bench_deck(bench, header, netlist, Path.cwd()), folder)
+    (Path(folder) / "listing.log").write_text(listing)
+    devices = read_listing(listing, top)
     deck = Path(folder) / "run.sp"
-    deck.write_text(bench_deck(bench, header, netlist, Path.cwd()))
-    devices = load_devices(deck, top)
     deck.write_text(bench_deck(bench, header, netlist, Path.cwd(), save_lines(devices)))
     for name in ranges:
         (Path(folder) / f"headroom_{name}.raw").unlink(missing_ok=True)
@@ -329,7 +453,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dervish.headroom", description=__doc__)
     parser.add_argument("directory", nargs="?", help="folder that holds headroom_NAME.raw for every range")
     parser.add_argument("--signoff", action="store_true", help="read the raw files from $SIGNOFF_DIR")
-    parser.add_argument("--deck", help="headroom testbench deck, for the netlist")
+    parser.add_argument("--deck", help="headroom testbench deck, whose devices ngspice lists")
+    parser.add_argument("--listing", help="ngspice's expanded listing of the deck, such as listing.log of a "
+                        "--bench run")
     parser.add_argument("--bench", help="with --signoff: build the deck from this testbench and the run's "
                         "$SIGNOFF_HEADER and $SIGNOFF_NETLIST, simulate it in $SIGNOFF_DIR and read it")
     parser.add_argument("--top", default="xdut", help="instance of the LNA in the deck (default xdut)")
@@ -343,8 +469,8 @@ def main(argv=None):
     parser.add_argument("--print-saves", action="store_true", help="print the .save statement the deck needs")
     args = parser.parse_args(argv)
 
-    if bool(args.deck) == bool(args.bench):
-        parser.error("give exactly one of --deck and --bench")
+    if sum(bool(source) for source in (args.deck, args.bench, args.listing)) != 1:
+        parser.error("give exactly one of --deck, --listing and --bench")
     if args.bench and not args.signoff:
         parser.error("--bench runs only inside a sign-off command bench (--signoff)")
 
@@ -353,6 +479,8 @@ def main(argv=None):
             if not os.environ.get("SIGNOFF_DIR"):
                 raise HeadroomError("--signoff needs SIGNOFF_DIR in the environment")
             _, devices = simulate(args.bench, args.ranges, os.environ["SIGNOFF_DIR"], args.top)
+        elif args.listing:
+            devices = read_listing_file(args.listing, args.top)
         else:
             devices = load_devices(args.deck, args.top)
         if args.print_saves:
@@ -381,7 +509,7 @@ def main(argv=None):
             except HeadroomError as error:
                 raise HeadroomError(f"{path}: {error}") from None
             lines.extend(report(result))
-    except (HeadroomError, NetlistError, RawError) as error:
+    except (HeadroomError, RawError) as error:
         print(f"headroom: error: {error}", file=sys.stderr)
         return 1
 

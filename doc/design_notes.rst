@@ -461,3 +461,33 @@ runs two more steps, to -18 dBm. The P1dB is read between the two levels
 that bracket it, so the extra levels change no figure of the intact
 circuit (the model rows read the same at all four corners), and ``signoff
 run signoff/dervish_rx.toml --only faults`` then passed 2 of 2.
+
+Kit cells in ngspice's expanded listing
+---------------------------------------
+
+The headroom bench found its devices with a SPICE flattener of our own,
+which had to follow ngspice's rules for includes, parameters, ``.if``
+blocks and node names. It now asks ngspice. Before the transient the
+command bench runs the deck once with ``listing e`` as its only control
+command, which prints every element after subcircuit expansion with its
+flattened name, its nodes and its model card, for example::
+
+  1377 : q.xdut.xcore.x202.qnpn13g2 xdut.xcore.xin_q1c xdut.core_b1 xdut.core_e1 xdut.xcore.x202.s1 xdut.xcore.x202.t xdut.xcore.x202:npn13g2_nx_vbic ...
+
+The output is kept as ``listing.log`` in the run folder, and
+``--listing`` reads it again without ngspice.
+
+The listing shows the element inside each kit cell, but not the cell nor
+its port names. We keep one small table for that in ``dervish/headroom.py``
+that names the cell by the element's model card (``sg13g2_lv_nmos_psp``
+belongs to sg13_lv_nmos) and takes the terminals from the element's node
+order (c, b, e for the VBIC transistor, d, g, s, b for PSP). The element's
+own name is no guide, because the kit calls the NMOS inside its nmoscl_2
+clamp ``Nsg13_lv_pmos``. The clamp's card is not in the table, so the
+clamp is not checked, as before. Note that ngspice cuts listing lines at
+about 4 kB and warns once per long line. The name, nodes and card come
+first, so nothing that the bench reads is lost.
+
+On the extracted core of 4b80ac2 the listing gives the same 182 devices,
+in the same order and on the same nodes, as the flattener did, and the
+headroom bench prints exactly the same lines at ss_cold and ff_cold.

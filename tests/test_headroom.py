@@ -10,19 +10,8 @@ import pytest
 from dervish import headroom
 from dervish.headroom import load_devices, main, save_lines
 
-CELL = """headroom synthetic bench
-.subckt cell in out vdd
-xq1 c1 in e1 0 npn13G2 Nx=1
-xq2 c2 in e2 0 npn13G2 Nx=1
-xn1 d1 g1 0 0 sg13_lv_nmos w=1u l=0.13u
-xn2 d2 g2 0 0 sg13_lv_nmos w=1u l=0.13u
-xoff d3 g3 0 0 sg13_lv_nmos w=1u l=0.13u
-xp1 d4 g4 vdd vdd sg13_lv_pmos w=2u l=0.13u
-rl out vdd 1k
-.ends
-xdut in out vdd cell
-.end
-"""
+CASES = Path(__file__).parent / "cases"
+CELL = (CASES / "headroom_cell.sp").read_text()
 
 TIME = np.linspace(0, 2e-9, 201)
 TONE = np.sin(2 * np.pi * 4e9 * TIME)
@@ -78,8 +67,21 @@ def bench_voltages(swap=False):
 
 
 @pytest.fixture
-def deck(tmp_path):
-    path = tmp_path / "bench.sp"
+def kit(tmp_path, monkeypatch):
+    """tmp_path set up for ngspice with the kit's models, as signoff sets up a run."""
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    spiceinit = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    assert spiceinit.is_file(), f"no PDK at {pdk_root}"
+    shutil.copy(spiceinit, tmp_path / ".spiceinit")
+    monkeypatch.setenv("PDK_ROOT", str(pdk_root))
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    return tmp_path
+
+
+@pytest.fixture
+def deck(kit):
+    path = kit / "bench.sp"
     path.write_text(CELL)
     return path
 
@@ -201,64 +203,126 @@ def test_garbled_file_fails(tmp_path, deck, capsys):
     assert "headroom_lo.raw" in err
 
 
-def test_no_devices_fails(tmp_path, capsys):
-    deck = tmp_path / "bench.sp"
-    deck.write_text("resistors only\n.subckt cell a b\nr1 a b 1k\n.ends\nxdut x y cell\n")
-    write_raw(tmp_path / "headroom_hi.raw", {"time": TIME, "v(x)": 1.0, "v(y)": 0.0})
-    write_raw(tmp_path / "headroom_lo.raw", {"time": TIME, "v(x)": 1.0, "v(y)": 0.0})
+def test_no_devices_fails(kit, capsys):
+    deck = kit / "bench.sp"
+    deck.write_text("resistors only\n.subckt cell a b\nr1 a b 1k\n.ends\nxdut x y cell\n.end\n")
+    write_raw(kit / "headroom_hi.raw", {"time": TIME, "v(x)": 1.0, "v(y)": 0.0})
+    write_raw(kit / "headroom_lo.raw", {"time": TIME, "v(x)": 1.0, "v(y)": 0.0})
 
-    code, out, err = run(capsys, tmp_path, "--deck", deck)
+    code, out, err = run(capsys, kit, "--deck", deck)
 
     assert code == 1
     assert "no npn13G2 or MOS device" in err
 
 
+# Devices from ngspice's listing
+
+def test_listing_gives_kit_devices(deck):
+    devices = load_devices(deck, "xdut")
+
+    assert [(device.name, device.model, device.terminals, device.element) for device in devices] == [
+        ("xdut.xq1", "npn13g2", {"c": "v(xdut.c1)", "b": "v(in)", "e": "v(xdut.e1)"}, "q.xdut.xq1.qnpn13g2"),
+        ("xdut.xq2", "npn13g2", {"c": "v(xdut.c2)", "b": "v(in)", "e": "v(xdut.e2)"}, "q.xdut.xq2.qnpn13g2"),
+        ("xdut.xn1", "sg13_lv_nmos", {"d": "v(xdut.d1)", "g": "v(xdut.g1)", "s": None, "b": None},
+         "n.xdut.xn1.nsg13_lv_nmos"),
+        ("xdut.xn2", "sg13_lv_nmos", {"d": "v(xdut.d2)", "g": "v(xdut.g2)", "s": None, "b": None},
+         "n.xdut.xn2.nsg13_lv_nmos"),
+        ("xdut.xoff", "sg13_lv_nmos", {"d": "v(xdut.d3)", "g": "v(xdut.g3)", "s": None, "b": None},
+         "n.xdut.xoff.nsg13_lv_nmos"),
+        ("xdut.xp1", "sg13_lv_pmos", {"d": "v(xdut.d4)", "g": "v(xdut.g4)", "s": "v(vdd)", "b": "v(vdd)"},
+         "n.xdut.xp1.nsg13_lv_pmos"),
+    ]
+    assert save_lines(devices)[1] == "+ @n.xdut.xn1.nsg13_lv_nmos[vth]"
+
+
+def test_listing_deck_replaces_control_blocks():
+    text = headroom.listing_deck((CASES / "headroom_kit.sp").read_text())
+
+    lines = text.splitlines()
+    assert "tran 5p 1n" not in lines and "write headroom_hi.raw" not in lines
+    assert lines[-6:] == [".control", "set num_threads=1", "listing e", "quit 0", ".endc", ".end"]
+    assert lines.count(".end") == 1
+
+
+def test_saved_listing_reads_like_the_deck(tmp_path, deck, capsys):
+    listing = tmp_path / "listing.log"
+    listing.write_text(headroom.expanded_listing(deck.read_text(), deck.parent))
+    write_raw(tmp_path / "headroom_hi.raw", bench_voltages())
+    write_raw(tmp_path / "headroom_lo.raw", bench_voltages(True))
+
+    from_deck = run(capsys, tmp_path, "--deck", deck)
+    from_listing = run(capsys, tmp_path, "--listing", listing)
+
+    assert from_deck[0] == 0, from_deck[2]
+    assert from_listing == from_deck
+
+
+def test_ngspice_failure_fails(deck, capsys):
+    deck.write_text(CELL.replace("xdut in out vdd 0 cell", "xdut in out vdd 0 absent"))
+
+    code, out, err = run(capsys, deck.parent, "--deck", deck)
+
+    assert code == 1
+    assert "unknown subckt" in err
+
+
+def test_missing_listing_fails(tmp_path, capsys):
+    code, out, err = run(capsys, tmp_path, "--listing", tmp_path / "listing.log")
+
+    assert code == 1
+    assert "listing.log" in err
+
+
+@pytest.fixture
+def listing(deck):
+    return headroom.expanded_listing(deck.read_text(), deck.parent)
+
+
+def cut_before_line(text, marker):
+    assert marker in text
+    return text[:text.rindex("\n", 0, text.index(marker)) + 1]
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: "", "no expanded listing"),
+    (lambda text: "\n".join(line for line in text.splitlines() if " : " not in line), "no expanded listing"),
+    (lambda text: cut_before_line(text, " : .end"), "stops before its .end line"),
+    (lambda text: cut_before_line(text, " : q.xdut.xq2.qnpn13g2"), "stops before its .end line"),
+    (lambda text: text.replace(" : q.xdut.xq2.qnpn13g2", "\nq.xdut.xq2.qnpn13g2"), "cannot read the listing line"),
+    (lambda text: text.replace("xdut.c2 in xdut.e2", "xdut.c2"), "cannot read the nodes of q.xdut.xq2.qnpn13g2"),
+    (lambda text: text.replace("xdut.xn2:sg13g2_lv_nmos_psp", "sg13g2_lv_nmos_psp"),
+     "cannot read the model card of n.xdut.xn2.nsg13_lv_nmos"),
+])
+def test_damaged_listing_fails(listing, damage, message):
+    damaged = damage(listing)
+    assert damaged != listing
+
+    with pytest.raises(headroom.HeadroomError, match=message):
+        headroom.read_listing(damaged, "xdut")
+
+
+def test_listing_without_the_instance_fails(listing):
+    with pytest.raises(headroom.HeadroomError, match="holds no instance xfake"):
+        headroom.read_listing(listing, "xfake")
+
+
 # ngspice end to end
 
-KIT_DECK = """headroom naming check
-.lib cornerMOSlv.lib mos_tt
-.lib cornerHBT.lib hbt_typ
-.subckt stage in out vdd bias
-xq1 out in emit 0 npn13G2 Nx=1
-xm1 emit bias 0 0 sg13_lv_nmos w=2u l=0.13u
-rl vdd out 2k
-.ends
-.subckt wrap rf_in rf_out vdd bias
-xcore rf_in rf_out vdd bias stage
-.ends
-vdd vdd 0 1.5
-vin in 0 dc 1.2 sin(1.2 0.02 4g)
-vb bias 0 0.6
-xdut in out vdd bias wrap
-* SAVES
-.control
-set num_threads=1
-set filetype=ascii
-tran 5p 1n
-write headroom_hi.raw
-.endc
-.end
-"""
+KIT_DECK = (CASES / "headroom_kit.sp").read_text()
 
 
-def test_ngspice_node_names(tmp_path, capsys):
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    spiceinit = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    assert shutil.which("ngspice"), "ngspice is not on the PATH"
-    assert spiceinit.is_file(), f"no PDK at {pdk_root}"
-    shutil.copy(spiceinit, tmp_path / ".spiceinit")
-    deck = tmp_path / "bench.sp"
+def test_ngspice_node_names(kit, capsys):
+    deck = kit / "bench.sp"
     deck.write_text(KIT_DECK)
     saves = "\n".join(save_lines(load_devices(deck, "xdut")))
     assert saves == ".save all\n+ @n.xdut.xcore.xm1.nsg13_lv_nmos[vth]"
+    assert not (kit / "headroom_hi.raw").exists()
     deck.write_text(KIT_DECK.replace("* SAVES", saves))
-    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2")
-    finished = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, env=environment,
-                              capture_output=True, text=True, timeout=20)
+    finished = subprocess.run(["ngspice", "-b", deck.name], cwd=kit, capture_output=True, text=True, timeout=20)
     assert finished.returncode == 0, finished.stdout + finished.stderr
-    shutil.copy(tmp_path / "headroom_hi.raw", tmp_path / "headroom_lo.raw")
+    shutil.copy(kit / "headroom_hi.raw", kit / "headroom_lo.raw")
 
-    code, out, err = run(capsys, tmp_path, "--deck", deck)
+    code, out, err = run(capsys, kit, "--deck", deck)
 
     assert code == 0, err
     assert "device operating point for all 1" in out
@@ -323,27 +387,24 @@ def test_bench_needs_signoff_environment(tmp_path, capsys, monkeypatch):
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
 
 
-def test_range_inverters_found_by_their_nets(tmp_path, capsys):
+def test_range_inverters_found_by_their_nets(kit, capsys):
     # Extracted devices have numbers for names, so the inverter driving
     # xsw_range must be known by that net alone.
-    deck = tmp_path / "bench.sp"
-    deck.write_text(CELL.replace("xn1 d1 g1 0 0", "x17 xsw_range g1 0 0")
-                    .replace(".subckt cell in out vdd", ".subckt cell in out vdd xsw_range"))
-    deck.write_text(deck.read_text().replace("xdut in out vdd cell", "xdut in out vdd rng cell"))
+    deck = kit / "bench.sp"
     voltages = bench_voltages()
-    voltages["v(rng)"] = voltages.pop("v(xdut.d1)")
-    write_raw(tmp_path / "headroom_hi.raw", voltages)
-    write_raw(tmp_path / "headroom_lo.raw", voltages)
+    drain = voltages.pop("v(xdut.d1)")
+    for net, triode in (("rng", False), ("xsw_range", True)):
+        text = CELL
+        for old, new in (("xn1 d1 g1 0 0", "x17 xsw_range g1 0 0"),
+                         (".subckt cell in out vdd gnd", ".subckt cell in out vdd gnd xsw_range"),
+                         ("xdut in out vdd 0 cell", f"xdut in out vdd 0 {net} cell")):
+            assert old in text
+            text = text.replace(old, new)
+        deck.write_text(text)
+        write_raw(kit / "headroom_hi.raw", {**voltages, f"v({net})": drain})
+        write_raw(kit / "headroom_lo.raw", {**voltages, f"v({net})": drain})
 
-    code, out, err = run(capsys, tmp_path, "--deck", deck)
-    assert code == 0, err
-    assert "# triode by design hi device xdut.x17" not in out
+        code, out, err = run(capsys, kit, "--deck", deck)
 
-    deck.write_text(deck.read_text().replace("xdut in out vdd rng cell", "xdut in out vdd xsw_range cell"))
-    voltages["v(xsw_range)"] = voltages.pop("v(rng)")
-    write_raw(tmp_path / "headroom_hi.raw", voltages)
-    write_raw(tmp_path / "headroom_lo.raw", voltages)
-
-    code, out, err = run(capsys, tmp_path, "--deck", deck)
-    assert code == 0, err
-    assert "# triode by design hi device xdut.x17" in out
+        assert code == 0, err
+        assert ("# triode by design hi device xdut.x17" in out) == triode
