@@ -8,7 +8,7 @@ dervish-rx device headroom with a 4 GHz tone, both gain ranges
 * -22 dBm. Above that level the receiver is meant to be in low gain.
 * Thin-oxide stress is read again at each range's input P1dB at ff_cold
 * (-27.7 and -16.6 dBm on the extracted core), rounded up to whole dBm.
-.param ramp=1u settle=0.2u pin_dbm=-34 high=1
+.param ramp=1u settle=0.2u pin_dbm=-34 high=1 enable=1
 .param amplitude={sqrt(8*50*1e-3*pow(10, pin_dbm/10))}
 
 * supply and reference, both ramped from zero
@@ -16,15 +16,17 @@ vsup vdd 0 pwl(0 0 {ramp} {vdd})
 iiref vdd iref pwl(0 0 {ramp} 100u)
 riref vdd iref 1meg
 
-* HI follows the supply in high gain and sits at ground in low gain
+* HI follows the supply in high gain and sits at ground in low gain, and
+* so does EN, which is low in the power-down run
 ehi hi 0 vdd 0 {high}
+een en 0 vdd 0 {enable}
 
 * tone 200 ns after the ramp
 * The first range inverter's thick-oxide NMOS has about 0.1 V of overdrive
 * at ss_cold, so the steering gates need 100 ns to reach VL.
 vsrc src 0 dc 0 sin(0 {amplitude} 4g {ramp+settle})
 rsrc src in 50
-xdut in out vdd 0 0 iref hi vdd lna
+xdut in out vdd 0 0 iref hi en lna
 rload out 0 50
 
 * node voltages and every MOS threshold
@@ -58,5 +60,11 @@ alterparam pin_dbm=-16
 reset
 tran 1n 1.24u 1.235u
 write headroom_p1db_lo.raw
+
+* powered down, with the low-gain P1dB tone still at the input
+alterparam enable=0
+reset
+tran 1n 1.24u 1.235u
+write headroom_off.raw
 .endc
 .end

@@ -17,13 +17,13 @@ xqw1 ref ref vss vss npn13G2 Nx=1
 xqw2 nw ref ew vss npn13G2 Nx=8
 xrw ew vss vss rppd w=4u l=2.6u
 
-* PMOS mirror, 10 uA/um
+* PMOS mirror, thick oxide at 1.3 uA/um
 * Low density keeps VSD under 0.6 V at ss_cold.
-xmp0 nw nw vdd vdd sg13_hv_pmos w=20u l=0.5u ng=4
-xmp1 vb1 nw vdd vdd sg13_hv_pmos w=15u l=0.5u ng=4
-xmp3 vb3 nw vdd vdd sg13_hv_pmos w=12.5u l=0.5u ng=4
-xmp5 vb5 nw vdd vdd sg13_hv_pmos w=9.5u l=0.5u ng=4
-xmpf vbf nw vdd vdd sg13_hv_pmos w=4.4u l=0.5u ng=2
+xmp0 nw nw vdd vdd sg13_hv_pmos w=160u l=0.5u ng=32
+xmp1 vb1 nw vdd vdd sg13_hv_pmos w=120u l=0.5u ng=24
+xmp3 vb3 nw vdd vdd sg13_hv_pmos w=100u l=0.5u ng=20
+xmp5 vb5 nw vdd vdd sg13_hv_pmos w=76u l=0.5u ng=16
+xmpf vbf nw vdd vdd sg13_hv_pmos w=35.2u l=0.5u ng=7
 xcnw nw vdd cap_cmim w=20u l=20u
 
 * Q1 replica, one of Q1's 20 devices at 295 uA

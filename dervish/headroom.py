@@ -28,12 +28,13 @@ VTH_ESTIMATE_V = {
     "sg13_hv_pmos": 0.59,
 }
 
-# The range-control inverters of the switched stage run their conducting device
-# at zero VDS, so they are listed and never counted in the margin. They are
-# found by the nets they drive, because an extracted netlist renumbers its
-# devices but keeps the net names (xsw.range becomes xsw_range).
-TRIODE_BY_DESIGN = ("*.xsw.xmi*",)
-TRIODE_NETS = ("v(*xsw[._]range)", "v(*xsw[._]range_b)")
+# The range-control inverters, the EN inverter and the divider's switch run
+# their conducting device at zero VDS, so they are listed and never counted in
+# the margin. They are found by the nets they drive, because an extracted
+# netlist renumbers its devices but keeps the net names (xsw.range becomes
+# xsw_range).
+TRIODE_BY_DESIGN = ("*.xsw.xmi*", "*.xbias.xmen", "*.xbias.xmvl")
+TRIODE_NETS = ("v(*xsw[._]range)", "v(*xsw[._]range_b)", "v(*xbias[._]vlb)", "v(*xbias[._]enb)")
 
 # ngspice's listing shows the element inside each kit cell and its model
 # card, not the cell, so the cell is known by its card. The element's name
@@ -262,7 +263,7 @@ def _trace(plot, node, mask):
 
 
 def measure(plot, devices, name="", window_s=None, vth_override=None, triode=TRIODE_BY_DESIGN,
-            triode_nets=TRIODE_NETS):
+            triode_nets=TRIODE_NETS, powered=True):
     checked = [device for device in devices if is_npn(device) or is_mos(device)]
     if not checked:
         raise HeadroomError("the netlist holds no npn13G2 or MOS device to check")
@@ -320,7 +321,7 @@ def measure(plot, devices, name="", window_s=None, vth_override=None, triode=TRI
 
     if not result.vce:
         raise HeadroomError("the netlist holds no npn13G2 device")
-    if not result.margin:
+    if powered and not result.margin:
         raise HeadroomError("no MOS device conducts in saturation, so the margin is undefined")
     if not result.stress:
         raise HeadroomError("the netlist holds no sg13_lv device")
@@ -333,10 +334,8 @@ def _number(value):
     return f"{value:.6g}"
 
 
-def report(result):
+def report(result, powered=True):
     name = result.name
-    worst_vce = min(result.vce, key=lambda reading: reading.value)
-    worst_margin = min(result.margin, key=lambda reading: reading.value)
     worst_stress = max(result.stress, key=lambda reading: reading.value)
     if result.vth_estimated:
         source = f"estimate table for {result.vth_estimated}, device operating point for {result.vth_from_device}"
@@ -348,18 +347,19 @@ def report(result):
         f"{len(result.vce)} npn13G2, {len(result.margin) + len(result.off) + len(result.triode)} MOS, "
         f"vth from {source}",
     ]
-    for figure, worst in (
-        (f"vce_min_{name}_v", worst_vce),
-        (f"mos_margin_min_{name}_v", worst_margin),
-        (f"lv_stress_max_{name}_v", worst_stress),
-    ):
+    # With EN low only the stress counts, since no device is meant to conduct
+    worsts = [(f"lv_stress_max_{name}_v", worst_stress)]
+    if powered:
+        worsts[:0] = [(f"vce_min_{name}_v", min(result.vce, key=lambda reading: reading.value)),
+                      (f"mos_margin_min_{name}_v", min(result.margin, key=lambda reading: reading.value))]
+    for figure, worst in worsts:
         lines.append(f"{figure} = {_number(worst.value)}")
         lines.append(f"# worst {figure} device {worst.device} value {_number(worst.value)}")
 
-    for reading in result.vce:
+    for reading in result.vce if powered else ():
         if reading.value < VCE_FLOOR_V:
             lines.append(f"# low vce {name} device {reading.device} value {_number(reading.value)}")
-    for reading in result.margin:
+    for reading in result.margin if powered else ():
         if reading.value < MARGIN_FLOOR_V:
             lines.append(f"# low margin {name} device {reading.device} value {_number(reading.value)}")
     for reading in result.stress:
@@ -369,6 +369,9 @@ def report(result):
         lines.append(f"# off {name} device {reading.device} mean overdrive {_number(reading.value)}")
     for reading in result.triode:
         lines.append(f"# triode by design {name} device {reading.device} margin {_number(reading.value)} not counted")
+    if not powered:
+        for reading in result.margin:
+            lines.append(f"# conducting with EN low {name} device {reading.device} margin {_number(reading.value)}")
     return lines
 
 
@@ -466,6 +469,8 @@ def main(argv=None):
                         help="glob of further devices meant to run in triode, such as closed switches")
     parser.add_argument("--ranges", nargs="+", default=list(RANGES),
                         help="names of the transients to read, headroom_NAME.raw each (default hi lo)")
+    parser.add_argument("--powered-down", nargs="+", default=[], metavar="NAME",
+                        help="ranges run with EN low, of which only the thin-oxide stress is read")
     parser.add_argument("--print-saves", action="store_true", help="print the .save statement the deck needs")
     args = parser.parse_args(argv)
 
@@ -498,17 +503,22 @@ def main(argv=None):
         else:
             parser.error("give DIR or --signoff")
 
+        unknown = set(args.powered_down) - set(args.ranges)
+        if unknown:
+            raise HeadroomError(f"powered-down range(s) {', '.join(sorted(unknown))} are not among --ranges")
         lines = []
         for name in args.ranges:
+            powered = name not in args.powered_down
             if not name.replace("_", "").isalnum():
                 raise HeadroomError(f"{name!r} is not a range name")
             path = folder / f"headroom_{name}.raw"
             plot = read_plot(path, "transient")
             try:
-                result = measure(plot, devices, name, args.window, dict(args.vth), TRIODE_BY_DESIGN + tuple(args.triode))
+                result = measure(plot, devices, name, args.window, dict(args.vth),
+                                 TRIODE_BY_DESIGN + tuple(args.triode), powered=powered)
             except HeadroomError as error:
                 raise HeadroomError(f"{path}: {error}") from None
-            lines.extend(report(result))
+            lines.extend(report(result, powered))
     except (HeadroomError, RawError) as error:
         print(f"headroom: error: {error}", file=sys.stderr)
         return 1
