@@ -1,4 +1,4 @@
-* bias: reference, Widlar PTAT cell, replicas and VL divider
+* bias: reference, Widlar PTAT cell, replicas, VL divider and power-down
 
 .subckt bias iref en vdd vb1 vb3 vb5 vbf vl vss
 
@@ -18,7 +18,10 @@ xqw2 nw ref ew vss npn13G2 Nx=8
 xrw ew vss vss rppd w=4u l=2.6u
 
 * PMOS mirror, thick oxide at 1.3 uA/um
-* Low density keeps VSD under 0.6 V at ss_cold.
+* With EN low the mirror's gate sits at VDD while its outputs are pulled
+* to VSS, which a thin-oxide device would not survive. The thick-oxide
+* device needs 1.23 V of VSG at 10 uA/um at ss_cold, which left Qw2 0.18 V,
+* so it runs eight times wider and Qw2 keeps 0.5 V.
 xmp0 nw nw vdd vdd sg13_hv_pmos w=160u l=0.5u ng=32
 xmp1 vb1 nw vdd vdd sg13_hv_pmos w=120u l=0.5u ng=24
 xmp3 vb3 nw vdd vdd sg13_hv_pmos w=100u l=0.5u ng=20
@@ -26,18 +29,19 @@ xmp5 vb5 nw vdd vdd sg13_hv_pmos w=76u l=0.5u ng=16
 xmpf vbf nw vdd vdd sg13_hv_pmos w=35.2u l=0.5u ng=7
 xcnw nw vdd cap_cmim w=20u l=20u
 
-* Q1 replica, one of Q1's 20 devices at 295 uA
-* Its base resistor is 20 times Q1's feed resistor, so the base-current
-* drops match and cancel over beta and temperature. Its emitter resistor
-* is 20 times Le's DC resistance (8.5 ohm for 0.43 ohm).
+* Q1 replica, Nx=5 at 148 uA, 1:40
+* Half of one of Q1's 20 devices at the same density. Its base resistor is
+* 40 times Q1's feed resistor, so the base-current drops match and cancel
+* over beta and temperature, and its emitter resistor is 40 times Le's DC
+* resistance (17 ohm for 0.43 ohm).
 xqr1 vb1 br1 er1 vss npn13G2 Nx=5
 xrr1 vb1 br1 vss rppd w=0.5u l=314u
 xre1 er1 vss vss rppd w=11.75u l=0.5u
 
 * Q3 and Q5 replicas, Nx=1 against 20 units
-* Emitter resistors are 20 times the coils' DC resistance (85.7 ohm for
-* Le3's 4.28 ohm, 61 ohm for Le5's 3.06 ohm). Without them the coils'
-* drop took 24 % off Q3's current at tt and 34 % at ff_cold.
+* Nx=1 is the kit's smallest device, so these stay at 1:20. Emitter
+* resistors are 20 times the coils' DC resistance (85.7 ohm for Le3's
+* 4.28 ohm, 61 ohm for Le5's 3.06 ohm).
 xqr3 vb3 br3 er3 vss npn13G2 Nx=1
 xrr3 vb3 br3 vss rppd w=0.5u l=81u
 xre3 er3 vss vss rppd w=3u l=0.72u
@@ -45,20 +49,25 @@ xqr5 vb5 br5 er5 vss npn13G2 Nx=1
 xrr5 vb5 br5 vss rppd w=0.5u l=81u
 xre5 er5 vss vss rppd w=4u l=0.805u
 
-* M8 diode, 1:20
+* M8 diode, 45 uA, 1:40
 xmnf vbf vbf vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 xcvbf vbf vss cap_cmim w=30u l=30u
 
 * VL at 0.38 of VDD, 19.2 and 11.7 kOhm
 * An off steering device in low gain has its gate at VL and its drain on
-* tank 3. At the low-gain input P1dB at ff_cold its gate-drain voltage
-* reaches 1.18 V. A higher VL stalls the range inverters at ss_cold.
+* tank 3, so VL sets its gate-drain stress at the low-gain P1dB. A higher
+* VL stalls the range inverters at ss_cold. The divider opens at its
+* bottom with EN low, so VL rises to VDD with the tank nodes.
 xrl1 vdd vl vss rppd w=0.5u l=36.7u
 xrl2 vl vlb vss rppd w=0.5u l=22.3u
 xmvl vlb en vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 xcvl vl vss cap_cmim w=30u l=30u
 
-* power-down
+* power-down, every switch thick oxide
+* With EN low the mirror's gate is pulled to VDD, the reference to VSS and
+* every bias line to VSS. The lines must be pulled down, because left to
+* the replicas they decay as 1/t and the arrays mirror that current: 21 uA
+* 400 ns after power-up at tt.
 xmei enb en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
 xmen enb en vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xmpu nw en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1

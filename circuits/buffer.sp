@@ -8,19 +8,24 @@
 * the band.
 xrbf c3 b7 vss rppd w=6u l=0.7u
 
-* Q7, Nx=4 at 2.7 mA (fT 270 GHz)
-* re is 7 ohm at Nx=4 against 14 ohm at Nx=2, which cost 1 dB into 50 ohm.
+* Q7, Nx=4 at 2.1 mA (fT 245 GHz)
 xq7 vdd b7 e7 vss npn13G2 Nx=4
 
-* M8 sink, 1:20 mirror of the bias diode
-* 22 uA/um (gm/ID near 7) keeps it 0.2 V out of triode at the bottom of
-* the output swing at ss_cold.
+* M8 sink, 1:40 mirror of the bias diode, 2.1 mA
+* 26 uA/um (gm/ID near 7) keeps it 0.2 V out of triode at the bottom of
+* the output swing at ss_cold. Its drain sits 0.35 V above the diode's,
+* so it carries 2.1 mA rather than 40 x 45 uA. A third less than before
+* would have matched the output resistor's 3.35 dB, but the low-gain
+* compression at -22 dBm at ss_cold was already 0.78 dB at this current.
 xm8 e7 vbf vss vss sg13_lv_nmos w=80u l=0.5u ng=16
 
 * output coupling, 6 pF
 xcout e7 eo cap_cmim w=63u l=63u
 
 * output match, 32 ohm
+* With the follower's own 18 ohm the output is 50 ohm (S22 -19 dB at tt)
+* for 3.35 dB of gain. A lossless match would load the follower with
+* 18 ohm and halve the swing its sink can deliver.
 xrout eo rf_out vss rppd w=20u l=2.2u
 
 .ends buffer

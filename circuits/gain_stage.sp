@@ -9,8 +9,9 @@ xcc1 c1 b3 cap_cmim w=20u l=20u
 xrb3 vb3 b3 vss rppd w=0.5u l=3.8u
 xcvb3 vb3 vss cap_cmim w=30u l=30u
 
-* Q3, 4 x Nx=5 at 0.8 mA (160 uA per unit, fT 135 GHz)
-* 20 units against a Nx=1 replica at the same density.
+* Q3, 4 x Nx=5 at 0.62 mA (125 uA per unit, fT 113 GHz)
+* 20 units against a Nx=1 replica at the same density. Le3 sets the
+* stage's transconductance, so the cut from 0.8 mA cost little gain.
 xq3_1 q3c b3 e3 vss npn13G2 Nx=5
 xq3_2 q3c b3 e3 vss npn13G2 Nx=5
 xq3_3 q3c b3 e3 vss npn13G2 Nx=5
@@ -19,8 +20,8 @@ xq3_4 q3c b3 e3 vss npn13G2 Nx=5
 * M4 common gate, gate on VDD
 * An npn cascode would leave Q3 under 0.4 V at ss_cold, so a thin-oxide
 * device holds Q3's collector one VGS below VDD. At 16 uA/um (gm/ID near
-* 11) that VGS leaves Q3 0.42 V at the -22 dBm peak at ss_cold, where
-* 27 uA/um left it 0.38 V.
+* 11) that VGS left Q3 0.42 V at the -22 dBm peak at ss_cold, where
+* 27 uA/um left it 0.38 V. It now runs at 12.5 uA/um (gm/ID near 12).
 xm4 c2 vdd q3c vss sg13_lv_nmos w=200u l=0.13u ng=40
 
 * tank 2, 100 ohm damping

@@ -9,13 +9,15 @@ xcc2 c2 b5 cap_cmim w=20u l=20u
 xrb5 vb5 b5 vss rppd w=0.5u l=3.8u
 xcvb5 vb5 vss cap_cmim w=30u l=30u
 
-* Q5, 4 x Nx=5 at 0.9 mA (fT 145 GHz)
+* Q5, 4 x Nx=5 at 0.49 mA (fT 95 GHz)
+* Stage 3 gave up most of the current cut. Its gain is set by Le5 and its
+* load, and its noise is divided by the gain ahead of it.
 xq5_1 q5c b5 e5 vss npn13G2 Nx=5
 xq5_2 q5c b5 e5 vss npn13G2 Nx=5
 xq5_3 q5c b5 e5 vss npn13G2 Nx=5
 xq5_4 q5c b5 e5 vss npn13G2 Nx=5
 
-* steering units, 20 um each at 0.9 mA (45 uA/um, gm/ID near 8)
+* steering units, 20 um each at 0.49 mA (24 uA/um, gm/ID near 10)
 * Wide enough that their sources hold Q5 above 0.4 V at ss_cold.
 * Unit 1 always feeds the tank. Units 2 to 4 feed it in high gain and
 * dump into VDD in low gain, so the step is 20 log10(4) by device ratio.
