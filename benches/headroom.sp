@@ -50,13 +50,13 @@ tran 1n 1.24u 1.235u
 write headroom_lo.raw
 
 alterparam high=1
-alterparam pin_dbm=-27
+alterparam pin_dbm=-25
 reset
 tran 1n 1.24u 1.235u
 write headroom_p1db_hi.raw
 
 alterparam high=0
-alterparam pin_dbm=-16
+alterparam pin_dbm=-14
 reset
 tran 1n 1.24u 1.235u
 write headroom_p1db_lo.raw

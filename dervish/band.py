@@ -92,3 +92,13 @@ def print_figures(figures, file=None):
             raise BandError(f"figure {name} is {value}")
         lines.append(f"{name} = {value:.6g}")
     print("\n".join(lines), file=file)
+
+
+def figure_of_merit(s21_db, nf_db, power_mw, low=LOW, high=HIGH):
+    """|S21| BW / ((F - 1) P) in GHz/mW, with |S21| as a voltage ratio and F as a power ratio."""
+    if power_mw <= 0:
+        raise BandError(f"supply power {power_mw} mW must be positive")
+    excess = 10 ** (nf_db / 10) - 1
+    if excess <= 0:
+        raise BandError(f"a noise figure of {nf_db} dB leaves no excess noise")
+    return 10 ** (s21_db / 20) * (high - low) / 1e9 / (excess * power_mw)

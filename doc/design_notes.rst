@@ -491,3 +491,51 @@ first, so nothing that the bench reads is lost.
 On the extracted core of 4b80ac2 the listing gives the same 182 devices,
 in the same order and on the same nodes, as the flattener did, and the
 headroom bench prints exactly the same lines at ss_cold and ff_cold.
+
+Standby current from the floating bias lines
+--------------------------------------------
+
+The first power-down circuit only pulled the mirror's gate to VDD and the
+buffer's sink gate to VSS, and left the bias lines of Q1, Q3 and Q5 to
+fall through their replicas. A replica connected as a diode discharges its
+line's plate with a current that falls as 1/t, and each array mirrors that
+current 20 or 40 times from VDD. The power-down bench read 20.9 uA at tt,
+400 ns after power-up (schematic, design run), against 0.53 uA from the
+operating point. Each line now has its own sg13_hv pull-down on ENB, and
+the same bench reads 0.93 uA.
+
+A thick-oxide mirror at low supply
+----------------------------------
+
+With EN low the mirror's outputs are pulled to VSS while its gate sits at
+VDD, so the mirror is made of sg13_hv_pmos devices. At the thin-oxide
+mirror's 10 uA/um the thick-oxide diode needs 1.23 V of VSG at ss_cold,
+which left Qw2, the Widlar device under it, with 0.18 V of VCE and the
+headroom rows missed (schematic, design run). Series switches on the thin
+mirror's outputs were no way round it, because a thick-oxide switch needs
+more gate drive than a bias line at 0.86 V leaves it. The mirror now runs
+eight times wider, at 1.3 uA/um, where the diode needs 0.87 V and Qw2 keeps
+0.5 V.
+
+Stages 2 and 3 at the -22 dBm peak
+----------------------------------
+
+The plan took the current cut from stages 2 and 3 at no more than 0.8 of
+their bias at the low-gain -22 dBm peak. In the signed-off circuit they
+were already past that. The emitter coil current of Q3 dipped to 0.06 of
+its mean and Q5's to 0.13 at ss_cold (schematic, design run), because
+Le3 and Le5 set each stage's transconductance whatever its bias. The cut
+took Q3 from 0.81 to 0.62 mA a device and Q5 from 0.90 to 0.49 mA, and
+both troughs now reach zero at ss_cold. What the binding row sees is the
+compression. The transistor sweep of the model bench reads 0.78 dB at
+-22 dBm in low gain at ss_cold and an input P1dB of -19.5 dBm (schematic,
+design run), against 0.60 dB and -20.0 dBm for the signed-off core.
+
+The buffer's cut
+----------------
+
+M8's diode went from 1:20 to 1:40 and its sink from 120 to 80 um, a third
+less. M8's drain sits 0.35 V above the diode's, so the sink carries
+2.1 mA rather than 1.8 mA at tt, a fifth less than the 2.7 mA before. It
+was left there because low gain's compression at -22 dBm was already
+0.78 dB at ss_cold.

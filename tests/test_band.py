@@ -63,3 +63,16 @@ def test_nan_in_band_raises():
 def test_print_figures_refuses_nan(capsys):
     with pytest.raises(band.BandError):
         band.print_figures({"gain_db": float("nan")})
+
+
+def test_figure_of_merit_known_answer():
+    # 20 dB is 10, 3.0103 dB is F = 2, 1.8 GHz over 2 mW
+    assert band.figure_of_merit(20.0, 10 * np.log10(2), 2.0) == pytest.approx(9.0, rel=1e-9)
+    # halving the power doubles it, and the gain enters as a voltage ratio
+    assert band.figure_of_merit(26.0206, 10 * np.log10(2), 1.0) == pytest.approx(36.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("nf_db, power_mw", [(0.0, 20.0), (2.0, 0.0), (2.0, -1.0)])
+def test_figure_of_merit_refuses_nonsense(nf_db, power_mw):
+    with pytest.raises(band.BandError):
+        band.figure_of_merit(20.0, nf_db, power_mw)
