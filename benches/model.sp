@@ -1,4 +1,4 @@
-dervish-rx short runs for the behavioural model, both gain ranges
+dervish-rx short runs for the behavioural model, both gain ranges and power-down
 
 .include circuits/lna_core.sp
 .include circuits/lna.sp
@@ -20,16 +20,17 @@ dervish-rx short runs for the behavioural model, both gain ranges
 vsup vdd 0 {vdd}
 iiref vdd iref dc 100u
 ehi hi 0 vdd 0 {high}
+een en 0 vdd 0 {enable}
 
 * 50 ohm source: vsrc for the small-signal runs, btone for the sweep
-.param tone_on=0 steps=1 high=1
+.param tone_on=0 steps=1 high=1 enable=1
 .func stepno(t) {min(floor(t/dwell), steps - 1)}
 .func blend(t) {min(1, (t - stepno(t)*dwell)/ramp)}
 .func level(t) {pin_start + pin_step*(stepno(t) - 0.5 - 0.5*cos(pi*blend(t)))}
 btone tone src v = tone_on*sqrt(8*50*1e-3*pow(10, level(time)/10))*sin(2*pi*4e9*time)
 vsrc src 0 dc 0 ac 1
 rsrc tone in 50
-xdut in out vdd 0 0 iref hi vdd lna
+xdut in out vdd 0 0 iref hi en lna
 rload out 0 50 noisy=0
 
 * output drive for the output impedance
@@ -85,5 +86,19 @@ alterparam steps=13
 reset
 tran 10p 156n
 write sweep_lo.raw time v(tone) v(out)
+
+* power-down, EN low
+* The supply current comes from a transient, because a failed operating
+* point silently becomes a transient one. On the schematic at ff_cold it
+* does, and the current then settles within 5 ns, so the last 10 ns of 20
+* are read.
+alterparam tone_on=0
+alterparam high=1
+alterparam enable=0
+reset
+ac lin 1 4e9 4e9
+write ac_off.raw frequency v(src) v(out)
+tran 0.5n 20n
+write idle_off.raw time i(vsup)
 .endc
 .end

@@ -35,6 +35,12 @@ WINDOW = 5e-9
 # the bench's reference current, drawn from its own supply
 IREF = 100e-6
 
+# EN-low supply current: the last 10 ns of the transient, which must agree
+# with the 10 ns before within 1 % or 1 nA
+IDLE_WINDOW = 10e-9
+IDLE_DRIFT = 0.01
+IDLE_FLOOR = 1e-9
+
 COMPRESSION_DB = 1.0
 LOW_GAIN_LEVEL_DBM = -22.0
 
@@ -302,6 +308,51 @@ def noise_figure(folder, name, temp_c, freq=FREQ):
     return float(noise_figure_db(spectrum["inoise_spectrum"].real[index], temp_c))
 
 
+def _mean_over(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise ModelError(f"fewer than three time points from {start:.3g} to {stop:.3g} s")
+    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def power_down(folder, freq=FREQ, window=IDLE_WINDOW):
+    """S21 at freq and VDD current, IREF's excluded, from the bench's EN-low runs."""
+    folder = Path(folder)
+    forward = read_plot(folder / "ac_off.raw")
+    idle = read_plot(folder / "idle_off.raw")
+    for plot, names in ((forward, ("frequency", "v(src)", "v(out)")), (idle, ("time", "i(vsup)"))):
+        for vector in names:
+            if vector not in plot:
+                raise ModelError(f"EN-low run: no vector {vector}")
+    points = forward["frequency"].real
+    index = int(np.argmin(np.abs(points - freq)))
+    if abs(points[index] - freq) > 1e-6 * freq:
+        raise ModelError(f"ac_off.raw has no point at {freq / 1e9:g} GHz")
+    source = forward["v(src)"][index]
+    if source == 0:
+        raise ModelError("EN-low run: no source")
+    s21 = complex(2 * forward["v(out)"][index] / source)
+
+    time = idle["time"].real
+    current = -idle["i(vsup)"].real - IREF
+    end = time[-1]
+    if end < 2 * window:
+        raise ModelError(f"the EN-low transient lasts {end:.3g} s, under {2 * window:.3g} s")
+    last = _mean_over(time, current, end - window, end)
+    before = _mean_over(time, current, end - 2 * window, end - window)
+    if not np.isfinite(last) or abs(last - before) > max(IDLE_DRIFT * abs(last), IDLE_FLOOR):
+        raise ModelError(f"the EN-low supply current has not settled: {before:.4g} A, then {last:.4g} A")
+    return s21, last
+
+
+def signed_gain(target, response):
+    """Real gain that gives |target| from a unit-gain response, signed to the nearer phase."""
+    turn = complex(target) / complex(response)
+    if turn == 0 or not np.isfinite(abs(turn)):
+        raise ModelError(f"no gain gives {target} from {response}")
+    return abs(turn) if turn.real >= 0 else -abs(turn)
+
+
 LOG_FIGURE = re.compile(r"^\s*([a-z_]+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -358,6 +409,10 @@ def fit(folder, temp_c):
         turn = runs[name].at(runs[name].s21) / runs[name].at(chain)
         signs[name] = 1.0 if turn.real >= 0 else -1.0
 
+    # power-down gain through the same input, output and resonators
+    s21_off, idd_off = power_down(folder)
+    gain_off = signed_gain(s21_off, runs["hi"].at(chain))
+
     # cubic from each range's own sweep
     compressions = {}
     params = {}
@@ -380,6 +435,7 @@ def fit(folder, temp_c):
         "in2_hi": noise_current_psd(noise["hi"]), "in2_lo": noise_current_psd(noise["lo"]),
         "idd_hi": logged["idd_hi_a"] - IREF, "idd_lo": logged["idd_lo_a"] - IREF,
         "r_iref": logged["viref_hi_v"] / IREF,
+        "gain_off": gain_off, "idd_off": idd_off,
     })
     for index, (f0, q) in enumerate(sections, start=1):
         params[f"f{index}"] = f0
@@ -391,6 +447,8 @@ def fit(folder, temp_c):
         transistors[f"ip1db_{name}_dbm"] = compressions[name].ip1db_dbm
         transistors[f"nf_{name}_db"] = noise[name]
     transistors["drop_lo_22dbm_db"] = drop
+    transistors["s21_off_4g_db"] = float(20 * np.log10(abs(s21_off)))
+    transistors["idd_off_ua"] = idd_off * 1e6
     return Fit(params, fit_error, transistors)
 
 
@@ -445,6 +503,11 @@ def model_figures(fitted, folder, temp_c):
         figures[f"ip1db_{name}_dbm"] = model_compression.ip1db_dbm
         figures[f"nf_{name}_db"] = fitted.transistors[f"nf_{name}_db"]
         figures[f"model_nf_{name}_db"] = noise_figure(folder, name, temp_c)
+    s21_off, idd_off = power_down(folder)
+    figures["s21_off_4g_db"] = fitted.transistors["s21_off_4g_db"]
+    figures["model_s21_off_4g_db"] = float(20 * np.log10(abs(s21_off)))
+    figures["idd_off_ua"] = fitted.transistors["idd_off_ua"]
+    figures["model_idd_off_ua"] = idd_off * 1e6
     figures["transistor_drop_lo_22dbm_db"] = fitted.transistors["drop_lo_22dbm_db"]
     figures["fit_error_db"] = fitted.fit_error_db
     return figures

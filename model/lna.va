@@ -3,9 +3,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module lna_model(rf_in, rf_out, vdd, vss, vss_rf, iref, hi);
-    inout rf_in, rf_out, vdd, vss, vss_rf, iref, hi;
-    electrical rf_in, rf_out, vdd, vss, vss_rf, iref, hi;
+module lna_model(rf_in, rf_out, vdd, vss, vss_rf, iref, hi, en);
+    inout rf_in, rf_out, vdd, vss, vss_rf, iref, hi, en;
+    electrical rf_in, rf_out, vdd, vss, vss_rf, iref, hi, en;
 
     // State variables. Currents are carried as node voltages, 1 V for 1 A.
     electrical i_lm, i_in, v_cin;
@@ -25,6 +25,9 @@ module lna_model(rf_in, rf_out, vdd, vss, vss_rf, iref, hi);
     // voltage gain from the series branch's R to the cubic, per range
     parameter real gain_hi = 95.0;
     parameter real gain_lo = 23.0;
+
+    // gain with EN low, from the transistors' S21 at 4 GHz in power-down
+    parameter real gain_off = 6.0e-9;
 
     // saturation of the cubic, per range, from each range's 1 dB point
     parameter real vsat_hi = 1.0 from (0:inf);
@@ -52,16 +55,20 @@ module lna_model(rf_in, rf_out, vdd, vss, vss_rf, iref, hi);
     parameter real idd_lo = 16.5e-3 from [0:inf);
     parameter real r_iref = 7.0e3 from (0:inf);
 
+    // supply current with EN low, from a transient
+    parameter real idd_off = 0.5e-6;
+
     // resonator impedance level; it scales the internal nodes only
     parameter real r_tank = 1.0e3 from (0:inf);
 
-    real select, gain, vsat, in2, u, x;
+    real select, enable, gain, vsat, in2, u, x;
     real w1, w2, w3;
 
     analog begin
-        // range from HI against half the supply
+        // range from HI and power-down from EN, each against half the supply
         select = 0.5 * (1 + tanh((V(hi, vss) - 0.5 * V(vdd, vss)) / 0.05));
-        gain = select * gain_hi + (1 - select) * gain_lo;
+        enable = 0.5 * (1 + tanh((V(en, vss) - 0.5 * V(vdd, vss)) / 0.05));
+        gain = enable * (select * gain_hi + (1 - select) * gain_lo) + (1 - enable) * gain_off;
         vsat = select * vsat_hi + (1 - select) * vsat_lo;
         in2 = select * in2_hi + (1 - select) * in2_lo;
 
@@ -99,7 +106,7 @@ module lna_model(rf_in, rf_out, vdd, vss, vss_rf, iref, hi);
         I(rf_out, vss) <+ -V(i_out);
 
         // supply and reference
-        I(vdd, vss) <+ select * idd_hi + (1 - select) * idd_lo;
+        I(vdd, vss) <+ enable * (select * idd_hi + (1 - select) * idd_lo) + (1 - enable) * idd_off;
         I(iref, vss) <+ V(iref, vss) / r_iref;
     end
 endmodule

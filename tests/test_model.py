@@ -165,6 +165,7 @@ PARAMS = {
     "gain_hi": 90.0, "gain_lo": -22.0, "vsat_hi": 1.4, "vsat_lo": 1.2,
     "f1": 1.5e9, "q1": 1.4, "f2": 4.0e9, "q2": 0.8, "f3": 5.4e9, "q3": 1.1,
     "in2_hi": 2e-22, "in2_lo": 5e-22, "idd_hi": 16.5e-3, "idd_lo": 16.0e-3, "r_iref": 8e3,
+    "gain_off": -0.03, "idd_off": 2.5e-6,
 }
 
 
@@ -230,6 +231,20 @@ def test_model_compresses_at_its_own_saturation(model_run):
         assert result.ip1db_dbm == pytest.approx(expected, abs=0.15)
 
 
+def test_model_power_down_follows_its_equations(model_run):
+    s21, idd = model.power_down(model_run)
+    expected = _expected_s21(np.array([4e9]), PARAMS["gain_off"])[0]
+    assert s21 == pytest.approx(expected, rel=1e-3)
+    assert idd == pytest.approx(PARAMS["idd_off"], rel=1e-3)
+
+
+def test_power_down_gain_recovered_from_the_model_run(model_run):
+    s21, _ = model.power_down(model_run)
+    response = _expected_s21(np.array([4e9]), 1.0)[0]
+    assert model.signed_gain(s21, response) == pytest.approx(PARAMS["gain_off"], rel=1e-3)
+    assert model.signed_gain(-s21, response) == pytest.approx(-PARAMS["gain_off"], rel=1e-3)
+
+
 # Missing and garbled runs
 
 def test_missing_runs_refused(tmp_path):
@@ -263,6 +278,58 @@ def test_sweep_of_broken_steps_refused(write_raw, tmp_path):
     path = write_raw(tmp_path / "sweep_hi.raw", {"time": time, "v(tone)": tone, "v(out)": tone})
     with pytest.raises(model.ModelError, match="whole number"):
         model.sweep_points(path)
+
+
+def _power_down_runs(write_raw, folder, end=20e-9, idle=None):
+    freq = np.array([4e9])
+    write_raw(folder / "ac_off.raw", {"frequency": freq + 0j, "v(src)": np.ones(1, dtype=complex),
+                                      "v(out)": np.array([1e-4 - 2e-4j])}, plotname="AC Analysis")
+    time = np.linspace(0, end, 201)
+    current = idle(time) if idle else np.full_like(time, 3e-6)
+    write_raw(folder / "idle_off.raw", {"time": time, "i(vsup)": -(model.IREF + current)})
+
+
+def test_power_down_read_from_its_runs(write_raw, tmp_path):
+    _power_down_runs(write_raw, tmp_path)
+    s21, idd = model.power_down(tmp_path)
+    assert s21 == pytest.approx(2e-4 - 4e-4j, rel=1e-9)
+    assert idd == pytest.approx(3e-6, rel=1e-9)
+
+
+def test_missing_power_down_runs_refused(write_raw, tmp_path):
+    with pytest.raises(RawError):
+        model.power_down(tmp_path)
+    _power_down_runs(write_raw, tmp_path)
+    (tmp_path / "idle_off.raw").unlink()
+    with pytest.raises(RawError):
+        model.power_down(tmp_path)
+
+
+def test_garbled_power_down_run_refused(model_run, tmp_path):
+    for name in ("ac_off.raw", "idle_off.raw"):
+        shutil.copy(model_run / name, tmp_path / name)
+    path = tmp_path / "idle_off.raw"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) // 2]) + "\nnot a number\n")
+    with pytest.raises(RawError):
+        model.power_down(tmp_path)
+
+
+def test_power_down_run_without_supply_current_refused(write_raw, tmp_path):
+    _power_down_runs(write_raw, tmp_path)
+    time = np.linspace(0, 20e-9, 201)
+    write_raw(tmp_path / "idle_off.raw", {"time": time, "v(out)": np.zeros_like(time)})
+    with pytest.raises(model.ModelError, match="i\\(vsup\\)"):
+        model.power_down(tmp_path)
+
+
+def test_short_or_unsettled_power_down_refused(write_raw, tmp_path):
+    _power_down_runs(write_raw, tmp_path, end=15e-9)
+    with pytest.raises(model.ModelError, match="lasts"):
+        model.power_down(tmp_path)
+    _power_down_runs(write_raw, tmp_path, idle=lambda time: 1e-6 + time / 20e-9 * 1e-6)
+    with pytest.raises(model.ModelError, match="not settled"):
+        model.power_down(tmp_path)
 
 
 def test_transistor_log_without_supply_current_refused(tmp_path):
