@@ -388,17 +388,22 @@ The drawn core, 475 by 302 um (``make layout-png``):
 Behavioural model
 -----------------
 
-``model/lna.va`` (compiled with OpenVAF) has the pins of ``lna``, so a
-receiver's schematic can swap one for the other by including
-``model/lna.sp`` and a fitted card. The model bench fits it at every
-corner from short runs of the extracted core: the input and output
-impedance as series RLC branches (with Lm as its coil), the range gains
-and three resonators from S21 over 2 to 6 GHz, an input noise current per
-range from NF at 4 GHz, and a cubic after the range gain with its own
-saturation in each range, set from that range's 1 dB point, so the
-model's P1dB is never better than the transistors'. The bench fails when a
-sweep does not reach its 1 dB point, and the compression of the low-gain
-transistor sweep at -22 dBm is held to 1 dB by a row of its own.
+``model/lna.va`` (compiled with OpenVAF) has the eight pins of ``lna`` in
+the same order, and so has the xschem symbol ``circuits/lna.sym``. A
+receiver's schematic places the symbol and includes either
+``circuits/lna.sp`` or ``model/lna.sp`` with a fitted card. The model bench
+fits the model at every corner from short runs of the extracted core: the
+input and output impedance as series RLC branches (with Lm as its coil),
+the range gains and three resonators from S21 over 2 to 6 GHz, an input
+noise current per range from NF at 4 GHz, and a cubic after the range gain
+with its own saturation in each range, set from that range's 1 dB point, so
+the model's P1dB is never better than the transistors'. The bench fails
+when a sweep does not reach its 1 dB point, and the compression of the
+low-gain transistor sweep at -22 dBm is held to 1 dB by a row of its own.
+With EN low, the model's gain and supply current drop to power-down values,
+which the bench fits from the transistors' S21 at 4 GHz and VDD current
+with EN low (the current from a short transient, without IREF's own
+100 uA).
 
 The model bench's own figures from ``make linearity`` at 348b625
 (``doc/records/linearity.rst``). S21 is at 4 GHz and P1dB is the input 1 dB

@@ -58,6 +58,15 @@ Every pin carries the kit's 2 kV ESD diodes (diodevdd_2kv to VDD,
 diodevss_2kv to VSS), VSS_RF reaches VSS through an antiparallel pair,
 and the nmoscl_2 clamp sits between VDD and VSS.
 
+`lna` has three views with the same eight pins in the same order (RF_IN,
+RF_OUT, VDD, VSS, VSS_RF, IREF, HI, EN): the transistor netlist
+`circuits/lna.sp`, the Verilog-A model `model/lna.va` with its wrapper
+`model/lna.sp`, and the xschem symbol `circuits/lna.sym`. A receiver's
+schematic places the symbol and includes either netlist. EN is a static
+CMOS input, VDD for on. The model bench fits the model to the transistors
+at one corner, and with EN low the model's gain and supply current drop to
+the transistors' power-down figures from the same bench.
+
 ## Layout
 
 `layout/lna_core.py` draws the core from the kit's PCells with KLayout's
@@ -224,6 +233,7 @@ Other targets take `MODE=hi|lo` and `CORNER=tt|ss_cold|ss_hot|ff_cold`:
 | `make package` | mu, S11 and S21 against the VSS and VSS_RF leads from 0 to 0.5 nH at tt, ss_cold, ss_hot and ff_cold, recorded in `doc/records/package_CORNER.rst` |
 | `make esd` | a 2 kV human-body-model discharge into each pin in both polarities at tt on the extracted core, with the peak at the pin and across each device it reaches, recorded in `doc/records/esd.rst` |
 | `make tables` | the gm/ID and fT tables of one corner |
+| `signoff sim signoff/dervish_rx.toml model --corner tt --samples 0` | fits the model at one corner and prints its figures beside the transistors', EN low included (S21 at 4 GHz and the supply current without IREF) |
 | `make linearity` | fits the Verilog-A model at the four corners, then its P1dB curves and two-tone IIP3 in both ranges, recorded in `doc/records/linearity.rst` |
 | `make twotone-tt` | the transistors' two-tone IIP3 at tt in both ranges, recorded in `doc/records/twotone_tt.rst` |
 | `make datasheet` | the datasheet's plots in `doc/datasheet/`, from fresh runs (and `make mc` and `make linearity` where their runs are missing) |
