@@ -15,15 +15,16 @@ across the whole band.
               ESD                                                                                    ESD
  RF_IN -+-----||--- C_in - Lg -+     L1||R1            L2||R2                  L3||R3         VDD     ||
         |                      |       |                 |                       |             |      |
-       Lm               Q1 x20 - Q2 x3 +- Cc1 - Q3 x4 - M4 -+- Cc2 - Q5 x4 - M6 x4 -+- Rbf - Q7 -+- C_out -+- RF_OUT
+       Lm               Q1 x20 - Q2 x3 +- Cc1 - Q3 x4 - M4 -+- Cc2 - Q5 x4 - M6 x4 -+- Rbf - Q7 -+- C_out - 32 ohm -+- RF_OUT
         |                      |       |           |                  |                         |
       10 ohm                  Le     VDD1 -Lf||100 ohm- VDD          Le5                        M8 sink
         |                      |       |           |                  |                         |
       VSS_RF                 VSS_RF  10 pF to VSS_RF  Le3 to VSS      VSS                        VSS
  Q2's base plate returns to VSS_RF; the 20 pF supply plates reach VSS through 5 ohm
- bias: IREF -> 500 ohm -> Widlar (PTAT) -> PMOS mirror -> replicas VB1 VB3 VB5 VBF, and VL = 0.38 VDD
+ bias: IREF -> 500 ohm -> Widlar (PTAT) -> sg13_hv PMOS mirror -> replicas VB1 VB3 VB5 VBF, and VL = 0.38 VDD
  range: HI -> two sg13_hv inverters between VDD and VL -> steering gates of M6 units 2 to 4
- protection: 2 kV diodes to VDD and VSS on RF_IN, RF_OUT, HI and IREF,
+ power-down: EN -> sg13_hv inverter -> mirror gate to VDD, reference and bias lines to VSS, VL divider open
+ protection: 2 kV diodes to VDD and VSS on RF_IN, RF_OUT, HI, EN and IREF,
              a diode pair between VSS_RF and VSS, and the nmoscl_2 clamp from VDD to VSS
 ```
 
@@ -50,9 +51,17 @@ pins and the coils; `make wiring` prints it from the drawn geometry.
 | VDD, VSS | supply | 1.425 to 1.575 V, with a VSS lead of up to 0.5 nH |
 | VSS_RF | ground | the input stage's own ground pin (Le, Lm, stage 1's supply plates), with a lead of up to 0.5 nH for stability and up to 0.1 nH for the match |
 | RF_IN | input | 50 ohm, DC at 0 V through Lm |
-| RF_OUT | output | 50 ohm, AC coupled |
+| RF_OUT | output | 50 ohm (32 ohm in series with the follower), AC coupled |
 | IREF | input | 100 uA into the pin, sourced from VDD |
 | HI | input | static, VDD for high gain, 0 V for low gain |
+| EN | input | static, VDD for on, 0 V for power-down |
+
+With EN low every bias current is off. The PMOS mirror's gate is pulled
+to VDD and the reference, every bias line and the buffer's sink gate to
+VSS, and the VL divider opens at its bottom so that VL rises to VDD with
+the tank nodes. Every switch driven by EN, and the mirror itself, is an
+sg13_hv device, because the mirror's gate and its outputs then sit a whole
+supply apart. HI and EN can be set in either order.
 
 Every pin carries the kit's 2 kV ESD diodes (diodevdd_2kv to VDD,
 diodevss_2kv to VSS), VSS_RF reaches VSS through an antiparallel pair,
