@@ -51,33 +51,40 @@ SIZES = {
 
     "xbuf/xrbf": dict(w=6, l=0.7),
     "xbuf/xq7": dict(Nx=4),
-    "xbuf/xm8": dict(w=120, l=0.5, ng=24),
+    "xbuf/xm8": dict(w=80, l=0.5, ng=16),
     "xbuf/xcout": dict(w=63, l=63),
+    "xbuf/xrout": dict(w=20, l=2.2),
 
     "xbias/xrref": dict(w=2, l=3.6),
     "xbias/xqw1": dict(Nx=1),
     "xbias/xqw2": dict(Nx=8),
     "xbias/xrw": dict(w=4, l=2.6),
     "xbias/xmp0": dict(w=20, l=0.5, ng=4),
-    "xbias/xmp1": dict(w=30, l=0.5, ng=4),
-    "xbias/xmp3": dict(w=16, l=0.5, ng=4),
-    "xbias/xmp5": dict(w=17.5, l=0.5, ng=4),
-    "xbias/xmpf": dict(w=12.5, l=0.5, ng=4),
+    "xbias/xmp1": dict(w=15, l=0.5, ng=4),
+    "xbias/xmp3": dict(w=12.5, l=0.5, ng=4),
+    "xbias/xmp5": dict(w=9.5, l=0.5, ng=4),
+    "xbias/xmpf": dict(w=4.4, l=0.5, ng=2),
     "xbias/xcnw": dict(w=20, l=20),
-    "xbias/xqr1": dict(Nx=10),
-    "xbias/xrr1": dict(w=0.5, l=157),
-    "xbias/xre1": dict(w=23.5, l=0.5),
+    "xbias/xqr1": dict(Nx=5),
+    "xbias/xrr1": dict(w=0.5, l=314),
+    "xbias/xre1": dict(w=11.75, l=0.5),
     "xbias/xqr3": dict(Nx=1),
     "xbias/xrr3": dict(w=0.5, l=81),
     "xbias/xre3": dict(w=3, l=0.72),
     "xbias/xqr5": dict(Nx=1),
     "xbias/xrr5": dict(w=0.5, l=81),
     "xbias/xre5": dict(w=4, l=0.805),
-    "xbias/xmnf": dict(w=6, l=0.5, ng=1),
+    "xbias/xmnf": dict(w=2, l=0.5, ng=1),
     "xbias/xcvbf": dict(w=30, l=30),
     "xbias/xrl1": dict(w=0.5, l=36.7),
     "xbias/xrl2": dict(w=0.5, l=22.3),
+    "xbias/xmvl": dict(w=10, l=0.45, ng=2),
     "xbias/xcvl": dict(w=30, l=30),
+    "xbias/xmei": dict(w=2, l=0.45, ng=1),
+    "xbias/xmen": dict(w=1, l=0.45, ng=1),
+    "xbias/xmpu": dict(w=2, l=0.45, ng=1),
+    "xbias/xmrd": dict(w=2, l=0.45, ng=1),
+    "xbias/xmfd": dict(w=2, l=0.45, ng=1),
 
     **{f"xcd{n}": dict(w=58, l=58) for n in range(1, 5)},
     "xrd": dict(w=40, l=0.5),
@@ -353,6 +360,15 @@ def rppd(path, x, y):
     return (x + w / 2, y - 0.28, M1), (x + w / 2, y + length + 0.28, M1)
 
 
+def rppd_turned(path, x, y):
+    """rppd turned a quarter, its body's lower-right corner at (x, y); returns the centres of its right and left contacts."""
+    size = SIZES[path]
+    w, length = size["w"], size["l"]
+    cell = layout.create_cell("rppd", "SG13_dev", {"w": um(w), "l": um(length)})
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(1, False, db.DVector(x, y))))
+    return (x + 0.28, y + w / 2, M1), (x - length - 0.28, y + w / 2, M1)
+
+
 def cmim(path, x, y):
     """cmim with its MIM's lower-left corner at (x, y); returns the top plate's TopMetal1 box and the size."""
     size = SIZES[path]
@@ -479,6 +495,8 @@ vb3 = trunk("vb3", "h", 64.5)
 vb5 = trunk("vb5", "h", 67)
 vbf = trunk("vbf", "h", 69.5)
 vl = trunk("vl", "h", 72)
+en = trunk("en", "h", 75)
+enb = trunk("enb", "h", 77.5)
 vdd_bias = trunk("vdd", "h", 58, 2.0)
 vss_bias = trunk("vss", "h", 54.5, 2.0)
 for edge in vss_edges:
@@ -530,18 +548,19 @@ label("c1", Q1_X[0] + 3.0, c1.position, M4)
 # Q1 replica below the array
 qr1 = npn("xbias/xqr1", 58.35, 92)
 vb1_local = trunk("vb1", "h", 97)
-link(npn_collector(qr1, 2.0), vb1_local)
-link(npn_collector(qr1, 14.0), vb1_local)
-rr1_a, rr1_b = resistor_string("xbias/xrr1", 60, 20, 5)
+for dx in (0.2, 5.2):
+    link(npn_collector(qr1, dx), vb1_local)
+rr1_a, rr1_b = resistor_string("xbias/xrr1", 60, 20, 10)
 br1 = trunk("br1", "v", 51.0, 0.6)
-link(npn_base(qr1, 4.0), br1)
+link(npn_base(qr1, 1.7), br1)
 link(rr1_b, br1)
 link(rr1_a, vb1)
 er1 = trunk("er1", "h", 83.5, 1.0)
-link(npn_emitter(qr1, 9.0), er1)
+for dx in (3.45, 8.0):
+    link(npn_emitter(qr1, dx), er1)
 re1_a, re1_b = rppd("xbias/xre1", 73, 79)
-# between the mirror's drain stubs, which rise through this band
-for x in (75.5, 79.0, 82.5, 85.5, 88.5):
+# left of the mirror's drain stubs, which rise through this band
+for x in (75.5, 79.0, 82.5):
     link((x, re1_b[1], M1), er1)
     link((x, re1_a[1], M1), vss_bias)
 vb1_link = trunk("vb1", "v", 57.0, 1.0)
@@ -736,10 +755,18 @@ for pin in sources:
     link(pin, vss_bias, width=1.0)
 link(spots(m8["G"], 1, [pin[0] for pin in drains + sources], 1.0)[0], vbf)
 link(ptap(366, 84), vss_bias)
-link(ptap(393, 84), vss_bias)
+link(ptap(m8["right"] + 1.5, 84), vss_bias)
 cout = cmim("xbuf/xcout", 380, 8)
 link(cap_top(cout, "top", 58), e7)
-rf_out = cap_bottom(cout, "right")
+eo = cap_bottom(cout, "right")
+
+# output match, turned into the gap between C_out and RF_OUT's pair
+rout_w = SIZES["xbuf/xrout"]["w"]
+rf_out_head, eo_head = rppd_turned("xbuf/xrout", 452.8, eo[1] - rout_w / 2)
+for head in (eo_head, rf_out_head):
+    via(head[0], eo[1], M1, M5, rows=int((rout_w - 1.0) / 0.41))
+shape("Metal5", eo[0] - 0.45, eo[1] - 0.6, eo_head[0] + 0.21, eo[1] + 0.6)
+rf_out = (rf_out_head[0], eo[1], M5)
 label("rf_out", rf_out[0], rf_out[1], M5)
 
 # bias: reference, Widlar cell, PMOS mirror, M8 diode, VL divider
@@ -763,34 +790,65 @@ link((27, rw_b[1], M1), ew)
 link((25, rw_a[1], M1), vss)
 link((27, rw_a[1], M1), vss)
 
-# PMOS mirror, common centroid, each device in two halves
+# EN's inverter and the switch that holds REF low
+en_n = mos("xbias/xmen", 10, 60, "nmosHV")
+en_p = mos("xbias/xmei", 15, 60, "pmosHV")
+for device, supply in ((en_n, vss_bias), (en_p, vdd_bias)):
+    link((device["D"][0] + 0.08, device["D"][2], M1), enb)
+    link(gate_tab(device), en)
+    link(on_bar(device["S"], 0.5), supply)
+shape("NWell", 13.5, 58.3, 19.3, 63.6)
+link(ntap(17.6, 60), vdd_bias)
+link(ptap(8.0, 59.5), vss_bias)
+ref_off = mos("xbias/xmrd", 8, 46, "nmosHV")
+link((ref_off["D"][0] + 0.08, ref_off["D"][2], M1), ref)
+link(gate_tab(ref_off), enb)
+link(on_bar(ref_off["S"], 0.5), vss_edges[0])
+link(ptap(10.2, 46.5), vss_edges[0])
+
+# PMOS mirror, common centroid, each device in two halves, then the pull-up that turns it off
 MIRROR = ["xmpf", "xmp5", "xmp3", "xmp1", "xmp0", "xmp0", "xmp1", "xmp3", "xmp5", "xmpf"]
 OUTPUT_OF = {"xmp1": vb1, "xmp3": vb3, "xmp5": vb5, "xmpf": vbf}
-halves = {name: SIZES["xbias/" + name]["w"] / 2 for name in set(MIRROR)}
-tallest = max(w / 2 for w in halves.values())
+MIRROR_X = 84.0
+half = {name: dict(w=SIZES["xbias/" + name]["w"] / 2, ng=SIZES["xbias/" + name]["ng"] // 2) for name in set(MIRROR)}
+tallest = max(size["w"] / size["ng"] for size in half.values())
 vdd_low = trunk("vdd", "h", 21.0, 1.0)
 join(vdd_low, vdd_edges[0])
 mirror = []
-for k, name in enumerate(MIRROR):
-    device = mos("xbias/" + name, 80 + 3.0 * k, 25, "pmos", ng=2, w=halves[name], top_at=25 + tallest)
+x = MIRROR_X
+for name in MIRROR:
+    device = mos("xbias/" + name, x, 25, "pmosHV", ng=half[name]["ng"], w=half[name]["w"], top_at=25 + tallest)
     mirror.append(device)
     link(on_bar(device["S"], 0.1), vdd_low)
     if name == "xmp0":
         shape("Metal1", device["D"][0], device["D"][2], device["D"][1], device["G"][2])
     else:
         link((device["D"][0] + 0.08, device["D"][2], M1), OUTPUT_OF[name])
-shape("Metal1", mirror[0]["S"][0], mirror[0]["S"][2] - 0.3, mirror[-1]["S"][1], mirror[0]["S"][2] + 0.3)
+    x = device["right"] + 0.71
 shape("Metal1", mirror[0]["G"][0], mirror[0]["G"][2] - 0.15, mirror[-1]["G"][1], mirror[0]["G"][2] + 0.15)
 link((mirror[4]["G"][1] + 0.6, mirror[4]["G"][2], M1), nw)
-shape("NWell", 76.5, 24.5, 111.5, 25 + tallest + 0.31)
-link(ntap(77.0, 27), vdd_low)
-link(ntap(110.0, 27), vdd_low)
 
-mnf = mos("xbias/xmnf", 120, 25)
+pull_up = mos("xbias/xmpu", mirror[-1]["right"] + 1.6, 25, "pmosHV")
+shape("Metal1", mirror[0]["S"][0], mirror[0]["S"][2] - 0.3, pull_up["S"][1], mirror[0]["S"][2] + 0.3)
+link((pull_up["D"][0] + 0.08, pull_up["D"][2], M1), nw)
+link(gate_tab(pull_up), en)
+well_right = pull_up["right"] + 3.0
+shape("ThickGateOx", MIRROR_X - 0.62, mirror[0]["bottom"] - 0.3, pull_up["right"] + 0.32, mirror[0]["top"] + 0.45)
+shape("NWell", MIRROR_X - 3.5, 24.3, well_right, 25 + tallest + 0.7)
+link(ntap(MIRROR_X - 3.0, 27), vdd_low)
+link(ntap(well_right - 1.5, 27), vdd_low)
+
+# M8's diode and the switch that pulls VBF down
+mnf = mos("xbias/xmnf", 126, 25)
 shape("Metal1", mnf["D"][0], mnf["D"][2], mnf["D"][1], mnf["G"][2])
 link((mnf["D"][0] + 0.08, mnf["D"][2], M1), vbf)
 link(on_bar(mnf["S"], 0.5), vss)
-link(ptap(118, 22), vss)
+link(ptap(123.5, 22), vss)
+vbf_off = mos("xbias/xmfd", 131, 25, "nmosHV")
+link((vbf_off["D"][0] + 0.08, vbf_off["D"][2], M1), vbf)
+link(gate_tab(vbf_off), enb)
+link(on_bar(vbf_off["S"], 0.5), vss)
+link(ptap(134.5, 22), vss)
 
 cnw = cmim("xbias/xcnw", 38, 4)
 link(cap_top(cnw, "top", 10), nw)
@@ -808,8 +866,14 @@ rl1_a, rl1_b = resistor_string("xbias/xrl1", 215, 10, 3)
 link(rl1_a, vdd_bias)
 link(rl1_b, vl)
 rl2_a, rl2_b = resistor_string("xbias/xrl2", 223, 10, 1)
-link(rl2_a, vss)
 link(rl2_b, vl)
+vlb = trunk("vlb", "h", 21.0)
+link(rl2_a, vlb)
+vl_off = mos("xbias/xmvl", 227, 12, "nmosHV")
+link((vl_off["D"][0] + 0.08, vl_off["D"][2], M1), vlb)
+link(gate_tab(vl_off), en)
+link(on_bar(vl_off["S"], 0.5), vss)
+link(ptap(230.5, 10), vss)
 
 # stage 1 feeds, local decoupling and its own ground
 # VSS_RF is metal only. A tap on it would join it to VSS through the substrate.
@@ -949,14 +1013,15 @@ def diode(model, x, y):
     return dict(PAD=spine(-0.28, 8.5, 28.5), VSS=spine(9.18, 4.5, 32.5), VDD=strip(36.375))
 
 
-def pair(x, y, vdd_bus, vss_bus, up_vdd=None):
+def pair(x, y, vdd_bus, vss_bus, up_vdd=None, up_at=0.25):
     """A diodevdd and a diodevss side by side at (x, y); returns their PAD spines.
 
-    up_vdd is the bus for the diodevdd's well pin, VDD unless it serves the ground pair.
+    up_vdd is the bus for the diodevdd's well pin, VDD unless it serves the ground pair, and up_at is
+    where along its spine that pin is taken.
     """
     up = diode("diodevdd_2kv", x, y)
     down = diode("diodevss_2kv", x + 14, y)
-    link(up["VDD"](0.25), up_vdd or vdd_bus, width=1.0, columns=2)
+    link(up["VDD"](up_at), up_vdd or vdd_bus, width=1.0, columns=2)
     link(up["VSS"](0.6), vss_bus, width=1.0, columns=2)
     link(down["VSS"](0.75), vss_bus, width=1.0, columns=2)
     link(down["VDD"](0.5), vdd_bus, width=1.0, columns=2)
@@ -1002,6 +1067,13 @@ for pad in pair(-52, 73.5, left_vdd, left_vss, up_vdd=left_vss):
     link(pad(0.5), vss_rf_low, width=1.0, columns=2)
 join(vss_rf_low, vss_rf)
 
+# EN, right of IREF's pair and clear of the bias channel
+# Its VDD pin is taken halfway up, because a quarter of the way lands on the
+# bias channel's VSS trunk.
+for pad in pair(-23.9, 42.5, vdd_edges[0], vss_edges[0], up_at=0.5):
+    link(pad(1), en, width=1.0, columns=2)
+label("en", -20, en.position, M4)
+
 # ground tie between the pair and the VSS edge
 tie_x = -20
 tie_a, tie_b = rppd("xtie", tie_x, 82)
@@ -1038,16 +1110,23 @@ for k in range(int(XMAX / 6)):
 # sizes that have drifted from the circuit files
 BLOCKS = {"input_stage": "xin/", "gain_stage": "xgain/", "switched_stage": "xsw/", "buffer": "xbuf/", "bias": "xbias/", "lna_core": ""}
 circuits = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits")
+found = set()
 for block, prefix in BLOCKS.items():
     with open(os.path.join(circuits, block + ".sp")) as file:
         for line in file:
             words = line.split()
-            path = prefix + words[0] if words else ""
-            if path not in SIZES:
+            if not words or not words[0].lower().startswith("x") or not any("=" in word for word in words):
                 continue
+            path = prefix + words[0]
+            if path not in SIZES:
+                print(f"lna_core.py: {path} in {block}.sp has no size here", file=sys.stderr)
+                continue
+            found.add(path)
             given = {key: float(value.rstrip("u")) for key, value in (word.split("=") for word in words if "=" in word)}
             if any(given.get(key) != value for key, value in SIZES[path].items()):
                 print(f"lna_core.py: {path} is {' '.join(words[-3:])} in {block}.sp, drawn as {SIZES[path]}", file=sys.stderr)
+for path in sorted(set(SIZES) - found):
+    print(f"lna_core.py: {path} is sized here but in no circuit file", file=sys.stderr)
 
 # finish
 for bus in TRUNKS:
