@@ -1088,7 +1088,7 @@ pad_wire(pair(-52, 151.5, left_vdd, left_vss), rf_in, M5)
 for pad in pair(310, 165, vdd_edges[3], vss_edges[3]):
     link(pad(0), hi, width=1.0, columns=2)
 
-# RF_OUT, right of C_out's bottom-plate tab
+# RF_OUT, right of the output resistor
 pad_wire(pair(456, 21, right_vdd, vss), rf_out, M5)
 
 # VDD clamp, turned so that its VSS bar faces the right VSS edge
