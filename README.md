@@ -67,13 +67,18 @@ RF_IN on the left to RF_OUT on the right, the bias band lies along the
 bottom edge and the supply plates along the top. The Q1, Q3 and Q5 arrays
 each sit with their replicas below them, the seven steering devices of
 stage 3 share one row with load and dump units alternating and a dummy
-at each end, and the PMOS mirror is a common-centroid row. Stage 1's two
-supply plates are stacked above C_in, and the VSS_RF and VDD1 pins sit in
+at each end, and the thick-oxide PMOS mirror is a common-centroid row.
+Stage 1's two supply plates are stacked above C_in, and the VSS_RF and VDD1 pins sit in
 the gap between them, so stage 1's loop closes within a few microns of its
 ground pin. The ESD pairs of IREF, VSS_RF and RF_IN form a column on the
-left edge, RF_OUT's pair sits right of C_out, HI's pair above the range
-inverters, and the clamp at the right edge. Every port, the ten coil taps
-included, is labelled on metal in the top cell.
+left edge, HI's pair sits above the range inverters, and the clamp at the
+right edge. EN's pair is placed right of IREF's, beside the Widlar cell,
+with EN's inverter and the switch that holds REF low next to it. The other
+power-down switches sit beside what they turn off: the pull-up at the end
+of the mirror row, VBF's switch beside M8's diode and VL's switch beside
+the divider's lower resistor. The 32 ohm output resistor is turned upright in the gap right
+of C_out, between its bottom-plate tab and RF_OUT's pair. Every port, the
+ten coil taps included, is labelled on metal in the top cell.
 
 Magic cannot extract the kit's ESD cells, so the netlist that every bench
 simulates is the project's own: `layout/extract_core.py` has Magic extract
