@@ -1067,9 +1067,9 @@ for pad in pair(-52, 73.5, left_vdd, left_vss, up_vdd=left_vss):
     link(pad(0.5), vss_rf_low, width=1.0, columns=2)
 join(vss_rf_low, vss_rf)
 
-# EN, right of IREF's pair and clear of the bias channel
-# Its VDD pin is taken halfway up, because a quarter of the way lands on the
-# bias channel's VSS trunk.
+# EN, right of IREF's pair, at the left end of the bias channel
+# Its VDD pin is taken halfway up the spine, because a stub at a quarter of
+# the way would cross the channel's VSS trunk.
 for pad in pair(-23.9, 42.5, vdd_edges[0], vss_edges[0], up_at=0.5):
     link(pad(1), en, width=1.0, columns=2)
 label("en", -20, en.position, M4)
