@@ -17,17 +17,20 @@ xqw1 ref ref vss vss npn13G2 Nx=1
 xqw2 nw ref ew vss npn13G2 Nx=8
 xrw ew vss vss rppd w=4u l=2.6u
 
-* PMOS mirror, thick oxide at 1.3 uA/um
-* With EN low the mirror's gate sits at VDD while its outputs are pulled
-* to VSS, which a thin-oxide device would not survive. The thick-oxide
-* device needs 1.23 V of VSG at 10 uA/um at ss_cold, which left Qw2 0.18 V,
-* so it runs eight times wider and Qw2 keeps 0.5 V.
-xmp0 nw nw vdd vdd sg13_hv_pmos w=160u l=0.5u ng=32
-xmp1 vb1 nw vdd vdd sg13_hv_pmos w=120u l=0.5u ng=24
-xmp3 vb3 nw vdd vdd sg13_hv_pmos w=100u l=0.5u ng=20
-xmp5 vb5 nw vdd vdd sg13_hv_pmos w=76u l=0.5u ng=16
-xmpf vbf nw vdd vdd sg13_hv_pmos w=35.2u l=0.5u ng=7
-xcnw nw vdd cap_cmim w=20u l=20u
+* PMOS mirror, 10 uA/um, on its own supply
+* Low density keeps VSG near 0.75 V at ss_cold, which leaves Qw2 0.5 V.
+xmp0 nw nw vdds vdds sg13_lv_pmos w=20u l=0.5u ng=4
+xmp1 vb1 nw vdds vdds sg13_lv_pmos w=15u l=0.5u ng=4
+xmp3 vb3 nw vdds vdds sg13_lv_pmos w=12u l=0.5u ng=4
+xmp5 vb5 nw vdds vdds sg13_lv_pmos w=9u l=0.5u ng=4
+xmpf vbf nw vdds vdds sg13_lv_pmos w=4.4u l=0.5u ng=2
+xcnw nw vdds cap_cmim w=20u l=20u
+
+* mirror supply switch, 120 um thick oxide
+* With EN low VDDS is pulled to VSS with the reference, the mirror's gate
+* and every bias line, so no thin-oxide terminal of the mirror is left at
+* VDD while another sits at VSS. The switch drops 75 mV at ss_cold.
+xmhs vdds enb vdd vdd sg13_hv_pmos w=120u l=0.45u ng=8
 
 * Q1 replica, Nx=5 at 148 uA, 1:40
 * Half of one of Q1's 20 devices at the same density. Its base resistor is
@@ -58,23 +61,20 @@ xcvbf vbf vss cap_cmim w=30u l=30u
 * tank 3, so VL sets its gate-drain stress at the low-gain P1dB. A higher
 * VL stalls the range inverters at ss_cold. The divider opens at its
 * bottom with EN low, so VL rises to VDD with the tank nodes.
-xrl1 vdd vl vss rppd w=0.5u l=36.7u
+xrl1 vdd vl vss rppd w=0.5u l=35u
 xrl2 vl vlb vss rppd w=0.5u l=22.3u
 xmvl vlb en vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 xcvl vl vss cap_cmim w=30u l=30u
 
 * power-down, every switch thick oxide
-* With EN low the mirror's gate is pulled to VDD, the reference to VSS and
-* every bias line to VSS. The lines must be pulled down, because left to
+* With EN low the mirror's supply, its gate, the reference and every bias
+* line are pulled to VSS. The lines must be pulled down, because left to
 * the replicas they decay as 1/t and the arrays mirror that current: 21 uA
 * 400 ns after power-up at tt.
 xmei enb en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
 xmen enb en vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-xmpu nw en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+xmsd vdds enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 xmrd ref enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 xmfd vbf enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1
-xmd1 vb1 enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1
-xmd3 vb3 enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1
-xmd5 vb5 enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 
 .ends bias

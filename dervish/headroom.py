@@ -28,13 +28,13 @@ VTH_ESTIMATE_V = {
     "sg13_hv_pmos": 0.59,
 }
 
-# The range-control inverters, the EN inverter and the divider's switch run
+# The range-control inverters, the EN inverter, the divider's switch and the mirror's supply switch run
 # their conducting device at zero VDS, so they are listed and never counted in
 # the margin. They are found by the nets they drive, because an extracted
 # netlist renumbers its devices but keeps the net names (xsw.range becomes
 # xsw_range).
-TRIODE_BY_DESIGN = ("*.xsw.xmi*", "*.xbias.xmen", "*.xbias.xmvl")
-TRIODE_NETS = ("v(*xsw[._]range)", "v(*xsw[._]range_b)", "v(*xbias[._]vlb)", "v(*xbias[._]enb)")
+TRIODE_BY_DESIGN = ("*.xsw.xmi*", "*.xbias.xmen", "*.xbias.xmvl", "*.xbias.xmhs")
+TRIODE_NETS = ("v(*xsw[._]range)", "v(*xsw[._]range_b)", "v(*xbias[._]vlb)", "v(*xbias[._]enb)", "v(*xbias[._]vdds)")
 
 # ngspice's listing shows the element inside each kit cell and its model
 # card, not the cell, so the cell is known by its card. The element's name

@@ -61,8 +61,8 @@ SIZES = {
     "xbias/xrw": dict(w=4, l=2.6),
     "xbias/xmp0": dict(w=20, l=0.5, ng=4),
     "xbias/xmp1": dict(w=15, l=0.5, ng=4),
-    "xbias/xmp3": dict(w=12.5, l=0.5, ng=4),
-    "xbias/xmp5": dict(w=9.5, l=0.5, ng=4),
+    "xbias/xmp3": dict(w=12, l=0.5, ng=4),
+    "xbias/xmp5": dict(w=9, l=0.5, ng=4),
     "xbias/xmpf": dict(w=4.4, l=0.5, ng=2),
     "xbias/xcnw": dict(w=20, l=20),
     "xbias/xqr1": dict(Nx=5),
@@ -76,13 +76,14 @@ SIZES = {
     "xbias/xre5": dict(w=4, l=0.805),
     "xbias/xmnf": dict(w=2, l=0.5, ng=1),
     "xbias/xcvbf": dict(w=30, l=30),
-    "xbias/xrl1": dict(w=0.5, l=36.7),
+    "xbias/xrl1": dict(w=0.5, l=35),
     "xbias/xrl2": dict(w=0.5, l=22.3),
     "xbias/xmvl": dict(w=10, l=0.45, ng=2),
     "xbias/xcvl": dict(w=30, l=30),
     "xbias/xmei": dict(w=2, l=0.45, ng=1),
     "xbias/xmen": dict(w=1, l=0.45, ng=1),
-    "xbias/xmpu": dict(w=2, l=0.45, ng=1),
+    "xbias/xmhs": dict(w=120, l=0.45, ng=8),
+    "xbias/xmsd": dict(w=2, l=0.45, ng=1),
     "xbias/xmrd": dict(w=2, l=0.45, ng=1),
     "xbias/xmfd": dict(w=2, l=0.45, ng=1),
 
@@ -806,20 +807,19 @@ link(gate_tab(ref_off), enb)
 link(on_bar(ref_off["S"], 0.5), vss_edges[0])
 link(ptap(10.2, 46.5), vss_edges[0])
 
-# PMOS mirror, common centroid, each device in two halves, then the pull-up that turns it off
+# PMOS mirror, common centroid, each device in two halves, on its own supply VDDS
 MIRROR = ["xmpf", "xmp5", "xmp3", "xmp1", "xmp0", "xmp0", "xmp1", "xmp3", "xmp5", "xmpf"]
 OUTPUT_OF = {"xmp1": vb1, "xmp3": vb3, "xmp5": vb5, "xmpf": vbf}
 MIRROR_X = 84.0
 half = {name: dict(w=SIZES["xbias/" + name]["w"] / 2, ng=SIZES["xbias/" + name]["ng"] // 2) for name in set(MIRROR)}
 tallest = max(size["w"] / size["ng"] for size in half.values())
-vdd_low = trunk("vdd", "h", 21.0, 1.0)
-join(vdd_low, vdd_edges[0])
+vdds = trunk("vdds", "h", 21.0, 1.0)
 mirror = []
 x = MIRROR_X
 for name in MIRROR:
-    device = mos("xbias/" + name, x, 25, "pmosHV", ng=half[name]["ng"], w=half[name]["w"], top_at=25 + tallest)
+    device = mos("xbias/" + name, x, 25, "pmos", ng=half[name]["ng"], w=half[name]["w"], top_at=25 + tallest)
     mirror.append(device)
-    link(on_bar(device["S"], 0.1), vdd_low)
+    link(on_bar(device["S"], 0.1), vdds)
     if name == "xmp0":
         shape("Metal1", device["D"][0], device["D"][2], device["D"][1], device["G"][2])
     else:
@@ -827,16 +827,24 @@ for name in MIRROR:
     x = device["right"] + 0.71
 shape("Metal1", mirror[0]["G"][0], mirror[0]["G"][2] - 0.15, mirror[-1]["G"][1], mirror[0]["G"][2] + 0.15)
 link((mirror[4]["G"][1] + 0.6, mirror[4]["G"][2], M1), nw)
-
-pull_up = mos("xbias/xmpu", mirror[-1]["right"] + 1.6, 25, "pmosHV")
-shape("Metal1", mirror[0]["S"][0], mirror[0]["S"][2] - 0.3, pull_up["S"][1], mirror[0]["S"][2] + 0.3)
-link((pull_up["D"][0] + 0.08, pull_up["D"][2], M1), nw)
-link(gate_tab(pull_up), en)
-well_right = pull_up["right"] + 3.0
-shape("ThickGateOx", MIRROR_X - 0.62, mirror[0]["bottom"] - 0.3, pull_up["right"] + 0.32, mirror[0]["top"] + 0.45)
+shape("Metal1", mirror[0]["S"][0], mirror[0]["S"][2] - 0.3, mirror[-1]["S"][1], mirror[0]["S"][2] + 0.3)
+well_right = mirror[-1]["right"] + 3.0
 shape("NWell", MIRROR_X - 3.5, 24.3, well_right, 25 + tallest + 0.7)
-link(ntap(MIRROR_X - 3.0, 27), vdd_low)
-link(ntap(well_right - 1.5, 27), vdd_low)
+link(ntap(MIRROR_X - 3.0, 27), vdds)
+link(ntap(well_right - 1.5, 27), vdds)
+
+# VDDS switch from VDD and its pull-down
+header = mos("xbias/xmhs", 139, 8, "pmosHV")
+link(on_bar(header["S"], 0.5), vdd_edges[1])
+link((header["D"][0] + 0.08, header["D"][2], M1), vdds)
+link(gate_tab(header), enb)
+shape("NWell", 135.8, 5.5, header["right"] + 1.0, header["top"] + 0.9)
+link(ntap(136.8, 10), vdd_edges[1])
+vdds_off = mos("xbias/xmsd", 119, 12, "nmosHV")
+link((vdds_off["D"][0] + 0.08, vdds_off["D"][2], M1), vdds)
+link(gate_tab(vdds_off), enb)
+link(on_bar(vdds_off["S"], 0.5), vss)
+link(ptap(122.2, 11), vss)
 
 # M8's diode and the switch that pulls VBF down
 mnf = mos("xbias/xmnf", 126, 25)
@@ -852,7 +860,7 @@ link(ptap(134.5, 22), vss)
 
 cnw = cmim("xbias/xcnw", 38, 4)
 link(cap_top(cnw, "top", 10), nw)
-link(cap_bottom(cnw, "left", 10), vdd_low)
+link(cap_bottom(cnw, "left", 10), vdds)
 
 cvbf = cmim("xbias/xcvbf", 306, 8)
 link(cap_top(cvbf, "top", 10), vbf)
