@@ -495,27 +495,34 @@ headroom bench prints exactly the same lines at ss_cold and ff_cold.
 Standby current from the floating bias lines
 --------------------------------------------
 
-The first power-down circuit only pulled the mirror's gate to VDD and the
+The first power-down circuit only turned the mirror off and pulled the
 buffer's sink gate to VSS, and left the bias lines of Q1, Q3 and Q5 to
 fall through their replicas. A replica connected as a diode discharges its
 line's plate with a current that falls as 1/t, and each array mirrors that
 current 20 or 40 times from VDD. The power-down bench read 20.9 uA at tt,
 400 ns after power-up (schematic, design run), against 0.53 uA from the
-operating point. Each line now has its own sg13_hv pull-down on ENB, and
-the same bench reads 0.93 uA.
+operating point. The lines are now discharged at once, through the mirror's
+own devices into its grounded supply (see the next note), and the same
+bench reads 1.0 uA.
 
-A thick-oxide mirror at low supply
-----------------------------------
+The mirror with EN low
+----------------------
 
-With EN low the mirror's outputs are pulled to VSS while its gate sits at
-VDD, so the mirror is made of sg13_hv_pmos devices. At the thin-oxide
-mirror's 10 uA/um the thick-oxide diode needs 1.23 V of VSG at ss_cold,
-which left Qw2, the Widlar device under it, with 0.18 V of VCE and the
-headroom rows missed (schematic, design run). Series switches on the thin
-mirror's outputs were no way round it, because a thick-oxide switch needs
-more gate drive than a bias line at 0.86 V leaves it. The mirror now runs
-eight times wider, at 1.3 uA/um, where the diode needs 0.87 V and Qw2 keeps
-0.5 V.
+With EN low a thin-oxide mirror whose gate is pulled to VDD has its outputs
+fall to VSS, which puts the whole supply across each device. We first made
+the mirror of sg13_hv_pmos devices. At the thin-oxide mirror's 10 uA/um the
+thick-oxide diode needs 1.23 V of VSG at ss_cold, which left Qw2, the
+Widlar device under it, with 0.18 V of VCE and the headroom rows missed
+(schematic, design run). Eight times the width brought Qw2 back to 0.5 V,
+but the mirror row would no longer fit the bias band. Series switches on
+the outputs were no answer either, because a thick-oxide switch needs more
+gate drive than a bias line at 0.86 V leaves it.
+
+The mirror is therefore thin oxide again, on a supply of its own (VDDS),
+which a 120 um sg13_hv_pmos switch takes from VDD with its gate on ENB.
+With EN low VDDS is pulled to VSS, and the bias lines discharge backwards
+through the mirror's devices, so every terminal of the mirror ends near
+VSS. The switch drops 75 mV at ss_cold, and Qw2 keeps 0.53 V there.
 
 Stages 2 and 3 at the -22 dBm peak
 ----------------------------------
