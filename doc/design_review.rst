@@ -292,23 +292,32 @@ package bench's rows with the lead pair in their ``at`` key.
      - A 5 uA standby limit fails at 85 C on the clamp's and the sink's
        leakage alone.
      - serious
-     - Standby at most 25 uA from a leakage budget, with the power-down
-       work that follows.
-     - ``signoff/pending`` (power_down)
+     - Standby at most 25 uA at every corner, taken from a transient. EN
+       pulls the mirror's supply, the reference and the sink gate to VSS
+       and opens the VL divider. The ff, 85 C crossings at both supply
+       ends are in the crossings record.
+     - spec:standby at every corner; spec:wake_hi, spec:wake_lo and
+       spec:wake_order (HI after EN); ``make corners``
    * - G2
      - With EN low the PMOS mirror's gate rises to VDD while its outputs
        fall, which puts 1.5 V across thin-oxide devices.
      - serious
-     - sg13_hv mirror or sg13_hv switches on the bias lines, with the
-       power-down work that follows.
-     - ``signoff/pending`` (power_down)
+     - The thin-oxide mirror runs on its own supply, which an sg13_hv
+       switch takes from VDD and pulls to VSS with EN low, so every
+       terminal of the mirror ends near VSS. Every switch driven by EN is
+       sg13_hv. A thick-oxide mirror was tried first and left the Widlar
+       device 0.18 V at ss_cold (design notes).
+     - spec:stress_off at ss_cold and ff_cold; spec:headroom_vce_hi and
+       spec:headroom_mos_hi
    * - G3
      - A lossless output match would cost low gain about 5.5 dB of input
        P1dB.
      - serious
-     - Resistive match and a block-by-block current cut, with the matched
-       output work that follows.
-     - ``signoff/pending`` (matched_output, power_cut)
+     - A 32 ohm series resistor after C_out, and the current cut block by
+       block (buffer, Q1's replica and M8's diode at 1:40, the rest from
+       stages 2 and 3). The figure of merit is in the datasheet.
+     - spec:s22_hi, spec:s22_lo, spec:power_20mw, spec:p1db_lo,
+       spec:compression_lo
    * - G4
      - The ESD diodes on RF_IN raise S11 at 3.1 GHz by 0.6 to 1.0 dB.
      - minor
@@ -320,5 +329,6 @@ package bench's rows with the lead pair in their ``at`` key.
      - The model has seven ports and no EN, so one symbol cannot place
        both views.
      - minor
-     - EN in the model and an xschem symbol, with the power-down work.
-     - ``signoff/pending`` (views)
+     - EN in the model, fitted to the transistors' EN-low supply current
+       and S21, and the xschem symbol ``circuits/lna.sym``.
+     - spec:model_hi and spec:model_lo; ``tests/test_symbol.py``
