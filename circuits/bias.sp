@@ -67,14 +67,18 @@ xmvl vlb en vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 xcvl vl vss cap_cmim w=30u l=30u
 
 * power-down, every switch thick oxide
-* With EN low VDDS, the reference and M8's gate are pulled to VSS. The
-* other bias lines then discharge backwards through the mirror into VDDS.
-* Left to the replicas they would decay as 1/t, and the arrays mirror that
-* current (21 uA 400 ns after power-up at tt).
+* With EN low VDDS, the reference and every bias line are pulled to VSS.
+* Left to the replicas the lines would decay as 1/t, and the arrays mirror
+* that current (21 uA 400 ns after power-up at tt). Left to the mirror's
+* reverse conduction they stop near its threshold and float at cold, where
+* the EN-low operating point then fails.
 xmei enb en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
 xmen enb en vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xmsd vdds enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 xmrd ref enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 xmfd vbf enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xmd1 vb1 enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xmd3 vb3 enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xmd5 vb5 enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 
 .ends bias

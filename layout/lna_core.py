@@ -86,6 +86,7 @@ SIZES = {
     "xbias/xmsd": dict(w=2, l=0.45, ng=1),
     "xbias/xmrd": dict(w=2, l=0.45, ng=1),
     "xbias/xmfd": dict(w=2, l=0.45, ng=1),
+    **{f"xbias/xmd{n}": dict(w=2, l=0.45, ng=1) for n in (1, 3, 5)},
 
     **{f"xcd{n}": dict(w=58, l=58) for n in range(1, 5)},
     "xrd": dict(w=40, l=0.5),
@@ -857,6 +858,16 @@ link((vbf_off["D"][0] + 0.08, vbf_off["D"][2], M1), vbf)
 link(gate_tab(vbf_off), enb)
 link(on_bar(vbf_off["S"], 0.5), vss)
 link(ptap(134.5, 22), vss)
+
+# the switches that pull VB1, VB3 and VB5 down, sharing one tap
+# Each gate stub leaves to the left of its device, so the x positions keep
+# them clear of the stubs already in this column.
+for x, y, name, line in ((194, 25, "xmd1", vb1), (202, 25, "xmd3", vb3), (197, 35, "xmd5", vb5)):
+    line_off = mos("xbias/" + name, x, y, "nmosHV")
+    link((line_off["D"][0] + 0.08, line_off["D"][2], M1), line)
+    link(gate_tab(line_off), enb)
+    link(on_bar(line_off["S"], 0.5), vss)
+link(ptap(197.5, 22), vss)
 
 cnw = cmim("xbias/xcnw", 38, 4)
 link(cap_top(cnw, "top", 10), nw)
