@@ -17,6 +17,12 @@ dervish-rx short runs for the behavioural model, both gain ranges and power-down
 * harmonics, and it read the low-gain P1dB 0.38 dB high at tt.
 .option method=trap
 
+* With EN low at cold most nodes hang between devices that are off, and the
+* operating point failed as singular at -40 C on the extracted core. A
+* 1 TOhm shunt on every node fixes it and adds under 2 nA to the EN-low
+* supply current.
+.option rshunt=1e12
+
 vsup vdd 0 {vdd}
 iiref vdd iref dc 100u
 ehi hi 0 vdd 0 {high}
