@@ -56,12 +56,14 @@ xre5 er5 vss vss rppd w=4u l=0.805u
 xmnf vbf vbf vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 xcvbf vbf vss cap_cmim w=30u l=30u
 
-* VL at 0.38 of VDD, 19.2 and 11.7 kOhm
+* VL at 0.41 of VDD, 16.8 and 11.7 kOhm
 * An off steering device in low gain has its gate at VL and its drain on
-* tank 3, so VL sets its gate-drain stress at the low-gain P1dB. A higher
-* VL stalls the range inverters at ss_cold. The divider opens at its
+* tank 3, so VL sets its gate-drain stress at the low-gain P1dB, which the
+* output match raised to -14 dBm at ff_cold. A higher VL leaves the range
+* inverters too little supply at ss_cold (HI rising after EN is 0.8 dB
+* short of its gain 300 ns later there). The divider opens at its
 * bottom with EN low, so VL rises to VDD with the tank nodes.
-xrl1 vdd vl vss rppd w=0.5u l=35u
+xrl1 vdd vl vss rppd w=0.5u l=32.2u
 xrl2 vl vlb vss rppd w=0.5u l=22.3u
 xmvl vlb en vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 xcvl vl vss cap_cmim w=30u l=30u

@@ -546,3 +546,18 @@ less. M8's drain sits 0.35 V above the diode's, so the sink carries
 2.1 mA rather than 1.8 mA at tt, a fifth less than the 2.7 mA before. It
 was left there because low gain's compression at -22 dBm was already
 0.78 dB at ss_cold.
+
+Thin-oxide stress at the new low-gain P1dB
+------------------------------------------
+
+The output match moved the buffer's limit up, and with it the low-gain
+input P1dB at ff_cold, from -16.6 to -14.0 dBm (``make p1db CORNER=ff_cold
+MODE=lo`` at f222b42). At -13 dBm, that P1dB rounded up, the off load-side
+steering units saw 1.217 V from gate to drain with VL at 0.39 of VDD, over
+the 1.2 V limit (extracted, ``signoff sim ... headroom --corner
+ff_cold``). VL now sits at 0.41 of VDD, which reads 1.187 V there. Going
+higher leaves the range inverters too little supply at ss_cold. There the
+gain is 0.80 dB short of its settled value 300 ns after HI rises with EN
+already high (extracted), and a second pair of inverter NMOS widths (48 um
+instead of 24 um) did not change that on the schematic, because the slow
+part is the last few tens of millivolts of the steering gates.

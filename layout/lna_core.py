@@ -76,7 +76,7 @@ SIZES = {
     "xbias/xre5": dict(w=4, l=0.805),
     "xbias/xmnf": dict(w=2, l=0.5, ng=1),
     "xbias/xcvbf": dict(w=30, l=30),
-    "xbias/xrl1": dict(w=0.5, l=35),
+    "xbias/xrl1": dict(w=0.5, l=32.2),
     "xbias/xrl2": dict(w=0.5, l=22.3),
     "xbias/xmvl": dict(w=10, l=0.45, ng=2),
     "xbias/xcvl": dict(w=30, l=30),
