@@ -111,90 +111,91 @@ the same check with the clamp's pins swapped in a copy of the schematic.
 
 ## Results
 
-The figures below are from the clean-clone CI run of commit a05f69e
-(`bash .ci/run` with `PYTHON_EXE` unset, 14 min 18 s on 8 cores), in which
-`signoff run signoff/dervish_rx.toml` ended in SIGNOFF PASS and `signoff
-run signoff/lna_core.toml` in SIGNOFF OPEN, open only on the pending LVS
-item of the clamp. lna_core is simulated from the project's extraction of
-its layout (Magic, capacitance only, 1897 fF of wiring, with the kit's ESD
-cells added on their nets) with its nine coils and the wiring inductance
-of stage 1, worst case over the corners tt, ss_cold, ss_hot and ff_cold,
-and over ten mismatch samples at tt where marked. The model rows come from
+The figures below are from `signoff run signoff/dervish_rx.toml --only
+spec` at commit f222b42 (12 min 39 s on 8 cores), in which every one of
+the 39 rows was met. The clean-clone CI run that closed the work is named
+in the datasheet. lna_core is simulated from the project's extraction of
+its layout (Magic, capacitance only, with the kit's ESD cells added on
+their nets) with its nine coils and the wiring inductance of stage 1,
+worst case over the corners tt, ss_cold, ss_hot and ff_cold, and over ten
+mismatch samples at tt where marked. The model rows come from
 `model/lna.va`, fitted by the model bench at each corner to the extracted
-core. The datasheet's performance figures and plots are still those of
-c1e3093, before the pin protection.
+core.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| S21, 3.1 to 4.9 GHz, high gain | at least 11 dB | 19.13 dB | ss_hot | extracted |
-| S21 with mismatch | at least 11 dB | 18.94 dB | tt, sample 9 | extracted |
-| Gain step at 4 GHz | 9 to 15 dB | 12.09 to 12.18 dB | every corner | extracted |
-| Gain step with mismatch | 9 to 15 dB | 12.00 to 12.31 dB | tt samples | extracted |
-| S11, high gain | at most -8 dB | -9.67 dB | ss_hot | extracted |
-| S11, low gain | at most -8 dB | -9.67 dB | ss_hot | extracted |
-| mu, 0.5 to 20 GHz, high gain | above 1 | 1.278 | ff_cold | extracted |
-| mu, 0.5 to 20 GHz, low gain | above 1 | 1.277 | ff_cold | extracted |
-| NF, 3.1 to 4.9 GHz, high gain | at most 4.5 dB | 3.81 dB | ss_hot | extracted |
-| NF at 4 GHz, tt (stretch) | at most 3.0 dB | 2.16 dB | tt | extracted |
-| 4 GHz tone gain from power-up, tt | at least 11 dB | 21.07 dB | tt | extracted |
-| 4 GHz tone gain from power-up | at least 11 dB | 20.60 dB | ss_hot | extracted |
-| Supply power, tt | at most 26 mW | 24.96 mW | tt | extracted |
-| Input P1dB at 4 GHz, low gain | at least -22 dBm | -19.98 dBm | ss_cold | model |
-| Model S21 error at 4 GHz, high gain | at most 0.5 dB | 0.025 dB | ss_hot | model |
-| Model S21 error at 4 GHz, low gain | at most 0.5 dB | 0.017 dB | ss_hot | model |
-| S21 of the extracted core alone (signoff/lna_core.toml) | at least 11 dB | 19.13 dB | ss_hot | extracted |
+| S21, 3.1 to 4.9 GHz, high gain | at least 11 dB | 14.42 dB | ss_hot | extracted |
+| S21 with mismatch | at least 11 dB | 14.96 dB | tt, sample 9 | extracted |
+| Gain step at 4 GHz | 9 to 15 dB | 12.04 to 12.14 dB | every corner | extracted |
+| Gain step with mismatch | 9 to 15 dB | 12.07 to 12.26 dB | tt samples | extracted |
+| S11, high gain | at most -8 dB | -9.50 dB | ss_hot | extracted |
+| S11, low gain | at most -8 dB | -9.50 dB | ss_hot | extracted |
+| mu, 0.5 to 20 GHz, high gain | above 1 | 1.896 | ff_cold | extracted |
+| mu, 0.5 to 20 GHz, low gain | above 1 | 1.896 | ff_cold | extracted |
+| NF, 3.1 to 4.9 GHz, high gain | at most 4.5 dB | 4.03 dB | ss_hot | extracted |
+| NF at 4 GHz, tt (stretch) | at most 3.0 dB | 2.25 dB | tt | extracted |
+| 4 GHz tone gain from power-up, tt | at least 11 dB | 16.88 dB | tt | extracted |
+| 4 GHz tone gain from power-up | at least 11 dB | 15.91 dB | ss_hot | extracted |
+| Supply power, tt | at most 26 mW | 19.92 mW | tt | extracted |
+| Input P1dB at 4 GHz, low gain | at least -22 dBm | -19.15 dBm | ss_hot | model |
+| Model S21 error at 4 GHz, high gain | at most 0.5 dB | 0.030 dB | ss_hot | model |
+| Model S21 error at 4 GHz, low gain | at most 0.5 dB | 0.024 dB | ss_hot | model |
 
 The supply power row is stated on the schematic, and the extracted core
 gives it here because the schematic is no longer simulated. Its
 extraction adds capacitance only, so the DC currents are those of the
-schematic. The pin protection, Lm's 10 ohm return and the damping of
-Q2's base plate cost about 0.3 dB of noise figure at ss_hot against the
-unprotected core (3.50 dB at c1e3093).
+schematic. The output match and the current cut took 4.7 dB of gain at
+the worst corner and raised the noise figure at ss_hot from 3.81 dB to
+4.03 dB, because stages 2 and 3 and the output resistor now add more.
 
 Rows of our own, in the same run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Low-gain transistor compression at -22 dBm (model bench) | at most 1 dB | 0.60 dB | ss_cold |
-| mu through the package, high gain | at least 1 | 1.301 | ff_cold |
-| mu through the package, low gain | at least 1 | 1.319 | ff_cold |
-| S11 through the package, high gain | at most -8 dB | -11.71 dB | ff_cold |
-| S21 through the package, high gain | at least 11 dB | 19.30 dB | ss_hot |
-| mu with 0.5 nH on VSS_RF and 0 or 0.5 nH on VSS, high gain | at least 1 | 1.117 | ff_cold, 0.5 nH on both |
-| mu with 0.5 nH on VSS_RF and 0 or 0.5 nH on VSS, low gain | at least 1 | 1.3105 | ff_cold, no VSS lead |
-| S11 with 0.5 nH on VSS and 0.1 nH on VSS_RF, high gain | at most -8 dB | -13.40 dB | ss_hot |
-| S11 with 0.5 nH on VSS and 0.1 nH on VSS_RF, low gain | at most -8 dB | -12.58 dB | ff_cold |
+| S22, high gain | at most -10 dB | -17.17 dB | ff_cold |
+| S22, low gain | at most -10 dB | -17.17 dB | ff_cold |
+| Supply power, tt | at most 20 mW | 19.92 mW | tt |
+| VDD current with EN low | at most 25 uA | 1.74 uA | ss_hot |
+| Gain 300 ns after EN rises, against settled, high gain | within 1 dB | 0.0003 dB | ff_cold |
+| Gain 300 ns after EN rises, against settled, low gain | within 1 dB | 0.0002 dB | ss_cold |
+| Gain 300 ns after HI rises, EN raised first | within 1 dB | 0.00005 dB | ss_cold |
+| Thin-oxide stress with EN low and -14 dBm at the input | at most 1.2 V | 0.868 V | ff_cold |
+| Low-gain transistor compression at -22 dBm (model bench) | at most 1 dB | 0.71 dB | ss_cold |
+| mu through the package, high gain | at least 1 | 1.957 | ff_cold |
+| mu through the package, low gain | at least 1 | 1.989 | ff_cold |
+| S11 through the package, high gain | at most -8 dB | -11.70 dB | ff_cold |
+| S21 through the package, high gain | at least 11 dB | 14.67 dB | ss_hot |
+| mu with 0.5 nH on VSS_RF and 0 or 0.5 nH on VSS, high gain | at least 1 | 1.945 | ff_cold, no VSS lead |
+| mu with 0.5 nH on VSS_RF and 0 or 0.5 nH on VSS, low gain | at least 1 | 1.973 | ff_cold, no VSS lead |
+| S11 with 0.5 nH on VSS and 0.1 nH on VSS_RF, high gain | at most -8 dB | -12.98 dB | ff_cold |
+| S11 with 0.5 nH on VSS and 0.1 nH on VSS_RF, low gain | at most -8 dB | -12.39 dB | ff_cold |
 | Stage current change between stability octaves | at most 1 % | 0 % | every corner |
-| Least VCE, -34 dBm high gain / -22 dBm low gain | at least 0.4 V | 0.529 / 0.442 V | ss_cold |
-| Least MOS margin above saturation, high / low gain | at least 0.1 V | 0.231 / 0.245 V | ss_cold |
-| Thin-oxide stress at -27 dBm, high gain | at most 1.2 V | 1.105 V | ff_cold |
-| Thin-oxide stress at -16 dBm, low gain | at most 1.2 V | 1.167 V | ff_cold |
+| Least VCE, -34 dBm high gain / -22 dBm low gain | at least 0.4 V | 0.530 / 0.479 V | ss_cold |
+| Least MOS margin above saturation, high / low gain | at least 0.1 V | 0.205 / 0.214 V | ss_cold |
+| Thin-oxide stress at -25 dBm, high gain | at most 1.2 V | 1.038 V | ff_cold |
+| Thin-oxide stress at -14 dBm, low gain | at most 1.2 V | 1.192 V | ff_cold |
 
 The package bench (`benches/package.sp`) reaches VSS_RF through 0.05 nH
 and 0.02 ohm, VSS through 0.2 nH and 0.05 ohm and VDD through 1 nH and
 0.1 ohm, with the output port on VSS. The long-lead rows take the same
 bench with 0.5 nH on VSS_RF (and 0 or 0.5 nH on VSS) for mu, and 0.5 nH on
 VSS with 0.1 nH on VSS_RF for S11. The lead sweep of `make package`
-(`doc/records/package_tt.rst` and the other three corners, at 33e6a0f and
-568a916) keeps every row met for every pair of leads from 0 to 0.5 nH on
-both grounds: the least mu is 1.117 (ff_cold, 0.5 nH on both, high gain)
-and the worst S11 is -9.42 dB (ss_hot, no leads). The pin table therefore
-allows 0.5 nH on either ground for stability. It asks for 0.1 nH or less
-on VSS_RF for the match only because that is what the S11 rows judge in
-CI; the sweep holds S11 to -9.42 dB with 0.5 nH there too. The stress rows
-are read at each range's input P1dB at ff_cold, rounded up to the next
-whole dBm.
+(`doc/records/package_tt.rst` and the other three corners) was made at
+33e6a0f and 568a916, before the output match and the current cut, and has
+not been run again on the present core. It kept every row met for every
+pair of leads from 0 to 0.5 nH on both grounds. The stress rows are read
+at each range's input P1dB at ff_cold, rounded up to the next whole dBm.
 
 Mean current of each array (from its emitter coil, which is 1/beta or
-about 0.13 % above the collector current) and supply power in high gain,
-from the same run:
+about 0.13 % above the collector current), supply power in high gain and
+VDD current with EN low, from the same run:
 
-| Corner | Q1 (mA per device) | Q3 (mA per device) | Q5 (mA per device) | Power (mW) |
-|---|---|---|---|---|
-| tt | 0.296 | 0.809 | 0.903 | 24.96 |
-| ss_cold | 0.242 | 0.670 | 0.747 | 19.41 |
-| ss_hot | 0.299 | 0.822 | 0.910 | 23.94 |
-| ff_cold | 0.273 | 0.742 | 0.837 | 24.39 |
+| Corner | Q1 (mA per device) | Q3 (mA per device) | Q5 (mA per device) | Power (mW) | EN low (uA) |
+|---|---|---|---|---|---|
+| tt | 0.294 | 0.613 | 0.476 | 19.92 | 0.96 |
+| ss_cold | 0.240 | 0.505 | 0.390 | 15.59 | 0.39 |
+| ss_hot | 0.286 | 0.619 | 0.477 | 18.69 | 1.74 |
+| ff_cold | 0.278 | 0.566 | 0.445 | 19.78 | 0.41 |
 
 The stress levels come from the transistor sweeps `make p1db
 CORNER=ff_cold MODE=lo` and `MODE=hi` at d3df6a7, which read -16.64 dBm
@@ -207,7 +208,7 @@ CI prints.
 
 ## Tools
 
-The project needs ngspice 45, OpenVAF (for `model/lna.va`), the IHP SG13G2 PDK under `$PDK_ROOT`
+The project needs ngspice 45, OpenVAF (for `model/lna.va`), xschem (for the symbol test), the IHP SG13G2 PDK under `$PDK_ROOT`
 (`ihp-sg13g2`), KLayout's Python module (0.30.12, which `make setup`
 installs into `.venv` for the layout script), Magic and Netgen (for the extraction and LVS that `signoff`
 runs), Python 3.11 with `venv`, and `signoff`, the machine's sign-off
@@ -270,8 +271,9 @@ configuration in `signoff/` and prints `signoff/pending`.
   (`esd.rst`), the model's curves and intercepts at every corner
   (`linearity.rst`) and the transistors' two-tone runs at tt
   (`twotone_tt.rst`), each with its command and commit. The crossings,
-  mismatch, linearity and two-tone records are older than the pin
-  protection and name the commits they ran at. The package, P1dB,
-  crossings and mismatch records ran before IREF gained its 500 ohm
-  series resistor, which changes no bias current.
+  mismatch, linearity, two-tone and P1dB records ran on the present core
+  (7024fcd and, for the P1dB sweeps, f222b42). The package and HBM records
+  are older than EN, the output match and the current cut, and name the
+  commits they ran at. The HBM bench now discharges into EN as a seventh
+  pin, which has not been run.
 - `doc/lna_core_layout.png`: the drawn core, from `make layout-png`.
