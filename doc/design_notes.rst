@@ -561,3 +561,16 @@ gain is 0.80 dB short of its settled value 300 ns after HI rises with EN
 already high (extracted), and a second pair of inverter NMOS widths (48 um
 instead of 24 um) did not change that on the schematic, because the slow
 part is the last few tens of millivolts of the steering gates.
+
+Noise figure after the output match
+-----------------------------------
+
+The output resistor and the lower currents of stages 2 and 3 raised the
+worst in-band NF, at ss_hot and 4.9 GHz, from 3.81 dB to 4.03 dB
+(extracted, clean-clone CI run of 9da03b1), against the specification's
+4.5 dB. The schematic's noise shares at ss_hot put stage 2 at 5 %, stage 3
+at 4 % and the buffer with its output resistor at 4 % of the output noise
+(design run). Moving current from stage 3 to stage 2 changed the NF by
+0.006 dB on the schematic, so the split was left where the swing at ss_cold
+wants it. The review's goal of keeping NF at ss_hot at 3.81 dB or under is
+missed by 0.22 dB; the row itself holds with 0.47 dB in hand.

@@ -111,10 +111,11 @@ the same check with the clamp's pins swapped in a copy of the schematic.
 
 ## Results
 
-The figures below are from `signoff run signoff/dervish_rx.toml --only
-spec` at commit f222b42 (12 min 39 s on 8 cores), in which every one of
-the 39 rows was met. The clean-clone CI run that closed the work is named
-in the datasheet. lna_core is simulated from the project's extraction of
+The figures below are from the clean-clone CI run of commit 9da03b1
+(`bash .ci/run` with `PYTHON_EXE` unset and an empty HOME, 20 min 47 s on
+8 cores), in which `signoff run signoff/dervish_rx.toml` ended in SIGNOFF
+PASS (39 rows, 3 faults) and `signoff run signoff/lna_core.toml` in
+SIGNOFF OPEN, open only on the pending LVS item of the clamp. lna_core is simulated from the project's extraction of
 its layout (Magic, capacitance only, with the kit's ESD cells added on
 their nets) with its nine coils and the wiring inductance of stage 1,
 worst case over the corners tt, ss_cold, ss_hot and ff_cold, and over ten
@@ -136,7 +137,7 @@ core.
 | NF at 4 GHz, tt (stretch) | at most 3.0 dB | 2.25 dB | tt | extracted |
 | 4 GHz tone gain from power-up, tt | at least 11 dB | 16.88 dB | tt | extracted |
 | 4 GHz tone gain from power-up | at least 11 dB | 15.91 dB | ss_hot | extracted |
-| Supply power, tt | at most 26 mW | 19.92 mW | tt | extracted |
+| Supply power, tt | at most 26 mW | 19.93 mW | tt | extracted |
 | Input P1dB at 4 GHz, low gain | at least -22 dBm | -19.15 dBm | ss_hot | model |
 | Model S21 error at 4 GHz, high gain | at most 0.5 dB | 0.030 dB | ss_hot | model |
 | Model S21 error at 4 GHz, low gain | at most 0.5 dB | 0.024 dB | ss_hot | model |
@@ -154,12 +155,12 @@ Rows of our own, in the same run:
 |---|---|---|---|
 | S22, high gain | at most -10 dB | -17.17 dB | ff_cold |
 | S22, low gain | at most -10 dB | -17.17 dB | ff_cold |
-| Supply power, tt | at most 20 mW | 19.92 mW | tt |
+| Supply power, tt | at most 20 mW | 19.93 mW | tt |
 | VDD current with EN low | at most 25 uA | 1.74 uA | ss_hot |
-| Gain 300 ns after EN rises, against settled, high gain | within 1 dB | 0.0003 dB | ff_cold |
-| Gain 300 ns after EN rises, against settled, low gain | within 1 dB | 0.0002 dB | ss_cold |
-| Gain 300 ns after HI rises, EN raised first | within 1 dB | 0.00005 dB | ss_cold |
-| Thin-oxide stress with EN low and -14 dBm at the input | at most 1.2 V | 0.868 V | ff_cold |
+| Gain 300 ns after EN rises, against settled, high gain | within 1 dB | 0.025 dB | ss_cold |
+| Gain 300 ns after EN rises, against settled, low gain | within 1 dB | 0.012 dB | ss_cold |
+| Gain 300 ns after HI rises, EN raised first | within 1 dB | 0.80 dB | ss_cold |
+| Thin-oxide stress with EN low and -13 dBm at the input | at most 1.2 V | 0.868 V | ff_cold |
 | Low-gain transistor compression at -22 dBm (model bench) | at most 1 dB | 0.71 dB | ss_cold |
 | mu through the package, high gain | at least 1 | 1.957 | ff_cold |
 | mu through the package, low gain | at least 1 | 1.989 | ff_cold |
@@ -172,8 +173,8 @@ Rows of our own, in the same run:
 | Stage current change between stability octaves | at most 1 % | 0 % | every corner |
 | Least VCE, -34 dBm high gain / -22 dBm low gain | at least 0.4 V | 0.530 / 0.479 V | ss_cold |
 | Least MOS margin above saturation, high / low gain | at least 0.1 V | 0.205 / 0.214 V | ss_cold |
-| Thin-oxide stress at -25 dBm, high gain | at most 1.2 V | 1.038 V | ff_cold |
-| Thin-oxide stress at -14 dBm, low gain | at most 1.2 V | 1.192 V | ff_cold |
+| Thin-oxide stress at -26 dBm, high gain | at most 1.2 V | 1.038 V | ff_cold |
+| Thin-oxide stress at -13 dBm, low gain | at most 1.2 V | 1.187 V | ff_cold |
 
 The package bench (`benches/package.sp`) reaches VSS_RF through 0.05 nH
 and 0.02 ohm, VSS through 0.2 nH and 0.05 ohm and VDD through 1 nH and
@@ -192,19 +193,19 @@ VDD current with EN low, from the same run:
 
 | Corner | Q1 (mA per device) | Q3 (mA per device) | Q5 (mA per device) | Power (mW) | EN low (uA) |
 |---|---|---|---|---|---|
-| tt | 0.294 | 0.613 | 0.476 | 19.92 | 0.96 |
+| tt | 0.294 | 0.613 | 0.476 | 19.93 | 0.96 |
 | ss_cold | 0.240 | 0.505 | 0.390 | 15.59 | 0.39 |
 | ss_hot | 0.286 | 0.619 | 0.477 | 18.69 | 1.74 |
 | ff_cold | 0.278 | 0.566 | 0.445 | 19.78 | 0.41 |
 
 The stress levels come from the transistor sweeps `make p1db
-CORNER=ff_cold MODE=lo` and `MODE=hi` at d3df6a7, which read -16.64 dBm
-and -27.72 dBm on the extracted core (`doc/records/p1db_ff_cold_lo.rst`
+CORNER=ff_cold MODE=lo` and `MODE=hi` at f222b42, which read -13.96 dBm
+and -26.08 dBm on the extracted core (`doc/records/p1db_ff_cold_lo.rst`
 and `doc/records/p1db_ff_cold_hi.rst`) with Gear integration. The model
-bench's trapezoidal sweeps read -16.75 and -27.73 dBm there (`signoff sim
-signoff/dervish_rx.toml model` at d3df6a7), so both levels still lie above
-the 1 dB point. What is still open is listed in `signoff/pending`, which
-CI prints.
+bench's trapezoidal sweeps in the run above read -14.15 and -25.92 dBm, so
+both levels lie above the 1 dB point. The figure of merit and the
+power-down figures are in the datasheet. What is still open is listed in
+`signoff/pending`, which CI prints.
 
 ## Tools
 
