@@ -159,11 +159,11 @@ the row or run that now covers it. Rows named ``spec:...`` are rows of
      - Thin-oxide stress was read only at -22 dBm, while the off steering
        devices reach 1.22 V near the low-gain input P1dB at ff_cold.
      - serious
-     - VL is 0.38 of VDD, with range inverters three times wider so that
-       they still switch at ss_cold (100 ns to settle after power-up).
-       The stress rows are read at each range's input P1dB at ff_cold
-       from a transistor sweep, rounded up: -27 dBm in high gain and
-       -17 dBm in low gain.
+     - VL is 0.41 of VDD (0.38 until the output match raised the
+       low-gain P1dB), with range inverters three times wider so that
+       they still switch at ss_cold. The stress rows are read at each
+       range's input P1dB at ff_cold from a transistor sweep, rounded up:
+       now -26 dBm in high gain and -13 dBm in low gain.
      - spec:stress_hi and spec:stress_lo at ss_cold and ff_cold;
        ``make p1db`` records in doc/records
    * - D5

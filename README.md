@@ -21,9 +21,9 @@ across the whole band.
         |                      |       |           |                  |                         |
       VSS_RF                 VSS_RF  10 pF to VSS_RF  Le3 to VSS      VSS                        VSS
  Q2's base plate returns to VSS_RF; the 20 pF supply plates reach VSS through 5 ohm
- bias: IREF -> 500 ohm -> Widlar (PTAT) -> sg13_hv PMOS mirror -> replicas VB1 VB3 VB5 VBF, and VL = 0.38 VDD
+ bias: IREF -> 500 ohm -> Widlar (PTAT) -> PMOS mirror on VDDS -> replicas VB1 VB3 VB5 VBF, and VL = 0.41 VDD
  range: HI -> two sg13_hv inverters between VDD and VL -> steering gates of M6 units 2 to 4
- power-down: EN -> sg13_hv inverter -> mirror gate to VDD, reference and bias lines to VSS, VL divider open
+ power-down: EN -> sg13_hv inverter -> VDDS switch off and pulled down, reference and bias lines to VSS, VL divider open
  protection: 2 kV diodes to VDD and VSS on RF_IN, RF_OUT, HI, EN and IREF,
              a diode pair between VSS_RF and VSS, and the nmoscl_2 clamp from VDD to VSS
 ```
@@ -56,12 +56,13 @@ pins and the coils; `make wiring` prints it from the drawn geometry.
 | HI | input | static, VDD for high gain, 0 V for low gain |
 | EN | input | static, VDD for on, 0 V for power-down |
 
-With EN low every bias current is off. The PMOS mirror's gate is pulled
-to VDD and the reference, every bias line and the buffer's sink gate to
-VSS, and the VL divider opens at its bottom so that VL rises to VDD with
-the tank nodes. Every switch driven by EN, and the mirror itself, is an
-sg13_hv device, because the mirror's gate and its outputs then sit a whole
-supply apart. HI and EN can be set in either order.
+With EN low every bias current is off. The PMOS mirror runs on a supply
+of its own, VDDS, which a 120 um sg13_hv switch takes from VDD. EN low
+opens that switch and pulls VDDS, the reference, every bias line and the
+buffer's sink gate to VSS, so no thin-oxide terminal of the mirror is left
+at VDD while another sits at VSS. The VL divider opens at its bottom, so
+that VL rises to VDD with the tank nodes. Every switch driven by EN is an
+sg13_hv device. HI and EN can be set in either order.
 
 Every pin carries the kit's 2 kV ESD diodes (diodevdd_2kv to VDD,
 diodevss_2kv to VSS), VSS_RF reaches VSS through an antiparallel pair,
