@@ -83,6 +83,17 @@ def signoff_folder():
     return folder
 
 
+def run_folder(parser, args):
+    """The run folder a post reads: $SIGNOFF_DIR with --signoff, else the folder given."""
+    if args.signoff:
+        if args.folder:
+            parser.error("--signoff takes no folder")
+        return signoff_folder()
+    if args.folder:
+        return Path(args.folder)
+    parser.error("give a run folder or --signoff")
+
+
 def print_figures(figures, file=None):
     """Print figures as `name = value`, refusing any value that is not finite."""
     lines = []

@@ -2,7 +2,6 @@
 
 import argparse
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -62,14 +61,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        if args.signoff:
-            if args.folder:
-                parser.error("--signoff takes no folder")
-            folder = band.signoff_folder()
-        elif args.folder:
-            folder = Path(args.folder)
-        else:
-            parser.error("give a run folder or --signoff")
+        folder = band.run_folder(parser, args)
         band.print_figures(function_figures(folder / "function.raw", args.freq, args.window))
     except (ValueError, OSError) as error:
         print(f"dervish.function: {error}", file=sys.stderr)

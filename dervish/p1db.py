@@ -84,14 +84,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        if args.signoff:
-            if args.folder:
-                parser.error("--signoff takes no folder")
-            folder = band.signoff_folder()
-        elif args.folder:
-            folder = Path(args.folder)
-        else:
-            parser.error("give a run folder or --signoff")
+        folder = band.run_folder(parser, args)
 
         points = sorted(measure(path, args.freq, args.window) for path in sweep_files(folder))
         pin = [point[0] for point in points]

@@ -75,14 +75,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        if args.signoff:
-            if args.folder:
-                parser.error("--signoff takes no folder")
-            folder = band.signoff_folder()
-        elif args.folder:
-            folder = Path(args.folder)
-        else:
-            parser.error("give a run folder or --signoff")
+        folder = band.run_folder(parser, args)
         band.print_figures(powerdown_figures(folder))
     except (ValueError, OSError) as error:
         print(f"dervish.powerdown: {error}", file=sys.stderr)
