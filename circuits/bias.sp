@@ -18,7 +18,7 @@ xqw2 nw ref ew vss npn13G2 Nx=8
 xrw ew vss vss rppd w=4u l=2.6u
 
 * PMOS mirror, 10 uA/um, on its own supply
-* Low density keeps VSG near 0.75 V at ss_cold, which leaves Qw2 0.5 V.
+* Low density keeps VSG near 0.73 V at ss_cold, which leaves Qw2 0.6 V.
 xmp0 nw nw vdds vdds sg13_lv_pmos w=20u l=0.5u ng=4
 xmp1 vb1 nw vdds vdds sg13_lv_pmos w=15u l=0.5u ng=4
 xmp3 vb3 nw vdds vdds sg13_lv_pmos w=12u l=0.5u ng=4
@@ -29,7 +29,7 @@ xcnw nw vdds cap_cmim w=20u l=20u
 * mirror supply switch, 120 um thick oxide
 * With EN low VDDS is pulled to VSS with the reference, the mirror's gate
 * and every bias line, so no thin-oxide terminal of the mirror is left at
-* VDD while another sits at VSS. The switch drops 75 mV at ss_cold.
+* VDD while another sits at VSS. The switch drops 59 mV at ss_cold.
 xmhs vdds enb vdd vdd sg13_hv_pmos w=120u l=0.45u ng=8
 
 * Q1 replica, Nx=5 at 148 uA, 1:40
@@ -52,7 +52,7 @@ xqr5 vb5 br5 er5 vss npn13G2 Nx=1
 xrr5 vb5 br5 vss rppd w=0.5u l=81u
 xre5 er5 vss vss rppd w=4u l=0.805u
 
-* M8 diode, 45 uA, 1:40
+* M8 diode, 48 uA, 1:40
 xmnf vbf vbf vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 xcvbf vbf vss cap_cmim w=30u l=30u
 

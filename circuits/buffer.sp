@@ -8,13 +8,13 @@
 * the band.
 xrbf c3 b7 vss rppd w=6u l=0.7u
 
-* Q7, Nx=4 at 2.1 mA (fT 245 GHz)
+* Q7, Nx=4 at 2.2 mA (fT 245 GHz)
 xq7 vdd b7 e7 vss npn13G2 Nx=4
 
-* M8 sink, 1:40 mirror of the bias diode, 2.1 mA
-* 26 uA/um (gm/ID near 7) keeps it 0.2 V out of triode at the bottom of
+* M8 sink, 1:40 mirror of the bias diode, 2.2 mA
+* 27 uA/um (gm/ID near 7) keeps it 0.2 V out of triode at the bottom of
 * the output swing at ss_cold. Its drain sits 0.35 V above the diode's,
-* so it carries 2.1 mA rather than 40 x 45 uA. A third less than before
+* so it carries 2.2 mA rather than 40 x 48 uA. A third less than before
 * would have matched the output resistor's 3.35 dB, but the low-gain
 * compression at -22 dBm at ss_cold was already 0.78 dB at this current.
 xm8 e7 vbf vss vss sg13_lv_nmos w=80u l=0.5u ng=16

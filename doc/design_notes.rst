@@ -522,7 +522,8 @@ The mirror is therefore thin oxide again, on a supply of its own (VDDS),
 which a 120 um sg13_hv_pmos switch takes from VDD with its gate on ENB.
 With EN low VDDS is pulled to VSS, and the bias lines discharge backwards
 through the mirror's devices, so every terminal of the mirror ends near
-VSS. The switch drops 75 mV at ss_cold, and Qw2 keeps 0.53 V there.
+VSS. The switch drops 59 mV at ss_cold (schematic operating point), and
+the headroom rows hold there (least VCE 0.53 V, extracted).
 
 Stages 2 and 3 at the -22 dBm peak
 ----------------------------------
@@ -543,7 +544,8 @@ The buffer's cut
 
 M8's diode went from 1:20 to 1:40 and its sink from 120 to 80 um, a third
 less. M8's drain sits 0.35 V above the diode's, so the sink carries
-2.1 mA rather than 1.8 mA at tt, a fifth less than the 2.7 mA before. It
+2.2 mA rather than 1.8 mA at tt (schematic operating point), a fifth less
+than the 2.7 mA before. It
 was left there because low gain's compression at -22 dBm was already
 0.78 dB at ss_cold.
 
