@@ -74,7 +74,7 @@ class Point:
     values: dict = field(default_factory=dict)
     problems: list = field(default_factory=list)
     deck: dict = None
-    pair: tuple = None
+    leads: tuple = None
 
 
 CORNER_FIGURES = [
@@ -115,6 +115,12 @@ PACKAGE_FIGURES = [
     Figure("package", "s21_hi_min_db", "S21 least in band, high gain", "dB", "s21_hi_min_ghz",
            "sparams"),
 ]
+PACKAGE_STEP = Figure("package", "gain_step_db", "Gain step at 4 GHz", "dB")
+LEADS = ("lvdd", "lvss", "lvss_rf")
+
+# The step through the package has an aim and no row, so a miss is printed in
+# the record and fails no target.
+STEP_AIM_DB = 0.5
 
 
 # Reading runs
@@ -560,57 +566,134 @@ def mc_record(arguments):
     return "\n".join(text), [nominal] + points
 
 
-def package_points(spec, vss_leads, vss_rf_leads):
+def lead_text(leads, names=LEADS):
+    return ", ".join(f"{name} {value * 1e9:g} nH" for name, value in zip(names, leads))
+
+
+def package_points(spec, vdd_leads, vss_leads, vss_rf_leads):
     found = {}
     for deck_path in sorted((spec / "package").glob("*/run.sp")):
         params = read_deck(deck_path)["params"]
         try:
-            pair = (spice_number(params["lvss"]), spice_number(params["lvss_rf"]))
+            leads = tuple(spice_number(params[name]) for name in LEADS)
         except (KeyError, ValueError):
             continue
-        found[pair] = deck_path.parent
+        found[leads] = deck_path.parent
 
     points = []
-    for vss, vss_rf in itertools.product(vss_leads, vss_rf_leads):
-        point = Point(f"lvss {vss * 1e9:g} nH, lvss_rf {vss_rf * 1e9:g} nH")
-        point.pair = (vss, vss_rf)
-        folder = next((path for (a, b), path in found.items()
-                       if math.isclose(a, vss, abs_tol=1e-16)
-                       and math.isclose(b, vss_rf, abs_tol=1e-16)), None)
+    for leads in itertools.product(vdd_leads, vss_leads, vss_rf_leads):
+        point = Point(lead_text(leads), leads=leads)
+        folder = next((path for key, path in found.items()
+                       if all(math.isclose(a, b, abs_tol=1e-16) for a, b in zip(key, leads))),
+                      None)
         if folder is None:
-            point.problems.append("no run at this pair")
+            point.problems.append("no run at this lead set")
         else:
-            take_figures(point, folder, PACKAGE_FIGURES)
+            take_figures(point, folder, PACKAGE_FIGURES + [PACKAGE_STEP])
         points.append(point)
     return points
+
+
+def step_of(point):
+    return point.values.get((PACKAGE_STEP.bench, PACKAGE_STEP.name))
+
+
+def step_section(points):
+    """The gain step against the run with ideal leads, and a problem where no such run is swept."""
+    ideal = next((point for point in points if not any(point.leads)), None)
+    reference = step_of(ideal) if ideal else None
+    stepped = [(point, step_of(point)) for point in points if step_of(point) is not None]
+    problems = []
+
+    # reference
+    if ideal is None:
+        problem = Point("ideal leads")
+        problem.problems.append("the lead lists give no set with every lead at 0 nH, so the "
+                                "gain step has no reference")
+        problems.append(problem)
+        facts = ["The sweep has no run with every lead at 0 nH, so the step has no reference."]
+    elif reference is None:
+        facts = ["The run with every lead at 0 nH gave no gain step (see Failures), so the step "
+                 "has no reference."]
+    else:
+        facts = [f"With ideal leads, that is every lead at 0 nH with the bench's own lead "
+                 f"resistances, the step is {reference:.2f} dB."]
+
+    # spread
+    if stepped:
+        least = min(stepped, key=lambda entry: entry[1])
+        greatest = max(stepped, key=lambda entry: entry[1])
+        facts.append(f"Over the lead sets it runs from {least[1]:.2f} dB ({least[0].label}) to "
+                     f"{greatest[1]:.2f} dB ({greatest[0].label}).")
+    if len(stepped) < len(points):
+        facts.append(f"{len(points) - len(stepped)} of {len(points)} lead sets gave no step.")
+    paragraphs = [" ".join(facts)]
+
+    # aim
+    if reference is not None:
+        point, step = max(stepped, key=lambda entry: abs(entry[1] - reference))
+        difference = step - reference
+        aim = [f"The largest difference from the step with ideal leads is {difference:+.2f} dB, "
+               f"at {point.label}.",
+               f'The plan (dervish-rx architecture, "A packageable part") aims for a step '
+               f"through the package within {STEP_AIM_DB:g} dB of the step with ideal leads. "
+               "It is an aim for the gain step, not a row of the specification."]
+        if abs(difference) <= STEP_AIM_DB:
+            aim.append(f"The sweep meets the aim, with {STEP_AIM_DB - abs(difference):.2f} dB "
+                       "in hand.")
+        else:
+            aim.append(f"The sweep misses the aim by {abs(difference) - STEP_AIM_DB:.2f} dB.")
+        paragraphs.append(" ".join(aim))
+
+    # least and greatest at each VDD lead
+    rows = []
+    for vdd in dict.fromkeys(point.leads[0] for point in points):
+        entries = [entry for entry in stepped if entry[0].leads[0] == vdd]
+        if not entries:
+            rows.append([f"{vdd * 1e9:g}", "no value", "", "no value", ""])
+            continue
+        low = min(entries, key=lambda entry: entry[1])
+        high = max(entries, key=lambda entry: entry[1])
+        rows.append([f"{vdd * 1e9:g}",
+                     f"{low[1]:.2f}", lead_text(low[0].leads[1:], LEADS[1:]),
+                     f"{high[1]:.2f}", lead_text(high[0].leads[1:], LEADS[1:])])
+
+    text = ["Gain step through the package", "-----------------------------", ""]
+    for paragraph in paragraphs:
+        text += [paragraph, ""]
+    text += ["At each VDD lead, over the ground leads:", "",
+             table(["lvdd (nH)", "Least (dB)", "Where", "Greatest (dB)", "Where"], rows), ""]
+    return "\n".join(text), problems
 
 
 def package_record(arguments):
     spec = runs_folder(arguments.runs)
     specs, _ = load_config(arguments.config)
     limits = limits_of(specs)
-    vss_leads = [spice_number(text) for text in arguments.lvss.split(",")]
-    vss_rf_leads = [spice_number(text) for text in arguments.lvss_rf.split(",")]
-    points = package_points(spec, vss_leads, vss_rf_leads)
+    leads = [[spice_number(text) for text in values.split(",")]
+             for values in (arguments.lvdd, arguments.lvss, arguments.lvss_rf)]
+    points = package_points(spec, *leads)
 
     borrowed = [f"``{figure.name}``" for figure in PACKAGE_FIGURES
                 if f"{figure.bench}.{figure.name}" not in limits]
-    summary = (f"The package bench ran at {arguments.corner} for every pair of VSS and VSS_RF "
-               "lead inductance below, with the VDD lead and the lead resistances as in the "
-               "bench.")
+    summary = (f"The package bench ran at {arguments.corner} for every set of VDD, VSS and "
+               "VSS_RF lead inductance below, with the lead resistances as in the bench.")
     if borrowed:
         summary += (" Figures without a package row (" + ", ".join(borrowed) + ") are judged "
                     "by the sparams row of the same figure.")
     text = [preamble(f"Package leads at {arguments.corner}", "package", arguments, summary)]
 
     text += ["Worst cases", "-----------", "",
-             "Each figure's worst lead pair is the one nearest to its limit:", "",
+             "Each figure's worst lead set is the one nearest to its limit:", "",
              table(WORST_HEADER, worst_rows(points, PACKAGE_FIGURES, limits)), ""]
+
+    step_text, unreferenced = step_section(points)
+    text.append(step_text)
 
     rows = []
     for point in points:
-        row = [f"{point.pair[0] * 1e9:g}", f"{point.pair[1] * 1e9:g}"]
-        for figure in PACKAGE_FIGURES:
+        row = [f"{lead * 1e9:g}" for lead in point.leads]
+        for figure in PACKAGE_FIGURES + [PACKAGE_STEP]:
             value = point.values.get((figure.bench, figure.name))
             cell = figure_number(figure, value)
             if figure.frequency and value is not None:
@@ -621,12 +704,12 @@ def package_record(arguments):
         rows.append(row)
     text += ["Sweep", "-----", "",
              "Frequencies in GHz are given in parentheses.", "",
-             table(["lvss (nH)", "lvss_rf (nH)", "mu hi", "mu lo", "S11 hi (dB)", "S11 lo (dB)",
-                    "S21 hi (dB)", "Status"], rows), ""]
+             table(["lvdd (nH)", "lvss (nH)", "lvss_rf (nH)", "mu hi", "mu lo", "S11 hi (dB)",
+                    "S11 lo (dB)", "S21 hi (dB)", "Step (dB)", "Status"], rows), ""]
 
-    lines = failures(points, PACKAGE_FIGURES, limits)
-    text += failure_section(lines, "Every lead pair gave every value and met every limit.")
-    return "\n".join(text), points
+    lines = failures(points + unreferenced, PACKAGE_FIGURES, limits)
+    text += failure_section(lines, "Every lead set gave every value and met every limit.")
+    return "\n".join(text), points + unreferenced
 
 
 def main(argv=None):
@@ -649,6 +732,7 @@ def main(argv=None):
         if name == "mc":
             target.add_argument("--samples", type=int, required=True)
         if name == "package":
+            target.add_argument("--lvdd", required=True, help="VDD lead values, comma-separated")
             target.add_argument("--lvss", required=True, help="VSS lead values, comma-separated")
             target.add_argument("--lvss-rf", required=True,
                                 help="VSS_RF lead values, comma-separated")
@@ -676,7 +760,7 @@ def main(argv=None):
 
     # A missing value means a run failed, so the target fails too, after the
     # record has said where.
-    broken = [problem for point in points for problem in point.problems]
+    broken = [f"{point.label}: {problem}" for point in points for problem in point.problems]
     for problem in broken:
         print(f"records: {problem}", file=sys.stderr)
     return 1 if broken else 0

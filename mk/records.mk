@@ -3,6 +3,7 @@
 RECORDS := build/records
 CROSSINGS := ff_hot_low,ff_hot_high,ss_cold_bcs,ff_hot_wcs,tt_low,tt_high
 MC_SAMPLES := 100
+LVDD := 0,0.3n,1n
 LVSS := 0,0.1n,0.2n,0.3n,0.4n,0.5n
 LVSS_RF := 0,0.05n,0.1n,0.15n,0.2n,0.3n,0.4n,0.5n
 PACKAGE_CORNERS := tt ss_cold ss_hot ff_cold
@@ -10,8 +11,8 @@ PACKAGE_CORNERS := tt ss_cold ss_hot ff_cold
 CORNERS_SIM := signoff sim records/crossings.toml sparams noise function powerdown --corner $(CROSSINGS) \
   --samples 0 -j 2 --out $(RECORDS)/corners
 MC_SIM := signoff sim $(CONFIG) sparams --corner tt --samples $(MC_SAMPLES) -j 2 --out $(RECORDS)/mc
-package_sim = signoff sim $(CONFIG) package --corner $(1) --samples 0 --at lvss=$(LVSS) \
-  --at lvss_rf=$(LVSS_RF) -j 4 --out $(RECORDS)/package_$(1)
+package_sim = signoff sim $(CONFIG) package --corner $(1) --samples 0 --at lvdd=$(LVDD) \
+  --at lvss=$(LVSS) --at lvss_rf=$(LVSS_RF) -j 4 --out $(RECORDS)/package_$(1)
 
 # signoff sim exits 1 when a row is missed, which a record must still show, so
 # its status is handed to the generator. The generator fails the target when
@@ -40,4 +41,4 @@ mc: setup $(CORE_NETLIST)
 package: $(addprefix package-,$(PACKAGE_CORNERS))
 
 $(addprefix package-,$(PACKAGE_CORNERS)): package-%: setup $(CORE_NETLIST)
-	$(call record,package,$(call package_sim,$*),--corner $* --lvss $(LVSS) --lvss-rf $(LVSS_RF),package_$*)
+	$(call record,package,$(call package_sim,$*),--corner $* --lvdd $(LVDD) --lvss $(LVSS) --lvss-rf $(LVSS_RF),package_$*)

@@ -7,6 +7,7 @@
 .option seed=1 reltol=1e-4
 .temp 27
 .param vdd=1.5
+.param lvdd=0.0
 .param lvss=0.1n
 .param lvss_rf=0.0
 .include cells.spice

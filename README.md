@@ -247,7 +247,7 @@ Other targets take `MODE=hi|lo` and `CORNER=tt|ss_cold|ss_hot|ff_cold`:
 | `make layout-png` | the layout picture `doc/lna_core_layout.png` |
 | `make corners` | the sparams, noise and function benches at the crossings of the supply, temperature and process ranges, recorded in `doc/records/corners.rst` |
 | `make mc` | a hundred fixed mismatch seeds at tt on S21, S11 and the gain step, recorded in `doc/records/mc.rst` |
-| `make package` | mu, S11 and S21 against the VSS and VSS_RF leads from 0 to 0.5 nH at tt, ss_cold, ss_hot and ff_cold, recorded in `doc/records/package_CORNER.rst` |
+| `make package` | mu, S11, S21 and the gain step against the VDD lead (0, 0.3 and 1 nH) and the VSS and VSS_RF leads from 0 to 0.5 nH at tt, ss_cold, ss_hot and ff_cold, recorded in `doc/records/package_CORNER.rst` with the step's spread from its value with ideal leads |
 | `make esd` | a 2 kV human-body-model discharge into each pin in both polarities at tt on the extracted core, with the peak at the pin and across each device it reaches, recorded in `doc/records/esd.rst` |
 | `make tables` | the gm/ID and fT tables of one corner |
 | `signoff sim signoff/dervish_rx.toml model --corner tt --samples 0` | fits the model at one corner and prints its figures beside the transistors', EN low included (S21 at 4 GHz and the supply current without IREF) |
