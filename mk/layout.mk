@@ -19,7 +19,7 @@ $(CORE_GDS): layout/lna_core.py $(VENV)/installed
 
 # The netlist that both configurations simulate. Magic can't extract the kit's
 # ESD cells, so it extracts the body that the script writes beside the core,
-# and the cells are added on their nets.
+# and the cells are added on their nets with their own metal's capacitance.
 $(CORE_NETLIST): $(CORE_GDS) layout/extract_core.py $(wildcard circuits/*.sp) signoff/lna_core.toml
 	$(LAYOUT_PYTHON) layout/extract_core.py $@
 
