@@ -404,8 +404,52 @@ project must name its own extracted netlist. The layout script now also
 writes the core without those cells (``lna_core_body``), which Magic
 extracts through ``signoff extract``, and ``layout/extract_core.py`` adds
 the cells back on their nets as ``build/extracted/lna_core.spice``. The
-cells' own Metal1 and Metal2 are left out of that netlist; the wires that
-reach them are in it.
+cells' own Metal1 and Metal2 were left out of that netlist at first, while
+the wires that reach them were in it.
+
+The cells' metal is now added as lumped capacitors. We have Magic extract
+the whole core as well, but ``signoff extract`` refuses any schematic that
+names the ESD cells, so the whole core is matched against a stand-in esd
+block that holds what Magic finds in them. Magic sees no device at all in
+the diodes, and it sees the clamp's twelve fingers as one gate-grounded
+sg13_hv_nmos of 168/0.36 um from VDD to VSS. The whole core then matches,
+and its extraction takes a few seconds. For every pair of port nets, and
+for each port net to ground, the capacitance that the whole core has more
+than the body is added beside the cells, while the stand-in's devices are
+dropped. Internal nets are named differently in the two extractions, so
+only port nets can be compared. A difference under 0.1 fF or a negative
+one is left out with a count, and one on a net that no ESD cell is on is
+printed and left out. A new kind of ESD cell in the esd block stops the
+script until its Magic view is added to ``MAGIC_VIEW``.
+
+On the core at f928a54 the two extractions differ by 365.2 fF, all but
+0.02 fF of it between the ESD cells' nets. Magic's substrate is VSS here, so the ground
+share sits in the VSS column.
+
+========  ===========  ===========
+Net       to VDD (fF)  to VSS (fF)
+========  ===========  ===========
+RF_IN     14.81        14.45
+RF_OUT    14.80        11.33
+HI        14.44        14.22
+EN        14.87        17.61
+IREF      14.78        14.96
+VSS_RF    2.98         26.51
+VDD                    189.40
+========  ===========  ===========
+
+``signoff sim signoff/dervish_rx.toml sparams --corner ss_hot --samples 0``
+on the same layout reads the following with and without the capacitors.
+
+=================  ================  ==============
+Figure             with the metal    without
+=================  ================  ==============
+S21, high gain     14.383 dB         14.422 dB
+S11, high gain     -9.728 dB         -9.496 dB
+S22, high gain     -16.858 dB        -17.485 dB
+Least mu           2.408             2.416
+Gain step          12.137 dB         12.137 dB
+=================  ================  ==============
 
 Drawing the protection
 ----------------------

@@ -102,11 +102,13 @@ ten coil taps included, is labelled on metal in the top cell.
 Magic cannot extract the kit's ESD cells, so the netlist that every bench
 simulates is the project's own: `layout/extract_core.py` has Magic extract
 the core drawn without those cells (through `signoff extract`) and adds
-the cells back on their nets. The cells' own Metal1 and Metal2 (about
-30 fF on each protected pin) are not in it. signoff's LVS of the drawn
-core cannot match the kit's clamp, whose pins its deck reads in the other
-order, so that item stands in `signoff/pending` and `make lvs-core` runs
-the same check with the clamp's pins swapped in a copy of the schematic.
+the cells back on their nets. What the cells' own Metal1 and Metal2 add
+(about 30 fF on each protected pin and 190 fF between VDD and VSS) comes
+from a second extraction of the whole core and goes in beside the cells as
+lumped capacitors. signoff's LVS of the drawn core cannot match the kit's
+clamp, whose pins its deck reads in the other order, so that item stands
+in `signoff/pending` and `make lvs-core` runs the same check with the
+clamp's pins swapped in a copy of the schematic.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
