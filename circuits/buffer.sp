@@ -1,6 +1,6 @@
 * buffer: emitter follower into the 50 ohm load
 
-.subckt buffer c3 rf_out vdd vbf vss
+.subckt buffer c3 rf_out vdd vdd4 vbf vss
 
 * base stopper, 43 ohm
 * Damps the negative input resistance of a follower driving a capacitive
@@ -9,7 +9,7 @@
 xrbf c3 b7 vss rppd w=6u l=0.7u
 
 * Q7, Nx=4 at 2.2 mA (fT 245 GHz)
-xq7 vdd b7 e7 vss npn13G2 Nx=4
+xq7 vdd4 b7 e7 vss npn13G2 Nx=4
 
 * M8 sink, 1:40 mirror of the bias diode, 2.2 mA
 * 27 uA/um (gm/ID near 7) keeps it 0.2 V out of triode at the bottom of
@@ -27,5 +27,13 @@ xcout e7 eo cap_cmim w=63u l=63u
 * for 3.35 dB of gain. A lossless match would load the follower with
 * 18 ohm and halve the swing its sink can deliver.
 xrout eo rf_out vss rppd w=20u l=2.2u
+
+* buffer supply, 7.7 pF to VSS behind 10 ohm
+* Q7's collector current and stage 3's dumped current close through this
+* plate to VSS, where the load and Le5 return. Q7's collector barely moves
+* the output, so the two loops share one node. The resistor drops 22 mV
+* in high gain and 36 mV in low gain.
+xrf4 vdd vdd4 vss rppd w=20u l=0.5u
+xcl4 vdd4 vss cap_cmim w=88u l=58u
 
 .ends buffer

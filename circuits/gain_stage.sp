@@ -1,6 +1,6 @@
 * gain_stage: stage 2, Q3 with emitter coil under common-gate M4
 
-.subckt gain_stage c1 e3 c2 vdd vb3 vss
+.subckt gain_stage c1 e3 c2 vdd vdd2 vb3 vss
 
 * coupling from tank 1, 0.6 pF
 xcc1 c1 b3 cap_cmim w=20u l=20u
@@ -17,14 +17,23 @@ xq3_2 q3c b3 e3 vss npn13G2 Nx=5
 xq3_3 q3c b3 e3 vss npn13G2 Nx=5
 xq3_4 q3c b3 e3 vss npn13G2 Nx=5
 
-* M4 common gate, gate on VDD
+* M4 common gate, gate on the stage's own supply
 * An npn cascode would leave Q3 under 0.4 V at ss_cold, so a thin-oxide
-* device holds Q3's collector one VGS below VDD. At 16 uA/um (gm/ID near
+* device holds Q3's collector one VGS below VDD2. At 16 uA/um (gm/ID near
 * 11) that VGS left Q3 0.42 V at the -22 dBm peak at ss_cold, where
 * 27 uA/um left it 0.38 V. It now runs at 12.5 uA/um (gm/ID near 12).
-xm4 c2 vdd q3c vss sg13_lv_nmos w=200u l=0.13u ng=40
+xm4 c2 vdd2 q3c vss sg13_lv_nmos w=200u l=0.13u ng=40
 
 * tank 2, 100 ohm damping
-xr2 c2 vdd vss rppd w=8u l=2.8u
+xr2 c2 vdd2 vss rppd w=8u l=2.8u
+
+* stage 2 supply, 10 pF to VSS behind 10 ohm
+* L2 hangs from VDD2, so the tank's current closes through these plates
+* and Le3 rather than through the VDD and VSS leads. With a short VDD lead
+* and 0.5 nH on VSS, the VSS lead carried 33 mA for every 56 mA in Le3
+* (4 GHz, tt, 1 V source), and now carries 3 mA. The resistor drops 24 mV.
+xrf2 vdd vdd2 vss rppd w=20u l=0.5u
+xcl2a vdd2 vss cap_cmim w=58u l=58u
+xcl2b vdd2 vss cap_cmim w=58u l=58u
 
 .ends gain_stage

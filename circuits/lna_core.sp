@@ -1,11 +1,11 @@
 * lna_core: the drawn core, five blocks, pin protection and supply decoupling
 
-.subckt lna_core rf_in rf_out vdd vss vss_rf iref hi en lg_a b1 e1 e3 e5 c1 c2 c3 vdd1 lm
+.subckt lna_core rf_in rf_out vdd vss vss_rf iref hi en lg_a b1 e1 e3 e5 c1 c2 c3 vdd1 vdd2 vdd3 lm
 
 xin rf_in lg_a b1 e1 c1 vdd vdd1 lm vb1 vss vss_rf input_stage
-xgain c1 e3 c2 vdd vb3 vss gain_stage
-xsw c2 e5 c3 vdd vb5 vl hi vss switched_stage
-xbuf c3 rf_out vdd vbf vss buffer
+xgain c1 e3 c2 vdd vdd2 vb3 vss gain_stage
+xsw c2 e5 c3 vdd vdd3 vdd4 vb5 vl hi vss switched_stage
+xbuf c3 rf_out vdd vdd4 vbf vss buffer
 xbias iref en vdd vb1 vb3 vb5 vbf vl vss bias
 xesd rf_in rf_out hi en iref vdd vss vss_rf esd
 
@@ -16,14 +16,13 @@ xesd rf_in rf_out hi en iref vdd vss vss_rf esd
 * ideal it carries nothing at all.
 xtie vss_rf vss vss rppd w=13.4u l=0.5u
 
-* supply decoupling, 20 pF in four plates through 5 ohm
-* The resistor damps the plates against the VDD and VSS leads (1.1 GHz
-* with 1 nH), a resonance that otherwise took high-gain mu under 1 near
-* 1.45 GHz at ff_cold.
+* supply decoupling, 10 pF in two plates through 5 ohm
+* The resistor damps the plates against the VDD and VSS leads, a
+* resonance that otherwise took high-gain mu under 1 near 1.45 GHz at
+* ff_cold. The stages' own plates behind their feed resistors are damped
+* the same way.
 xcd1 vdd pd cap_cmim w=58u l=58u
 xcd2 vdd pd cap_cmim w=58u l=58u
-xcd3 vdd pd cap_cmim w=58u l=58u
-xcd4 vdd pd cap_cmim w=58u l=58u
 xrd pd vss vss rppd w=40u l=0.5u
 
 .ends lna_core

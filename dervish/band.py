@@ -9,6 +9,9 @@ LOW = 3.1e9
 HIGH = 4.9e9
 CENTRE = 4.0e9
 
+# WLAN channels that reach the LNA through the antenna filter, by figure name
+INTERFERERS = {"2g45": 2.45e9, "5g5": 5.5e9}
+
 # Band edges are compared with this relative slack so that a sweep ending at
 # 4.9 GHz still covers 4.9e9 after the simulator's own rounding.
 EDGE_SLACK = 1e-9

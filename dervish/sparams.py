@@ -77,13 +77,16 @@ def sparam_figures(net, mode):
     s21_min, s21_min_freq = band.worst_in_band(freq, s21, band.LOW, band.HIGH, "min")
     s11_max, _ = band.worst_in_band(freq, s11, band.LOW, band.HIGH, "max")
     s22_max, _ = band.worst_in_band(freq, s22, band.LOW, band.HIGH, "max")
-    return {
+    figures = {
         f"s21_{mode}_min_db": s21_min,
         f"s21_{mode}_min_ghz": s21_min_freq / 1e9,
         f"s11_{mode}_max_db": s11_max,
         f"s22_{mode}_max_db": s22_max,
         f"s21_{mode}_4g_db": band.value_at(freq, s21, band.CENTRE),
     }
+    for name, frequency in band.INTERFERERS.items():
+        figures[f"s21_{mode}_{name}_db"] = band.value_at(freq, s21, frequency)
+    return figures
 
 
 def mu_files(folder, mode):

@@ -35,6 +35,9 @@ SIZES = {
     **{f"xgain/xq3_{n}": dict(Nx=5) for n in range(1, 5)},
     "xgain/xm4": dict(w=200, l=0.13, ng=40),
     "xgain/xr2": dict(w=8, l=2.8),
+    "xgain/xrf2": dict(w=20, l=0.5),
+    "xgain/xcl2a": dict(w=58, l=58),
+    "xgain/xcl2b": dict(w=58, l=58),
 
     "xsw/xcc2": dict(w=20, l=20),
     "xsw/xrb5": dict(w=0.5, l=3.8),
@@ -48,12 +51,17 @@ SIZES = {
     "xsw/xcr": dict(w=26, l=26),
     "xsw/xcrb": dict(w=26, l=26),
     "xsw/xr3": dict(w=4, l=3.85),
+    "xsw/xrf3": dict(w=20, l=0.5),
+    "xsw/xcl3a": dict(w=58, l=58),
+    "xsw/xcl3b": dict(w=58, l=58),
 
     "xbuf/xrbf": dict(w=6, l=0.7),
     "xbuf/xq7": dict(Nx=4),
     "xbuf/xm8": dict(w=80, l=0.5, ng=16),
     "xbuf/xcout": dict(w=63, l=63),
     "xbuf/xrout": dict(w=20, l=2.2),
+    "xbuf/xrf4": dict(w=20, l=0.5),
+    "xbuf/xcl4": dict(w=88, l=58),
 
     "xbias/xrref": dict(w=2, l=3.6),
     "xbias/xqw1": dict(Nx=1),
@@ -88,7 +96,7 @@ SIZES = {
     "xbias/xmfd": dict(w=2, l=0.45, ng=1),
     **{f"xbias/xmd{n}": dict(w=2, l=0.45, ng=1) for n in (1, 3, 5)},
 
-    **{f"xcd{n}": dict(w=58, l=58) for n in range(1, 5)},
+    **{f"xcd{n}": dict(w=58, l=58) for n in range(1, 3)},
     "xrd": dict(w=40, l=0.5),
     "xtie": dict(w=13.4, l=0.5),
 }
@@ -593,13 +601,22 @@ e3 = trunk("e3", "h", Y_SIG - 9, 2.0)
 b3 = trunk("b3", "h", Y_SIG - 6, 1.0)
 q3c = trunk("q3c", "h", q3_rows[1] + 6, 1.5)
 c2 = trunk("c2", "h", 140, 1.5)
-vdd_mid = trunk("vdd", "h", 143, 2.0)
 c3 = trunk("c3", "h", 146, 1.5)
 rng = trunk("range", "h", 149)
 rng_b = trunk("range_b", "h", 152)
 hi = trunk("hi", "h", 155)
-for edge in vdd_edges[1:]:
-    join(vdd_mid, edge)
+
+# local supplies of stage 2, stage 3 and the buffer, each fed from VDD through its own resistor
+vdd2 = trunk("vdd2", "h", 143, 2.0)
+vdd3 = trunk("vdd3", "h", 158, 2.0)
+vdd4 = trunk("vdd4", "h", 143, 2.0)
+vdd2_up = trunk("vdd2", "v", 215, 2.0)
+vdd3_up = trunk("vdd3", "v", 300, 2.0)
+join(vdd2, vdd2_up)
+join(vdd3, vdd3_up)
+vss_top = trunk("vss", "h", 225, 2.0)
+for edge in vss_edges[1:]:
+    join(vss_top, edge)
 q3 = [npn(f"xgain/xq3_{2 * c + r + 1}", Q3_X[c], q3_rows[r]) for c in range(2) for r in range(2)]
 for c in range(2):
     devices = q3[2 * c:2 * c + 2]
@@ -623,7 +640,7 @@ for pin in spots(m4["S"], 4, [x + dx for x in Q3_X for dx in (0.2, 5.2)]):
 drains = spots(m4["D"], 4)
 for pin in drains:
     link(pin, c2)
-link(spots(m4["G"], 1, [pin[0] for pin in drains])[0], vdd_mid)
+link(spots(m4["G"], 1, [pin[0] for pin in drains])[0], vdd2)
 label("c2", drains[0][0], c2.position, M4)
 vss_row = trunk("vss", "h", 125.5, 1.0)
 join(vss_row, vss_edges[1])
@@ -637,7 +654,20 @@ r2_w = SIZES["xgain/xr2"]["w"]
 for k in range(3):
     link((r2_x + 0.5 + k * (r2_w - 1) / 2, r2_a[1], M1), c2)
 for k in range(2):
-    link((r2_x + 0.5 + (k + 0.5) * (r2_w - 1) / 2, r2_b[1], M1), vdd_mid)
+    link((r2_x + 0.5 + (k + 0.5) * (r2_w - 1) / 2, r2_b[1], M1), vdd2)
+
+# stage 2 supply: feed resistor beside the VDD edge, one plate over the stage and one in the top row
+rf2_a, rf2_b = rppd("xgain/xrf2", 153, 145)
+for k in range(3):
+    link((154 + 6 * k, rf2_a[1], M1), vdd_edges[1])
+    link((157 + 6 * k, rf2_b[1], M1), vdd2)
+cl2b = cmim("xgain/xcl2b", 153, 160)
+link(cap_top(cl2b, "right", 30), vdd2_up)
+link(cap_bottom(cl2b, "top", 30), vss_top)
+cl2a = cmim("xgain/xcl2a", 176, 233)
+link(cap_top(cl2a, "bottom", 39), vdd2_up)
+link(cap_bottom(cl2a, "bottom", 48), vss_top)
+label("vdd2", 190, vdd2.position, M4)
 
 cc1 = cmim("xgain/xcc1", 120, 160)
 link(cap_top(cc1, "top"), c1)
@@ -677,8 +707,8 @@ label("e5", Q5_X[0] + 3.45, e5.position, M4)
 
 # steering row, load and dump units alternating, dummies at both ends
 STEERING = ["dummy", "2", "2d", "1", "3d", "3", "4d", "4", "dummy"]
-DRAIN = {"1": c3, "2": c3, "3": c3, "4": c3, "2d": vdd_mid, "3d": vdd_mid, "4d": vdd_mid}
-GATE = {"1": vdd_mid, "2": rng, "3": rng, "4": rng, "2d": rng_b, "3d": rng_b, "4d": rng_b}
+DRAIN = {"1": c3, "2": c3, "3": c3, "4": c3, "2d": vdd4, "3d": vdd4, "4d": vdd4}
+GATE = {"1": vdd3, "2": rng, "3": rng, "4": rng, "2d": rng_b, "3d": rng_b, "4d": rng_b}
 steering = []
 for k, unit in enumerate(STEERING):
     path = "xsw/xm6_" + ("1" if unit == "dummy" else unit)
@@ -696,10 +726,10 @@ link(ptap(262.5, 124.9), vss_row)
 link(ptap(steering[-1]["right"] + 3.0, 124.9), vss_row)
 label("c3", 300, c3.position, M4)
 
-# range inverters between VDD and VL
+# range inverters between VDD3 and VL
 x = 306.0
 for name, pcell, drain, gate, source, space in [("xmi1n", "nmosHV", rng_b, hi, vl, 1.5), ("xmi2n", "nmosHV", rng, rng_b, vl, 2.5),
-                                                 ("xmi1p", "pmosHV", rng_b, hi, vdd_bias, 1.5), ("xmi2p", "pmosHV", rng, rng_b, vdd_bias, 1.5)]:
+                                                 ("xmi1p", "pmosHV", rng_b, hi, vdd3, 1.5), ("xmi2p", "pmosHV", rng, rng_b, vdd3, 1.5)]:
     device = mos("xsw/" + name, x, 128, pcell)
     link(on_bar(device["D"], 0.5), drain)
     link(gate_tab(device), gate)
@@ -712,14 +742,27 @@ for name, pcell, drain, gate, source, space in [("xmi1n", "nmosHV", rng_b, hi, v
     oxide_top = max(oxide_top, device["top"]) if name != "xmi1n" else device["top"]
 # one thick-oxide region over the four, since gaps under 0.8 um are not allowed
 shape("ThickGateOx", 306 - 0.62, 126.6, x - 1.5 + 0.5, oxide_top + 0.45)
-link(ntap(x, 131), vdd_mid)
+link(ntap(x, 131), vdd3)
 shape("NWell", well_left, 126.2, x + 1.5, 128 + SIZES["xsw/xmi1p"]["w"] / SIZES["xsw/xmi1p"]["ng"] + 0.7)
 link(ptap(303.5, 128), vss_row)
 
 r3_x = x + 3.0
 r3_a, r3_b = rppd("xsw/xr3", r3_x, 139)
 link((r3_x + 1, r3_a[1], M1), c3)
-link((r3_x + 3, r3_b[1], M1), vdd_mid)
+link((r3_x + 3, r3_b[1], M1), vdd3)
+
+# stage 3 supply: feed resistor beside the VDD edge, both plates in the top row
+rf3_a, rf3_b = rppd("xsw/xrf3", 251, 145)
+for k in range(3):
+    link((252 + 5 * k, rf3_a[1], M1), vdd_edges[2])
+    link((254 + 5 * k, rf3_b[1], M1), vdd3)
+cl3a = cmim("xsw/xcl3a", 240, 233)
+link(cap_top(cl3a, "bottom", 50), vdd3_up)
+link(cap_bottom(cl3a, "bottom", 20), vss_top)
+cl3b = cmim("xsw/xcl3b", 304, 233)
+link(cap_top(cl3b, "bottom", 6), vdd3_up)
+link(cap_bottom(cl3b, "bottom", 30), vss_top)
+label("vdd3", 280, vdd3.position, M4)
 
 cc2 = cmim("xsw/xcc2", 222, 160)
 link(cap_top(cc2, "bottom", 6), c2)
@@ -739,7 +782,7 @@ b7 = trunk("b7", "h", 105, 1.0)
 e7 = trunk("e7", "h", 98.5, 2.0)
 q7 = npn("xbuf/xq7", 375, 115)
 for dx in (0.2, 4.0):
-    link(npn_collector(q7, dx), vdd_mid, columns=2)
+    link(npn_collector(q7, dx), vdd4, columns=2)
 link(npn_base(q7, 1.6), b7)
 for dx in (2.8, 5.8):
     link(npn_emitter(q7, dx), e7, width=1.0, columns=2)
@@ -758,6 +801,16 @@ for pin in sources:
 link(spots(m8["G"], 1, [pin[0] for pin in drains + sources], 1.0)[0], vbf)
 link(ptap(366, 84), vss_bias)
 link(ptap(m8["right"] + 1.5, 84), vss_bias)
+
+# buffer supply, its resistor right of Q7 and its plate over the buffer
+rf4_a, rf4_b = rppd("xbuf/xrf4", 400, 130)
+for k in range(3):
+    link((401 + 6 * k, rf4_a[1], M1), vdd_edges[3])
+    link((403 + 6 * k, rf4_b[1], M1), vdd4)
+cl4 = cmim("xbuf/xcl4", 352, 160)
+link(cap_top(cl4, "right", 20), vdd4)
+link(cap_bottom(cl4, "top", 44), vss_top)
+
 cout = cmim("xbuf/xcout", 380, 8)
 link(cap_top(cout, "top", 58), e7)
 eo = cap_bottom(cout, "right")
@@ -900,9 +953,6 @@ vss_rf = trunk("vss_rf", "v", 42.0)
 vdd_s1 = trunk("vdd", "h", 207, 2.0)
 join(vdd_s1, vdd_edges[1])
 vdd1 = trunk("vdd1", "h", 210.5, 2.0)
-vss_top = trunk("vss", "h", 225, 2.0)
-for edge in vss_edges[1:]:
-    join(vss_top, edge)
 
 rb1_a, rb1_b = rppd("xin/xrb1", 45, 96)
 link(rb1_b, b1)
@@ -979,12 +1029,14 @@ shape("Metal5", lower[0] - 0.3, rlm_a[1] - 0.21, lower[-1] + 0.3, rlm_a[1] + 0.2
 shape("Metal5", upper[0] - 0.3, rlm_b[1] - 0.21, upper[-1] + 0.3, cs1["y"] + 0.5)
 label("lm", (lower[0] + lower[-1]) / 2, rlm_a[1], M5)
 
-# supply decoupling along the top, damped to VSS through Rd
+# supply decoupling, damped to VSS through Rd, one plate in the top row and one over stage 3
 pd = trunk("pd", "h", 229, 1.0)
-for k in range(4):
-    plate = cmim(f"xcd{k + 1}", 112 + 64 * k, 233)
-    link(cap_top(plate, "top"), vdd)
-    link(cap_bottom(plate, "bottom"), pd)
+plate = cmim("xcd1", 112, 233)
+link(cap_top(plate, "top"), vdd)
+link(cap_bottom(plate, "bottom"), pd)
+plate = cmim("xcd2", 251, 160)
+link(cap_top(plate, "left", 29), vdd_edges[2])
+link(cap_bottom(plate, "top", 20), pd)
 rd_x = 155
 rd_a, rd_b = rppd("xrd", rd_x, 226.7)
 for k in range(10):
@@ -992,10 +1044,10 @@ for k in range(10):
     link((rd_x + 3 + 4 * k, rd_b[1], M1), pd, columns=2)
 cr = cmim("xsw/xcr", 368, 233)
 link(cap_top(cr, "bottom", 8), rng)
-link(cap_bottom(cr, "top", 13), vdd)
+link(cap_bottom(cr, "bottom", 18), vdd3)
 crb = cmim("xsw/xcrb", 400, 233)
 link(cap_top(crb, "bottom", 8), rng_b)
-link(cap_bottom(crb, "top", 13), vdd)
+link(cap_bottom(crb, "bottom", 18), vdd3)
 
 # pin protection
 # Two diodes at each pin, an antiparallel pair between the grounds and a clamp

@@ -1,7 +1,7 @@
 # Recorded runs outside CI
 
 RECORDS := build/records
-CROSSINGS := ff_hot_low,ff_hot_high,ss_cold_bcs,ff_hot_wcs,tt_low,tt_high
+CROSSINGS := ff_hot_low,ff_hot_high,ss_cold_bcs,ff_hot_wcs,ss_hot_bcs,tt_low,tt_high
 MC_SAMPLES := 100
 LVDD := 0,0.3n,1n
 LVSS := 0,0.1n,0.2n,0.3n,0.4n,0.5n

@@ -32,6 +32,8 @@ def test_pad_s21(ngspice, tmp_path):
     figures = sparams.sparam_figures(sparams.read_network(folder / "sp_hi.raw"), "hi")
     assert figures["s21_hi_min_db"] == pytest.approx(-3.0103, abs=0.005)
     assert figures["s21_hi_4g_db"] == pytest.approx(-3.0103, abs=0.005)
+    assert figures["s21_hi_2g45_db"] == pytest.approx(-3.0103, abs=0.005)
+    assert figures["s21_hi_5g5_db"] == pytest.approx(-3.0103, abs=0.005)
     assert figures["s11_hi_max_db"] < -60
 
 
@@ -97,7 +99,8 @@ def test_standalone_cli(tmp_path, write_raw, run_module, parse_figures):
     result = run_module("dervish.sparams", tmp_path, "--mode", "lo", "--s2p", tmp_path / "out.s2p")
     assert result.returncode == 0, result.stderr
     assert set(parse_figures(result.stdout)) == {
-        "s21_lo_min_db", "s21_lo_min_ghz", "s11_lo_max_db", "s22_lo_max_db", "s21_lo_4g_db"}
+        "s21_lo_min_db", "s21_lo_min_ghz", "s11_lo_max_db", "s22_lo_max_db", "s21_lo_4g_db",
+        "s21_lo_2g45_db", "s21_lo_5g5_db"}
     assert (tmp_path / "out.s2p").is_file()
 
     result = run_module("dervish.sparams", tmp_path, "--stability")
