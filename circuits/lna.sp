@@ -1,6 +1,6 @@
 * lna: lna_core with its nine coils
 
-* L2 and L3 each carry 0.16 nH more than their tanks need, to make up for
+* L2 and L3 each carry 0.15 nH more than their tanks need, to make up for
 * the 10 pF plates in series at their supply ends.
 * flow = 0 selects the in-band coils. A positive flow selects the
 * stability coils of the octave starting at flow.
