@@ -13,13 +13,17 @@ The signal path is a chain of three npn13G2 cascodes and an emitter
 follower. The input stage has a dual-resonance match: a shunt coil Lm at
 the pad and the series capacitor C_in add a second resonance to the usual
 base and emitter coils, which keeps S11 under -9.7 dB across the band at
-every corner. Removing Lm takes the worst in-band S11 at tt from -12.7 dB
-to -8.1 dB (``doc/datasheet/s11_lm.png``). Stages 2 and 3 use inductive
+every corner. Removing Lm takes the worst in-band S11 at tt from -12.1 dB
+to -7.3 dB (``doc/datasheet/s11_lm.png``). Stages 2 and 3 use inductive
 degeneration and sg13_lv common-gate cascodes, and stage 3 steers its
 current between the tank and the supply through four equal units, one of
 which stays on in low gain, so the gain step is set by device ratio. A
 PMOS mirror fed from IREF biases every stage through replicas, with PTAT
-current for the input stage. The follower drives the output through
+current for the input stage. Each stage closes its signal loop on the
+chip: stage 1 through VDD1 to VSS_RF, and stages 2 and 3 and the buffer
+through supplies of their own (VDD2, VDD3 and VDD4), each fed from VDD
+through 10 ohm and held to VSS by its own plates, so that no signal
+current flows in a package lead but the input's. The follower drives the output through
 32 ohm, which with its own 18 ohm matches the 50 ohm load.
 
 With EN low every bias current is off. An sg13_hv switch takes the PMOS
@@ -43,10 +47,12 @@ Block diagram
           |                      |       |           |                  |                         |
         VSS_RF                 VSS_RF  10 pF to VSS_RF  Le3 to VSS      VSS                        VSS
 
-   Q2's base plate returns to VSS_RF through 5 ohm; the 20 pF supply plates reach VSS through 5 ohm
+   local supplies, each 10 ohm from VDD with its own plates to VSS: VDD2 (L2, R2, M4's gate, 10 pF),
+     VDD3 (L3, R3, M6 unit 1's gate, the range inverters, 10 pF), VDD4 (Q7's collector, M6's dump units, 7.7 pF)
+   Q2's base plate returns to VSS_RF through 5 ohm; the 10 pF supply plates reach VSS through 5 ohm
    VSS_RF is tied to VSS by 15 ohm and an antiparallel diode pair
    bias: IREF -> 500 ohm -> Widlar (PTAT) -> PMOS mirror on VDDS -> replicas VB1 VB3 VB5 VBF, and VL = 0.41 VDD
-   range: HI -> two sg13_hv inverters between VDD and VL -> steering gates of M6 units 2 to 4
+   range: HI -> two sg13_hv inverters between VDD3 and VL -> steering gates of M6 units 2 to 4
    power-down: EN -> sg13_hv inverter -> VDDS switch off and pulled down, REF and bias lines to VSS, VL divider open
    protection: 2 kV diodes to VDD and VSS on RF_IN, RF_OUT, HI, EN and IREF; nmoscl_2 clamp from VDD to VSS
 
@@ -66,15 +72,15 @@ Pins and operating conditions
      - Condition
    * - VDD
      - supply
-     - 1.425 to 1.575 V
+     - 1.425 to 1.575 V, with any lead from 0 to 1 nH
    * - VSS
      - ground
-     - every substrate tap, stages 2 and 3, buffer and bias
+     - every substrate tap, stages 2 and 3, buffer and bias, with a lead
+       of up to 0.5 nH
    * - VSS_RF
      - ground
      - the input stage's own ground (Le, Lm, stage 1's supply plates),
-       metal only, stable with a package lead of up to 0.5 nH on it and on
-       VSS
+       metal only, with a lead of up to 0.5 nH
    * - RF_IN
      - input
      - 50 ohm, DC at 0 V through Lm
@@ -95,18 +101,17 @@ The pin order of ``lna``, of the model and of the xschem symbol
 ``circuits/lna.sym`` is RF_IN, RF_OUT, VDD, VSS, VSS_RF, IREF, HI, EN.
 
 The ambient range is -40 to 85 C. The lead ranges come from ``make
-package`` (``doc/records/package_tt.rst`` and the other three corners, at
-33e6a0f and 568a916), which kept mu at 1.117 or more and S11 at -9.42 dB
-or less for every pair of VSS and VSS_RF leads from 0 to 0.5 nH at tt,
-ss_cold, ss_hot and ff_cold. That sweep predates EN, the output match and
-the current cut and has not been run again. The package rows of the run
-below hold the same leads' worst pairs on the present core. Every pin,
-EN included, carries the kit's 2 kV ESD diodes (diodevdd_2kv to VDD,
+package`` at c3ac8cc (``doc/records/package_tt.rst`` and the other three
+corners), which swept VDD leads of 0, 0.3 and 1 nH with every pair of VSS
+and VSS_RF leads from 0 to 0.5 nH at tt, ss_cold, ss_hot and ff_cold.
+Over all of it mu stays at 1.893 or more and S11 at -9.61 dB or less,
+and the gain step stays within 0.24 dB of its value with ideal leads.
+
+Every pin, EN included, carries the kit's 2 kV ESD diodes (diodevdd_2kv to VDD,
 diodevss_2kv to VSS), VSS_RF reaches VSS through an antiparallel pair, and
 the nmoscl_2 clamp sits between VDD and VSS. The 2 kV HBM record (``make
 esd``, ``doc/records/esd.rst``) shows the discharge paths, with the caveat
-that the kit's diode models are not characterised at amperes. It predates
-EN and has no discharge into that pin yet.
+that the kit's diode models are not characterised at amperes.
 
 Absolute maximum ratings
 ------------------------
@@ -115,10 +120,12 @@ The thin-oxide devices (the stage 2 and 3 cascodes, the steering units,
 the PMOS mirror and the sinks) must see no more than 1.2 V between any two
 terminals. The largest RF input at which that was simulated to hold is the
 level at which each range's stress row is read, at ff_cold, where supply
-and swing are largest. It is each range's input P1dB there from the
-transistor sweeps ``make p1db CORNER=ff_cold MODE=hi`` and ``MODE=lo`` at
-f222b42 (-26.08 and -13.96 dBm, ``doc/records/p1db_ff_cold_hi.rst`` and
-``doc/records/p1db_ff_cold_lo.rst``), rounded up:
+and swing are largest. In high gain it is that range's input P1dB there
+from the transistor sweep ``make p1db CORNER=ff_cold MODE=hi`` at 6d435ad
+(-26.12 dBm, ``doc/records/p1db_ff_cold_hi.rst``), rounded up. In low
+gain it lies 1.36 dB above that range's P1dB from the same sweep with
+``MODE=lo`` (-14.36 dBm, ``doc/records/p1db_ff_cold_lo.rst``), where the
+P1dB of -13.96 dBm put it before the stages got their own supplies:
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +138,7 @@ f222b42 (-26.08 and -13.96 dBm, ``doc/records/p1db_ff_cold_hi.rst`` and
      - 1.038 V
    * - Low gain
      - -13 dBm
-     - 1.187 V
+     - 1.178 V
    * - Powered down (EN low)
      - -13 dBm
      - 0.868 V
@@ -145,7 +152,7 @@ Power-down
 With EN low the VDD current is 1.74 uA or less at the four corners
 (IREF's own 100 uA into its pin not counted), and at most 16.99 uA at ff,
 85 C and 1.575 V, where the kit's nmoscl_2 clamp leaks most (``make
-corners``, ``doc/records/corners.rst``, at 7024fcd). The power-down
+corners``, ``doc/records/corners.rst``, at c3ac8cc). The power-down
 bench (``benches/powerdown.sp``) ramps the supply with EN low, raises EN
 at 1.5 us with HI already set, and compares the 4 GHz gain 300 ns after
 the edge with its value 1 us after it. The gain is within
@@ -157,13 +164,15 @@ ss_cold, where the range inverters run on the least supply.
 Performance
 -----------
 
-Every figure in this section comes from the clean-clone CI run of commit 9da03b1 (``bash .ci/run`` with ``PYTHON_EXE`` unset and an empty HOME, 20 min 47 s on 8 cores), in which ``signoff run signoff/dervish_rx.toml`` ended in SIGNOFF PASS (39 rows, 3 faults) and ``signoff run signoff/lna_core.toml`` in SIGNOFF OPEN on the pending LVS item of the clamp, worst case over tt,
+Every figure in this section comes from ``signoff run signoff/dervish_rx.toml``
+at commit 6d435ad (8 cores, 19 min beside other runs), which ended in
+SIGNOFF PASS (43 rows, 3 faults), worst case over tt,
 ss_cold, ss_hot and ff_cold, and over ten fixed mismatch seeds at tt where
 marked. "Extracted" means lna_core simulated from its drawn layout (Magic,
 capacitance only, with the kit's ESD cells added on their nets) with its
 nine coils and stage 1's wiring inductance. "Model" means the Verilog-A
 model fitted at the same corner to the extracted core. The stretch row, NF
-at 4 GHz at tt, reads 2.25 dB against 3.0 dB.
+at 4 GHz at tt, reads 2.27 dB against 3.0 dB.
 
 Rows of the specification:
 
@@ -177,85 +186,91 @@ Rows of the specification:
      - From
    * - S21, 3.1 to 4.9 GHz, high gain
      - at least 11 dB
-     - 14.42 dB
+     - 14.23 dB
      - ss_hot
      - extracted
    * - S21 with mismatch
      - at least 11 dB
-     - 14.96 dB
-     - tt seed 9
+     - 14.95 dB
+     - tt seed 3
      - extracted
    * - Gain step at 4 GHz
      - 9 to 15 dB
-     - 12.04 to 12.14 dB
+     - 11.85 to 11.93 dB
      - every corner
      - extracted
    * - Gain step with mismatch
      - 9 to 15 dB
-     - 12.07 to 12.25 dB
+     - 11.74 to 12.13 dB
      - tt seeds
      - extracted
    * - S11, high gain
      - at most -8 dB
-     - -9.50 dB
+     - -9.73 dB
      - ss_hot
      - extracted
    * - S11, low gain
      - at most -8 dB
-     - -9.50 dB
+     - -9.73 dB
      - ss_hot
      - extracted
    * - mu, 0.5 to 20 GHz, high gain
      - above 1
-     - 1.896
+     - 1.893
      - ff_cold
      - extracted
    * - mu, 0.5 to 20 GHz, low gain
      - above 1
-     - 1.896
+     - 1.893
      - ff_cold
      - extracted
    * - NF, 3.1 to 4.9 GHz, high gain
      - at most 4.5 dB
-     - 4.03 dB
+     - 4.02 dB
      - ss_hot
      - extracted
    * - 4 GHz tone gain from power-up, tt
      - at least 11 dB
-     - 16.88 dB
+     - 16.83 dB
      - tt
      - extracted
    * - 4 GHz tone gain from power-up
      - at least 11 dB
-     - 15.91 dB
+     - 15.87 dB
      - ss_hot
      - extracted
    * - Supply power, high gain, tt
      - at most 26 mW
-     - 19.93 mW
+     - 19.91 mW
      - tt
      - extracted
    * - Input P1dB at 4 GHz, low gain
      - at least -22 dBm
-     - -19.15 dBm
+     - -19.09 dBm
      - ss_hot
      - model
    * - Model S21 error at 4 GHz, high gain
      - at most 0.5 dB
-     - 0.030 dB
+     - 0.032 dB
      - ss_hot
      - model
    * - Model S21 error at 4 GHz, low gain
      - at most 0.5 dB
-     - 0.024 dB
+     - 0.026 dB
      - ss_hot
      - model
 
+The crossings of the specification's ranges that are not corners of the
+limits file are in ``doc/records/corners.rst`` (``make corners`` at
+c3ac8cc). The least gain and the most noise are where the slowest
+transistors meet the smallest tank resistors (ss devices, wcs HBT, bcs
+passives, 85 C, 1.425 V): S21 12.53 dB and NF 4.49 dB, 0.01 dB inside
+the NF limit.
+
 Rows of the project, in the same run. The package rows reach VSS_RF
 through 0.05 nH, VSS through 0.2 nH and VDD through 1 nH, and the
-long-lead rows change the ground leads as named. The headroom and stress
-rows are judged at ss_cold and ff_cold. The drawn core's own row, S21 of
-lna_core alone in ``signoff/lna_core.toml``, reads 14.42 dB at ss_hot;.
+long-lead and short-lead rows change the leads as named. The headroom and
+stress rows are judged at ss_cold and ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -266,15 +281,15 @@ lna_core alone in ``signoff/lna_core.toml``, reads 14.42 dB at ss_hot;.
      - Where
    * - S22, high gain
      - at most -10 dB
-     - -17.17 dB
+     - -16.64 dB
      - ff_cold
    * - S22, low gain
      - at most -10 dB
-     - -17.17 dB
+     - -16.62 dB
      - ff_cold
    * - Supply power, high gain, tt
      - at most 20 mW
-     - 19.93 mW
+     - 19.91 mW
      - tt
    * - VDD current with EN low (IREF not counted)
      - at most 25 uA
@@ -282,15 +297,15 @@ lna_core alone in ``signoff/lna_core.toml``, reads 14.42 dB at ss_hot;.
      - ss_hot
    * - Gain 300 ns after EN rises against settled, HI set high first
      - within 1 dB
-     - 0.0245 dB
+     - 0.0263 dB
      - ss_cold
    * - Gain 300 ns after EN rises against settled, HI set low first
      - within 1 dB
-     - 0.0121 dB
+     - 0.0155 dB
      - ss_cold
    * - Gain 300 ns after HI rises against settled, EN raised first
      - within 1 dB
-     - 0.8004 dB
+     - 0.7941 dB
      - ss_cold
    * - Low-gain transistor compression at -22 dBm (model bench)
      - at most 1 dB
@@ -298,36 +313,52 @@ lna_core alone in ``signoff/lna_core.toml``, reads 14.42 dB at ss_hot;.
      - ss_cold
    * - mu through the package, high gain
      - at least 1
-     - 1.957
+     - 1.998
      - ff_cold
    * - mu through the package, low gain
      - at least 1
-     - 1.989
+     - 2.007
      - ff_cold
    * - S11 through the package, high gain
      - at most -8 dB
-     - -11.69 dB
+     - -11.39 dB
      - ff_cold
    * - S21 through the package, high gain
      - at least 11 dB
-     - 14.67 dB
+     - 14.45 dB
      - ss_hot
    * - mu, 0.5 nH on VSS_RF with 0 or 0.5 nH on VSS, high gain
      - at least 1
-     - 1.945
+     - 1.962
      - ff_cold, no VSS lead
    * - mu, 0.5 nH on VSS_RF with 0 or 0.5 nH on VSS, low gain
      - at least 1
-     - 1.973
+     - 1.975
      - ff_cold, no VSS lead
    * - S11, 0.5 nH on VSS and 0.1 nH on VSS_RF, high gain
      - at most -8 dB
-     - -12.98 dB
+     - -11.58 dB
      - ff_cold
    * - S11, 0.5 nH on VSS and 0.1 nH on VSS_RF, low gain
      - at most -8 dB
-     - -12.39 dB
+     - -11.57 dB
      - ff_cold
+   * - mu, no VDD lead, 0.5 nH on VSS and 0 or 0.5 nH on VSS_RF, high gain
+     - at least 1
+     - 1.906
+     - ff_cold, 0.5 nH on VSS_RF
+   * - mu, no VDD lead, 0.5 nH on VSS and 0 or 0.5 nH on VSS_RF, low gain
+     - at least 1
+     - 1.926
+     - ff_cold, 0.5 nH on VSS_RF
+   * - S11, no VDD lead, 0.5 nH on VSS and 0.1 nH on VSS_RF, high gain
+     - at most -8 dB
+     - -12.54 dB
+     - ss_hot
+   * - S11, no VDD lead, 0.5 nH on VSS and 0.1 nH on VSS_RF, low gain
+     - at most -8 dB
+     - -12.17 dB
+     - ss_hot
    * - Stage current change between stability octaves
      - at most 1 %
      - 0 %
@@ -338,15 +369,15 @@ lna_core alone in ``signoff/lna_core.toml``, reads 14.42 dB at ss_hot;.
      - ss_cold
    * - Least VCE, -22 dBm, low gain
      - at least 0.4 V
-     - 0.479 V
+     - 0.461 V
      - ss_cold
    * - Least MOS margin above saturation, high gain
      - at least 0.1 V
-     - 0.205 V
+     - 0.188 V
      - ss_cold
    * - Least MOS margin above saturation, low gain
      - at least 0.1 V
-     - 0.214 V
+     - 0.206 V
      - ss_cold
    * - Thin-oxide stress at -26 dBm, high gain
      - at most 1.2 V
@@ -354,7 +385,7 @@ lna_core alone in ``signoff/lna_core.toml``, reads 14.42 dB at ss_hot;.
      - ff_cold
    * - Thin-oxide stress at -13 dBm, low gain
      - at most 1.2 V
-     - 1.187 V
+     - 1.178 V
      - ff_cold
    * - Thin-oxide stress with EN low, -13 dBm at the input
      - at most 1.2 V
@@ -364,11 +395,12 @@ lna_core alone in ``signoff/lna_core.toml``, reads 14.42 dB at ss_hot;.
 The output match costs 3.35 dB of gain into 50 ohm and the current cut
 about 0.8 dB more at 4 GHz and tt, and the figure of merit
 \|S21\|·BW/((F - 1)·P), with \|S21\| and F at 4 GHz at tt, BW the 1.8 GHz
-band and P in mW, fell from 1.28 to 0.93 GHz/mW. The first
+band and P in mW, fell from 1.28 to 0.92 GHz/mW. The first
 figure is from the core before the output match (S21 21.14 dB from
 ``signoff sim signoff/dervish_rx.toml sparams --corner tt`` at 4b80ac2,
 NF 2.16 dB and 24.96 mW from the CI run of a05f69e), the second from
-the run above. It is a record, not a row.
+the run above (16.89 dB, 2.27 dB and 19.91 mW). It is a record, not a
+row.
 
 Currents
 --------
@@ -391,41 +423,91 @@ All from the same run.
      - S22 in band (dB)
    * - tt
      - 0.294
-     - 0.613
+     - 0.612
      - 0.476
-     - 19.93
+     - 19.91
      - 0.96
-     - -18.64
+     - -17.91
    * - ss_cold
      - 0.240
-     - 0.505
+     - 0.504
      - 0.390
-     - 15.59
+     - 15.57
      - 0.39
-     - -18.39
+     - -17.70
    * - ss_hot
      - 0.286
      - 0.619
      - 0.477
-     - 18.69
+     - 18.67
      - 1.74
-     - -17.49
+     - -16.89
    * - ff_cold
      - 0.278
-     - 0.566
+     - 0.565
      - 0.445
-     - 19.78
+     - 19.76
      - 0.41
-     - -17.17
+     - -16.64
 
 Low gain draws the same current within 0.1 %, since the steering units only
 move stage 3's current between the tank and the supply.
+
+Gain outside the band
+---------------------
+
+The amplifier has little selectivity of its own, and the specification
+leaves the rejection of WLAN signals to the antenna filter. S21 at the
+two WLAN channels next to the band, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 2.45 GHz, high (dB)
+     - 4 GHz, high (dB)
+     - 5.5 GHz, high (dB)
+     - 2.45 GHz, low (dB)
+     - 4 GHz, low (dB)
+     - 5.5 GHz, low (dB)
+   * - tt
+     - 13.04
+     - 16.89
+     - 14.56
+     - 1.32
+     - 4.98
+     - 2.63
+   * - ss_cold
+     - 13.24
+     - 17.52
+     - 15.12
+     - 1.53
+     - 5.67
+     - 3.26
+   * - ss_hot
+     - 11.30
+     - 15.93
+     - 13.50
+     - -0.45
+     - 4.00
+     - 1.57
+   * - ff_cold
+     - 14.34
+     - 17.32
+     - 14.95
+     - 2.64
+     - 5.46
+     - 3.07
+
+A signal at 2.45 GHz therefore reaches the mixer with 3.0 to 4.6 dB less
+gain than one at 4 GHz in high gain, and one at 5.5 GHz with 2.3 to 2.4 dB
+less.
 
 Plots
 -----
 
 Every plot is made by ``make datasheet`` (``dervish/datasheet.py``) from
-runs on the extracted core with its nine coils at 7024fcd, and each PNG
+runs on the extracted core with its nine coils at c3ac8cc, and each PNG
 names its command and commit in its text chunks.
 
 S-parameters from 0.5 to 20 GHz in both ranges at the four corners (solid
@@ -481,7 +563,7 @@ which the bench fits from the transistors' S21 at 4 GHz and VDD current
 with EN low (the current from a short transient, without IREF's own
 100 uA).
 
-The model bench's own figures from ``make linearity`` at 7024fcd
+The model bench's own figures from ``make linearity`` at c3ac8cc
 (``doc/records/linearity.rst``). S21 is at 4 GHz and P1dB is the input 1 dB
 point at 4 GHz, transistors against the model fitted at the same corner:
 
@@ -497,42 +579,42 @@ point at 4 GHz, transistors against the model fitted at the same corner:
      - P1dB low (dBm)
      - NF high (dB)
    * - tt
-     - 16.95
-     - 0.025
-     - 4.83
-     - 0.018
-     - -25.36 / -25.36
-     - -16.11 / -16.11
-     - 2.25
-   * - ss_cold
-     - 17.56
+     - 16.89
+     - 0.027
+     - 4.98
      - 0.021
-     - 5.52
-     - 0.014
-     - -27.60 / -27.60
-     - -17.75 / -17.75
+     - -25.39 / -25.39
+     - -16.29 / -16.29
+     - 2.27
+   * - ss_cold
+     - 17.52
+     - 0.022
+     - 5.67
+     - 0.015
+     - -27.64 / -27.64
+     - -18.05 / -18.05
      - 1.94
    * - ss_hot
-     - 15.98
-     - 0.030
-     - 3.84
-     - 0.024
-     - -24.67 / -24.67
-     - -19.15 / -19.15
-     - 3.12
+     - 15.93
+     - 0.032
+     - 4.00
+     - 0.026
+     - -24.71 / -24.71
+     - -19.09 / -19.09
+     - 3.13
    * - ff_cold
-     - 17.35
-     - 0.019
-     - 5.29
-     - 0.013
-     - -25.92 / -25.92
-     - -14.15 / -14.15
-     - 1.58
+     - 17.32
+     - 0.022
+     - 5.46
+     - 0.016
+     - -25.96 / -25.96
+     - -14.54 / -14.54
+     - 1.60
 
 The P1dB columns give the transistors' figure first and the model's
-second. Low gain compresses first at ss_hot (-19.15 dBm), and most at
+second. Low gain compresses first at ss_hot (-19.09 dBm), and most at
 -22 dBm at ss_cold (0.71 dB), where stages 2 and 3 run on the least
-current. With EN low the transistors' S21 at 4 GHz is -123.6 dB or lower
+current. With EN low the transistors' S21 at 4 GHz is -123.7 dB or lower
 and their VDD current from 0.002 to 1.19 uA over the corners, 20 ns after
 the bench's operating point, and the model takes both.
 
@@ -542,10 +624,10 @@ Linearity
 Over -40 to 0 dBm at 4 GHz the fitted model reproduces each corner's 1 dB
 point within 0.06 dB of the transistors' own sweep. Two tones at 3.9 and
 4.1 GHz give the model an IIP3 9.64 dB above its P1dB, as a cubic must:
--15.6 dBm in high gain and -6.4 dBm in low gain at tt. The transistors'
-own two-tone runs at tt (``make twotone-tt``, ``doc/records/twotone_tt.rst``)
-read -13.6 dBm and -9.4 dBm. In high gain the model's IIP3 is 2.0 dB low
-and a bound. In low gain it is 3.0 dB high, so the cubic no longer bounds
-low gain's intermodulation, and the transistor record is the one to use
-there. The
-curves and intercepts of every corner are in ``doc/records/linearity.rst``.
+-15.7 dBm in high gain and -6.6 dBm in low gain at tt. The transistors'
+own two-tone runs at tt (``make twotone-tt`` at c3ac8cc,
+``doc/records/twotone_tt.rst``) read -14.0 dBm and -10.1 dBm. In high gain
+the model's IIP3 is 1.7 dB low and a bound. In low gain it is 3.5 dB high,
+so the cubic does not bound low gain's intermodulation, and the transistor
+record is the one to use there. The curves and intercepts of every corner
+are in ``doc/records/linearity.rst``.

@@ -248,7 +248,7 @@ Modes near 12 to 14 GHz on the extracted core
 ----------------------------------------------
 
 The schematic met every lead pair, but the extracted core did not. At
-ff_cold with 0.5 nH on VSS and 0.1 nH on VSS_RF, |S11| passed 1 near
+ff_cold with 0.5 nH on VSS and 0.1 nH on VSS_RF, \|S11\| passed 1 near
 13.8 GHz (mu -1.05), and with 0.5 nH on both grounds mu fell to -1.46
 near 12 GHz at tt, ss_cold and ff_cold (``signoff sim ... package`` on
 the extracted core of 19c0542). Two things were found on copies of the
@@ -620,3 +620,77 @@ at 4 % and the buffer with its output resistor at 4 % of the output noise
 0.006 dB on the schematic, so the split was left where the swing at ss_cold
 wants it. The review's goal of keeping NF at ss_hot at 3.81 dB or under is
 missed by 0.22 dB; the row itself holds with 0.47 dB in hand.
+
+Stages 2 and 3 returned their current through the VSS lead
+---------------------------------------------------------
+
+L2, L3 and Q7's collector hung from VDD, and the dump units of stage 3
+dumped into VDD. The only path on the chip from VDD back to the emitter
+coils' ground was the 20 pF supply bank through 5 ohm, about 5.4 ohm at
+4 GHz. With a short VDD lead, the VSS lead (12.6 ohm at 4 GHz for 0.5 nH)
+sat in parallel with that path, so part of each stage's signal current
+left the chip through it. An AC run of the package deck at 4 GHz on the
+extracted core of f928a54, at tt with 0 nH on VDD, 0.5 nH on VSS and
+0.1 nH on VSS_RF and 1 V at the source, put 32.5 mA in the VSS lead in high
+gain, against 55.6 mA in Le3 and 57.7 mA in Le5, and 16.9 mA in low gain.
+The VSS lead's voltage then reached stage 2's input and the tanks' supply
+ends. In low gain three quarters of Q5's current flowed into VDD, whose
+voltage against VSS appears at L3's supply end, so the gain step followed
+the package: 12.14 dB with ideal leads and 13.34 dB with 1 nH on VDD and
+0.5 nH on VSS_RF (``make package-tt`` on that core with LVSS=0,0.5n and
+LVSS_RF=0,0.5n). On that core mu no longer fell under 1 with a short VDD
+lead (1.214 at ff_cold with 0.5 nH on both grounds), because the output
+match and the current cut had lowered the later stages' gain since the
+review's runs, but the coupling was still there.
+
+Each stage now closes its loop on the chip. VDD2 (L2, R2 and M4's gate),
+VDD3 (L3, R3, unit 1's gate, the range inverters and their gate plates)
+and VDD4 (Q7's collector and the three dump units) are each fed from VDD
+through 10 ohm and held to VSS by their own plates, 10 pF, 10 pF and
+7.7 pF, placed over or above the stage. The same run on the new core puts
+2.8 mA in the VSS lead in high gain and 3.2 mA in low gain. The
+resistors drop 24 mV, 19 mV and 22 mV at tt in high gain. Two of the four
+supply plates went to the stages, and the 10 pF left still reach VSS
+through 5 ohm. Each local supply is a damped branch of its own from VDD
+to VSS, 10 ohm in series with its plates.
+
+Over VDD leads of 0, 0.3 and 1 nH and ground leads from 0 to 0.5 nH, the
+gain step now stays within 0.24 dB of its value with ideal leads at every
+corner, and mu at 1.893 or more (``make package`` at c3ac8cc).
+
+The local plates detuned the tanks
+----------------------------------
+
+A plate in series with a tank coil at its supply end lowers the
+inductance that the tank sees by 1/(w^2 C), 0.16 nH for 10 pF at 4 GHz.
+With 10 pF plates on VDD2 and VDD3 and the coils unchanged, S21 at ss_hot
+fell from 14.17 to 13.38 dB at 3.1 GHz and the peak moved up by 80 MHz
+(schematic, design runs). L2 and L3 now carry 0.15 nH more (2.95 and
+5.15 nH), and the band edge read 14.03 dB. With 5 pF plates the feed
+resistor across each plate adds nearly 4 ohm in series with the coil at
+4 GHz, against about 1.4 ohm with 10 pF, which cost tank Q, so the tanks'
+plates are 10 pF.
+
+Where the dump units return
+---------------------------
+
+With the dump units on VDD3, the dumped current's voltage across the
+plates reached L3's supply end, and the step rose by about 1 dB (13.2 dB
+at ff_cold on the schematic with 20 pF plates, design run). Dumped
+straight into VDD, the step moved by 0.56 dB with the package. The dump
+units now share VDD4 with Q7's collector, which barely moves the output,
+and the step stayed within 0.05 dB of its ideal-lead value in that design
+run. Unit 1's gate sat on VDD3 while the inverters held units 2 to 4 on
+VDD, so unit 1 saw 19 mV less gate drive. The inverters now run from
+VDD3 too, so every steering gate sits at the same level.
+
+The slowest crossing
+--------------------
+
+The crossings record now includes ss devices with wcs HBTs and bcs
+passives at 85 C and 1.425 V, where the slowest transistors meet the
+smallest tank resistors. There S21 reads 12.53 dB and the in-band NF
+4.49 dB (``make corners`` at c3ac8cc), against 14.23 dB and 4.02 dB at
+ss_hot. Every row holds there, but the NF has only 0.01 dB in hand, so a
+change that adds noise after stage 1 must be checked at this crossing as
+well as at ss_hot.

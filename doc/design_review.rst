@@ -332,3 +332,78 @@ package bench's rows with the lead pair in their ``at`` key.
      - EN in the model, fitted to the transistors' EN-low supply current
        and S21, and the xschem symbol ``circuits/lna.sym``.
      - spec:model_hi and spec:model_lo; ``tests/test_symbol.py``
+
+Review of the packageable part
+------------------------------
+
+The protected core was reviewed again once ESD, the ground-lead fixes and
+the package rows had landed (H1 to H6). Rows named
+``spec:package_short_...`` are the package bench's rows with no VDD lead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - The netlist that every bench simulates left out the capacitance of
+       the ESD cells' own Metal1 and Metal2, about 29 fF on each protected
+       pin and 160 fF between VDD and VSS.
+     - minor
+     - ``layout/extract_core.py`` also has Magic extract the whole core,
+       and the capacitance between the cells' nets that it finds there
+       and not on the body goes in as lumped capacitors, 13 of them and
+       364.5 fF on the present core, as its header line says.
+     - every row, on the completed netlist; tests/test_extract_core.py
+   * - H2
+     - signoff's LVS of the core stands open on a 'tool:' row, because
+       its deck reads the clamp's pins in the other order.
+     - checked
+     - None needed. The pending row says what was seen, and ``make
+       lvs-core`` runs the same check with the clamp's pins swapped.
+     - ``make lvs-core`` and its two layout faults in CI
+   * - H3
+     - The amplifier has almost no selectivity outside its band, so WLAN
+       signals at 2.45 and 5.5 GHz reach the mixer with 1 to 2 dB less
+       gain than the wanted signal.
+     - minor
+     - None for the limits, which leave rejection to the antenna filter.
+       The sparams bench prints S21 at 2.45 and 5.5 GHz in both ranges,
+       and the datasheet gives it at every corner.
+     - datasheet, "Gain outside the band"
+   * - H4
+     - The protection and the ground-lead fixes raised the worst NF to
+       3.81 dB at ss_hot.
+     - minor
+     - The row holds, but the goal of keeping NF at ss_hot at 3.81 dB
+       or under was missed by the output match and the current cut
+       (design notes, "Noise figure after the output match").
+     - spec:nf_hi at every corner
+   * - H5
+     - With a short VDD lead, about a third of stage 2's and stage 3's
+       signal current returned through the VSS lead, and mu fell under 1
+       with 0.2 to 0.5 nH on VSS.
+     - serious
+     - Stages 2 and 3 and the buffer close their loops on the chip
+       through their own supplies VDD2, VDD3 and VDD4, each fed from VDD
+       through 10 ohm and held to VSS by its own plates. The dump units
+       share VDD4 with Q7's collector (design notes).
+     - spec:package_short_mu_hi and spec:package_short_mu_lo (0.5 nH on
+       VSS with 0 and 0.5 nH on VSS_RF), spec:package_short_s11_hi and
+       spec:package_short_s11_lo (0.5 and 0.1 nH) at every corner;
+       ``make package`` over 0, 0.3 and 1 nH on VDD
+   * - H6
+     - The gain step moved with the package, from 12.1 dB with ideal
+       leads to 13.3 to 13.7 dB, because low gain's dumped current
+       returned through the supply leads.
+     - minor
+     - The dumped current now closes through VDD4's plate. Over VDD
+       leads of 0, 0.3 and 1 nH and ground leads from 0 to 0.5 nH the
+       step stays within 0.24 dB of its ideal-lead value at every corner
+       (``make package`` at c3ac8cc).
+     - ``make package``, whose records give the step for every lead set
+       against the step with ideal leads

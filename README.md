@@ -20,9 +20,11 @@ across the whole band.
       10 ohm                  Le     VDD1 -Lf||100 ohm- VDD          Le5                        M8 sink
         |                      |       |           |                  |                         |
       VSS_RF                 VSS_RF  10 pF to VSS_RF  Le3 to VSS      VSS                        VSS
- Q2's base plate returns to VSS_RF; the 20 pF supply plates reach VSS through 5 ohm
+ local supplies, each 10 ohm from VDD with its own plates to VSS: VDD2 (L2, R2, M4's gate, 10 pF),
+   VDD3 (L3, R3, M6 unit 1's gate, the range inverters, 10 pF), VDD4 (Q7's collector, M6's dump units, 7.7 pF)
+ Q2's base plate returns to VSS_RF; the 10 pF supply plates reach VSS through 5 ohm
  bias: IREF -> 500 ohm -> Widlar (PTAT) -> PMOS mirror on VDDS -> replicas VB1 VB3 VB5 VBF, and VL = 0.41 VDD
- range: HI -> two sg13_hv inverters between VDD and VL -> steering gates of M6 units 2 to 4
+ range: HI -> two sg13_hv inverters between VDD3 and VL -> steering gates of M6 units 2 to 4
  power-down: EN -> sg13_hv inverter -> VDDS switch off and pulled down, reference and bias lines to VSS, VL divider open
  protection: 2 kV diodes to VDD and VSS on RF_IN, RF_OUT, HI, EN and IREF,
              a diode pair between VSS_RF and VSS, and the nmoscl_2 clamp from VDD to VSS
@@ -42,14 +44,18 @@ which 10 pF hold to VSS_RF beside that pin, and VDD1 is fed from VDD
 through the coil Lf with 100 ohm across it. The collector current
 therefore returns to the emitter's own ground without crossing either
 ground lead, and the part stays stable through long downbonds (see the
-pin table). `lna.sp` also places the wiring inductance of stage 1's
+pin table). Stages 2 and 3 and the buffer do the same with supplies of
+their own. L2 hangs from VDD2, L3 and the range inverters from VDD3, and
+Q7's collector and the dump units from VDD4. Each is fed from VDD through
+10 ohm and held to VSS by its own plates, so no stage's signal current
+returns through the VDD or VSS lead, whatever their lengths. `lna.sp` also places the wiring inductance of stage 1's
 buses, which capacitance-only extraction never sees, between the core's
 pins and the coils; `make wiring` prints it from the drawn geometry.
 
 | Port | Direction | Level |
 |---|---|---|
-| VDD, VSS | supply | 1.425 to 1.575 V, with a VSS lead of up to 0.5 nH |
-| VSS_RF | ground | the input stage's own ground pin (Le, Lm, stage 1's supply plates), with a lead of up to 0.5 nH for stability and up to 0.1 nH for the match |
+| VDD, VSS | supply | 1.425 to 1.575 V, with a VDD lead from 0 to 1 nH and a VSS lead of up to 0.5 nH |
+| VSS_RF | ground | the input stage's own ground pin (Le, Lm, stage 1's supply plates), with a lead of up to 0.5 nH |
 | RF_IN | input | 50 ohm, DC at 0 V through Lm |
 | RF_OUT | output | 50 ohm (32 ohm in series with the follower), AC coupled |
 | IREF | input | 100 uA into the pin, sourced from VDD |
@@ -89,7 +95,9 @@ stage 3 share one row with load and dump units alternating and a dummy
 at each end, and the thick-oxide PMOS mirror is a common-centroid row.
 Stage 1's two supply plates are stacked above C_in, and the VSS_RF and VDD1 pins sit in
 the gap between them, so stage 1's loop closes within a few microns of its
-ground pin. The ESD pairs of IREF, VSS_RF and RF_IN form a column on the
+ground pin. The plates of VDD2, VDD3 and VDD4 sit over or above their
+stages, each stage's feed resistor beside the VDD edge of its column, and
+the VDD bank's two plates sit in the top row and over stage 3. The ESD pairs of IREF, VSS_RF and RF_IN form a column on the
 left edge, HI's pair sits above the range inverters, and the clamp at the
 right edge. EN's pair is placed right of IREF's, beside the Widlar cell,
 with EN's inverter and the switch that holds REF low next to it. The other
@@ -97,7 +105,7 @@ power-down switches sit beside what they turn off: the pull-up at the end
 of the mirror row, VBF's switch beside M8's diode and VL's switch beside
 the divider's lower resistor. The 32 ohm output resistor is turned upright in the gap right
 of C_out, between its bottom-plate tab and RF_OUT's pair. Every port, the
-ten coil taps included, is labelled on metal in the top cell.
+twelve coil taps included, is labelled on metal in the top cell.
 
 Magic cannot extract the kit's ESD cells, so the netlist that every bench
 simulates is the project's own: `layout/extract_core.py` has Magic extract
@@ -114,11 +122,9 @@ clamp's pins swapped in a copy of the schematic.
 
 ## Results
 
-The figures below are from the clean-clone CI run of commit 9da03b1
-(`bash .ci/run` with `PYTHON_EXE` unset and an empty HOME, 20 min 47 s on
-8 cores), in which `signoff run signoff/dervish_rx.toml` ended in SIGNOFF
-PASS (39 rows, 3 faults) and `signoff run signoff/lna_core.toml` in
-SIGNOFF OPEN, open only on the pending LVS item of the clamp. lna_core is simulated from the project's extraction of
+The figures below are from `signoff run signoff/dervish_rx.toml` at
+commit 6d435ad (8 cores, 19 min beside other runs), which ended in
+SIGNOFF PASS (43 rows, 3 faults). lna_core is simulated from the project's extraction of
 its layout (Magic, capacitance only, with the kit's ESD cells added on
 their nets) with its nine coils and the wiring inductance of stage 1,
 worst case over the corners tt, ss_cold, ss_hot and ff_cold, and over ten
@@ -128,67 +134,83 @@ core.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| S21, 3.1 to 4.9 GHz, high gain | at least 11 dB | 14.42 dB | ss_hot | extracted |
-| S21 with mismatch | at least 11 dB | 14.96 dB | tt, sample 9 | extracted |
-| Gain step at 4 GHz | 9 to 15 dB | 12.04 to 12.14 dB | every corner | extracted |
-| Gain step with mismatch | 9 to 15 dB | 12.07 to 12.26 dB | tt samples | extracted |
-| S11, high gain | at most -8 dB | -9.50 dB | ss_hot | extracted |
-| S11, low gain | at most -8 dB | -9.50 dB | ss_hot | extracted |
-| mu, 0.5 to 20 GHz, high gain | above 1 | 1.896 | ff_cold | extracted |
-| mu, 0.5 to 20 GHz, low gain | above 1 | 1.896 | ff_cold | extracted |
-| NF, 3.1 to 4.9 GHz, high gain | at most 4.5 dB | 4.03 dB | ss_hot | extracted |
-| NF at 4 GHz, tt (stretch) | at most 3.0 dB | 2.25 dB | tt | extracted |
-| 4 GHz tone gain from power-up, tt | at least 11 dB | 16.88 dB | tt | extracted |
-| 4 GHz tone gain from power-up | at least 11 dB | 15.91 dB | ss_hot | extracted |
-| Supply power, tt | at most 26 mW | 19.93 mW | tt | extracted |
-| Input P1dB at 4 GHz, low gain | at least -22 dBm | -19.15 dBm | ss_hot | model |
-| Model S21 error at 4 GHz, high gain | at most 0.5 dB | 0.030 dB | ss_hot | model |
-| Model S21 error at 4 GHz, low gain | at most 0.5 dB | 0.024 dB | ss_hot | model |
+| S21, 3.1 to 4.9 GHz, high gain | at least 11 dB | 14.23 dB | ss_hot | extracted |
+| S21 with mismatch | at least 11 dB | 14.95 dB | tt, sample 3 | extracted |
+| Gain step at 4 GHz | 9 to 15 dB | 11.85 to 11.93 dB | every corner | extracted |
+| Gain step with mismatch | 9 to 15 dB | 11.74 to 12.13 dB | tt samples | extracted |
+| S11, high gain | at most -8 dB | -9.73 dB | ss_hot | extracted |
+| S11, low gain | at most -8 dB | -9.73 dB | ss_hot | extracted |
+| mu, 0.5 to 20 GHz, high gain | above 1 | 1.893 | ff_cold | extracted |
+| mu, 0.5 to 20 GHz, low gain | above 1 | 1.893 | ff_cold | extracted |
+| NF, 3.1 to 4.9 GHz, high gain | at most 4.5 dB | 4.02 dB | ss_hot | extracted |
+| NF at 4 GHz, tt (stretch) | at most 3.0 dB | 2.27 dB | tt | extracted |
+| 4 GHz tone gain from power-up, tt | at least 11 dB | 16.83 dB | tt | extracted |
+| 4 GHz tone gain from power-up | at least 11 dB | 15.87 dB | ss_hot | extracted |
+| Supply power, tt | at most 26 mW | 19.91 mW | tt | extracted |
+| Input P1dB at 4 GHz, low gain | at least -22 dBm | -19.09 dBm | ss_hot | model |
+| Model S21 error at 4 GHz, high gain | at most 0.5 dB | 0.032 dB | ss_hot | model |
+| Model S21 error at 4 GHz, low gain | at most 0.5 dB | 0.026 dB | ss_hot | model |
 
 The supply power row is stated on the schematic, and the extracted core
 gives it here because the schematic is no longer simulated. Its
 extraction adds capacitance only, so the DC currents are those of the
 schematic. The output match and the current cut took 4.7 dB of gain at
 the worst corner and raised the noise figure at ss_hot from 3.81 dB to
-4.03 dB, because stages 2 and 3 and the output resistor now add more.
+4.03 dB, because stages 2 and 3 and the output resistor now add more. The
+stages' own supplies and the ESD cells' metal, now in the netlist, took
+0.19 dB more of S21 at ss_hot.
+
+The crossings record (`make corners` at c3ac8cc) adds the slowest
+transistors with the smallest tank resistors (ss devices, wcs HBT, bcs
+passives, 85 C, 1.425 V), where S21 is 12.53 dB and NF 4.49 dB, 0.01 dB
+inside the NF limit.
 
 Rows of our own, in the same run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| S22, high gain | at most -10 dB | -17.17 dB | ff_cold |
-| S22, low gain | at most -10 dB | -17.17 dB | ff_cold |
-| Supply power, tt | at most 20 mW | 19.93 mW | tt |
+| S22, high gain | at most -10 dB | -16.64 dB | ff_cold |
+| S22, low gain | at most -10 dB | -16.62 dB | ff_cold |
+| Supply power, tt | at most 20 mW | 19.91 mW | tt |
 | VDD current with EN low | at most 25 uA | 1.74 uA | ss_hot |
-| Gain 300 ns after EN rises, against settled, high gain | within 1 dB | 0.025 dB | ss_cold |
-| Gain 300 ns after EN rises, against settled, low gain | within 1 dB | 0.012 dB | ss_cold |
-| Gain 300 ns after HI rises, EN raised first | within 1 dB | 0.80 dB | ss_cold |
+| Gain 300 ns after EN rises, against settled, high gain | within 1 dB | 0.026 dB | ss_cold |
+| Gain 300 ns after EN rises, against settled, low gain | within 1 dB | 0.016 dB | ss_cold |
+| Gain 300 ns after HI rises, EN raised first | within 1 dB | 0.79 dB | ss_cold |
 | Thin-oxide stress with EN low and -13 dBm at the input | at most 1.2 V | 0.868 V | ff_cold |
 | Low-gain transistor compression at -22 dBm (model bench) | at most 1 dB | 0.71 dB | ss_cold |
-| mu through the package, high gain | at least 1 | 1.957 | ff_cold |
-| mu through the package, low gain | at least 1 | 1.989 | ff_cold |
-| S11 through the package, high gain | at most -8 dB | -11.70 dB | ff_cold |
-| S21 through the package, high gain | at least 11 dB | 14.67 dB | ss_hot |
-| mu with 0.5 nH on VSS_RF and 0 or 0.5 nH on VSS, high gain | at least 1 | 1.945 | ff_cold, no VSS lead |
-| mu with 0.5 nH on VSS_RF and 0 or 0.5 nH on VSS, low gain | at least 1 | 1.973 | ff_cold, no VSS lead |
-| S11 with 0.5 nH on VSS and 0.1 nH on VSS_RF, high gain | at most -8 dB | -12.98 dB | ff_cold |
-| S11 with 0.5 nH on VSS and 0.1 nH on VSS_RF, low gain | at most -8 dB | -12.39 dB | ff_cold |
+| mu through the package, high gain | at least 1 | 1.998 | ff_cold |
+| mu through the package, low gain | at least 1 | 2.007 | ff_cold |
+| S11 through the package, high gain | at most -8 dB | -11.39 dB | ff_cold |
+| S21 through the package, high gain | at least 11 dB | 14.45 dB | ss_hot |
+| mu with 0.5 nH on VSS_RF and 0 or 0.5 nH on VSS, high gain | at least 1 | 1.962 | ff_cold, no VSS lead |
+| mu with 0.5 nH on VSS_RF and 0 or 0.5 nH on VSS, low gain | at least 1 | 1.975 | ff_cold, no VSS lead |
+| S11 with 0.5 nH on VSS and 0.1 nH on VSS_RF, high gain | at most -8 dB | -11.58 dB | ff_cold |
+| S11 with 0.5 nH on VSS and 0.1 nH on VSS_RF, low gain | at most -8 dB | -11.57 dB | ff_cold |
+| mu with no VDD lead, 0.5 nH on VSS and 0 or 0.5 nH on VSS_RF, high gain | at least 1 | 1.906 | ff_cold, 0.5 nH on VSS_RF |
+| mu with no VDD lead, 0.5 nH on VSS and 0 or 0.5 nH on VSS_RF, low gain | at least 1 | 1.926 | ff_cold, 0.5 nH on VSS_RF |
+| S11 with no VDD lead, 0.5 nH on VSS and 0.1 nH on VSS_RF, high gain | at most -8 dB | -12.54 dB | ss_hot |
+| S11 with no VDD lead, 0.5 nH on VSS and 0.1 nH on VSS_RF, low gain | at most -8 dB | -12.17 dB | ss_hot |
 | Stage current change between stability octaves | at most 1 % | 0 % | every corner |
-| Least VCE, -34 dBm high gain / -22 dBm low gain | at least 0.4 V | 0.530 / 0.479 V | ss_cold |
-| Least MOS margin above saturation, high / low gain | at least 0.1 V | 0.205 / 0.214 V | ss_cold |
+| Least VCE, -34 dBm high gain / -22 dBm low gain | at least 0.4 V | 0.530 / 0.461 V | ss_cold |
+| Least MOS margin above saturation, high / low gain | at least 0.1 V | 0.188 / 0.206 V | ss_cold |
 | Thin-oxide stress at -26 dBm, high gain | at most 1.2 V | 1.038 V | ff_cold |
-| Thin-oxide stress at -13 dBm, low gain | at most 1.2 V | 1.187 V | ff_cold |
+| Thin-oxide stress at -13 dBm, low gain | at most 1.2 V | 1.178 V | ff_cold |
 
 The package bench (`benches/package.sp`) reaches VSS_RF through 0.05 nH
 and 0.02 ohm, VSS through 0.2 nH and 0.05 ohm and VDD through 1 nH and
 0.1 ohm, with the output port on VSS. The long-lead rows take the same
 bench with 0.5 nH on VSS_RF (and 0 or 0.5 nH on VSS) for mu, and 0.5 nH on
-VSS with 0.1 nH on VSS_RF for S11. The lead sweep of `make package`
-(`doc/records/package_tt.rst` and the other three corners) was made at
-33e6a0f and 568a916, before the output match and the current cut, and has
-not been run again on the present core. It kept every row met for every
-pair of leads from 0 to 0.5 nH on both grounds. The stress rows are read
-at each range's input P1dB at ff_cold, rounded up to the next whole dBm.
+VSS with 0.1 nH on VSS_RF for S11, and the short-lead rows the same with
+no VDD lead. The lead sweep of `make package` at c3ac8cc
+(`doc/records/package_tt.rst` and the other three corners) covers VDD
+leads of 0, 0.3 and 1 nH with every pair of ground leads from 0 to 0.5 nH
+at tt, ss_cold, ss_hot and ff_cold. Over all of it mu stays at 1.893 or
+more, S11 at -9.61 dB or less and S21 at 11.14 dB or more, and the gain
+step stays within 0.24 dB of its value with ideal leads (11.85 to
+11.93 dB over the corners), against the plan's aim of 0.5 dB. The lead
+ranges in the pin table are the ones swept there. The stress rows are read
+at each range's input P1dB at ff_cold, rounded up to the next whole dBm,
+low gain at the level of its earlier P1dB.
 
 Mean current of each array (from its emitter coil, which is 1/beta or
 about 0.13 % above the collector current), supply power in high gain and
@@ -196,17 +218,19 @@ VDD current with EN low, from the same run:
 
 | Corner | Q1 (mA per device) | Q3 (mA per device) | Q5 (mA per device) | Power (mW) | EN low (uA) |
 |---|---|---|---|---|---|
-| tt | 0.294 | 0.613 | 0.476 | 19.93 | 0.96 |
-| ss_cold | 0.240 | 0.505 | 0.390 | 15.59 | 0.39 |
-| ss_hot | 0.286 | 0.619 | 0.477 | 18.69 | 1.74 |
-| ff_cold | 0.278 | 0.566 | 0.445 | 19.78 | 0.41 |
+| tt | 0.294 | 0.612 | 0.476 | 19.91 | 0.96 |
+| ss_cold | 0.240 | 0.504 | 0.390 | 15.57 | 0.39 |
+| ss_hot | 0.286 | 0.619 | 0.477 | 18.67 | 1.74 |
+| ff_cold | 0.278 | 0.565 | 0.445 | 19.76 | 0.41 |
 
 The stress levels come from the transistor sweeps `make p1db
-CORNER=ff_cold MODE=lo` and `MODE=hi` at f222b42, which read -13.96 dBm
-and -26.08 dBm on the extracted core (`doc/records/p1db_ff_cold_lo.rst`
-and `doc/records/p1db_ff_cold_hi.rst`) with Gear integration. The model
-bench's trapezoidal sweeps in the run above read -14.15 and -25.92 dBm, so
-both levels lie above the 1 dB point. The figure of merit and the
+CORNER=ff_cold MODE=hi` and `MODE=lo` at 6d435ad, which read -26.12 dBm
+and -14.36 dBm on the extracted core (`doc/records/p1db_ff_cold_hi.rst`
+and `doc/records/p1db_ff_cold_lo.rst`) with Gear integration. High gain
+is read at its P1dB rounded up. Low gain is still read at -13 dBm, where
+its P1dB of -13.96 dBm put it before the stages got their own supplies,
+1.36 dB above its present P1dB. The model bench's trapezoidal sweeps in
+the run above read -25.96 and -14.54 dBm. The figure of merit and the
 power-down figures are in the datasheet. What is still open is listed in
 `signoff/pending`, which CI prints.
 
@@ -274,10 +298,8 @@ configuration in `signoff/` and prints `signoff/pending`.
   `package_ss_hot.rst`, `package_ff_cold.rst`), the 2 kV HBM discharges
   (`esd.rst`), the model's curves and intercepts at every corner
   (`linearity.rst`) and the transistors' two-tone runs at tt
-  (`twotone_tt.rst`), each with its command and commit. The crossings,
-  mismatch, linearity, two-tone and P1dB records ran on the present core
-  (7024fcd and, for the P1dB sweeps, f222b42). The package and HBM records
-  are older than EN, the output match and the current cut, and name the
-  commits they ran at. The HBM bench now discharges into EN as a seventh
-  pin, which has not been run.
+  (`twotone_tt.rst`), each with its command and commit. Every record
+ran on the present core, at c3ac8cc, and the P1dB sweeps at 6d435ad,
+whose circuit is the same. In the HBM record the positive discharge into
+VDD still stops, as the design notes explain.
 - `doc/lna_core_layout.png`: the drawn core, from `make layout-png`.
