@@ -622,7 +622,7 @@ wants it. The review's goal of keeping NF at ss_hot at 3.81 dB or under is
 missed by 0.22 dB; the row itself holds with 0.47 dB in hand.
 
 Stages 2 and 3 returned their current through the VSS lead
----------------------------------------------------------
+----------------------------------------------------------
 
 L2, L3 and Q7's collector hung from VDD, and the dump units of stage 3
 dumped into VDD. The only path on the chip from VDD back to the emitter

@@ -13,7 +13,7 @@ across the whole band.
 
 ```
               ESD                                                                                    ESD
- RF_IN -+-----||--- C_in - Lg -+     L1||R1            L2||R2                  L3||R3         VDD     ||
+ RF_IN -+-----||--- C_in - Lg -+     L1||R1            L2||R2                  L3||R3         VDD4    ||
         |                      |       |                 |                       |             |      |
        Lm               Q1 x20 - Q2 x3 +- Cc1 - Q3 x4 - M4 -+- Cc2 - Q5 x4 - M6 x4 -+- Rbf - Q7 -+- C_out - 32 ohm -+- RF_OUT
         |                      |       |           |                  |                         |
