@@ -435,6 +435,14 @@ def ntap(x, y, level=M4):
     return (x + 0.5, y + 0.5, level)
 
 
+def feed(path, x, y, edge, supply, step, shift):
+    """A local supply's feed rppd, its lower head on a VDD edge and its upper head on the supply, three taps each."""
+    low, high = rppd(path, x, y)
+    for k in range(3):
+        link((x + 1 + step * k, low[1], M1), edge)
+        link((x + 1 + shift + step * k, high[1], M1), supply)
+
+
 def resistor_string(path, x, y, segments, pitch=2.0):
     """A long rppd as segments in series, side by side, joined at alternate ends (LVS adds them up)."""
     size = SIZES[path]
@@ -657,10 +665,7 @@ for k in range(2):
     link((r2_x + 0.5 + (k + 0.5) * (r2_w - 1) / 2, r2_b[1], M1), vdd2)
 
 # stage 2 supply: feed resistor beside the VDD edge, one plate over the stage and one in the top row
-rf2_a, rf2_b = rppd("xgain/xrf2", 153, 145)
-for k in range(3):
-    link((154 + 6 * k, rf2_a[1], M1), vdd_edges[1])
-    link((157 + 6 * k, rf2_b[1], M1), vdd2)
+feed("xgain/xrf2", 153, 145, vdd_edges[1], vdd2, 6, 3)
 cl2b = cmim("xgain/xcl2b", 153, 160)
 link(cap_top(cl2b, "right", 30), vdd2_up)
 link(cap_bottom(cl2b, "top", 30), vss_top)
@@ -752,10 +757,7 @@ link((r3_x + 1, r3_a[1], M1), c3)
 link((r3_x + 3, r3_b[1], M1), vdd3)
 
 # stage 3 supply: feed resistor beside the VDD edge, both plates in the top row
-rf3_a, rf3_b = rppd("xsw/xrf3", 251, 145)
-for k in range(3):
-    link((252 + 5 * k, rf3_a[1], M1), vdd_edges[2])
-    link((254 + 5 * k, rf3_b[1], M1), vdd3)
+feed("xsw/xrf3", 251, 145, vdd_edges[2], vdd3, 5, 2)
 cl3a = cmim("xsw/xcl3a", 240, 233)
 link(cap_top(cl3a, "bottom", 50), vdd3_up)
 link(cap_bottom(cl3a, "bottom", 20), vss_top)
@@ -803,10 +805,7 @@ link(ptap(366, 84), vss_bias)
 link(ptap(m8["right"] + 1.5, 84), vss_bias)
 
 # buffer supply, its resistor right of Q7 and its plate over the buffer
-rf4_a, rf4_b = rppd("xbuf/xrf4", 400, 130)
-for k in range(3):
-    link((401 + 6 * k, rf4_a[1], M1), vdd_edges[3])
-    link((403 + 6 * k, rf4_b[1], M1), vdd4)
+feed("xbuf/xrf4", 400, 130, vdd_edges[3], vdd4, 6, 2)
 cl4 = cmim("xbuf/xcl4", 352, 160)
 link(cap_top(cl4, "right", 20), vdd4)
 link(cap_bottom(cl4, "top", 44), vss_top)
