@@ -1,0 +1,55 @@
+* input_stage_hb: high band Q1 array with cascode Q2 and the series match capacitor
+
+.subckt input_stage_hb rf_in lg_a b1 e1 c1 vdd vdd1 lm vb1 vss vss_rf
+
+* series match capacitor, 2.6 pF
+* With Lm at the pad it makes the second resonance of the match, and it
+* blocks DC because Lm grounds the pad.
+xcin rf_in lg_a cap_cmim w=42u l=42u
+
+* base feed, 4 kOhm and 1.35 pF
+xrb1 vb1 b1 vss rppd w=0.5u l=7.6u
+xcvb1 vb1 vss_rf cap_cmim w=30u l=30u
+
+* Q1, 12 x Nx=10 at 0.5 mA
+xq1_1 q1c b1 e1 vss npn13G2 Nx=10
+xq1_2 q1c b1 e1 vss npn13G2 Nx=10
+xq1_3 q1c b1 e1 vss npn13G2 Nx=10
+xq1_4 q1c b1 e1 vss npn13G2 Nx=10
+xq1_5 q1c b1 e1 vss npn13G2 Nx=10
+xq1_6 q1c b1 e1 vss npn13G2 Nx=10
+xq1_7 q1c b1 e1 vss npn13G2 Nx=10
+xq1_8 q1c b1 e1 vss npn13G2 Nx=10
+xq1_9 q1c b1 e1 vss npn13G2 Nx=10
+xq1_10 q1c b1 e1 vss npn13G2 Nx=10
+xq1_11 q1c b1 e1 vss npn13G2 Nx=10
+xq1_12 q1c b1 e1 vss npn13G2 Nx=10
+
+* Q2 cascode, 3 x Nx=10 at 2 mA
+xq2_1 c1 b2 q1c vss npn13G2 Nx=10
+xq2_2 c1 b2 q1c vss npn13G2 Nx=10
+xq2_3 c1 b2 q1c vss npn13G2 Nx=10
+
+* cascode base from VDD, 2 kOhm and 4.5 pF through 5 ohm
+xrb2 vdd b2 vss rppd w=0.5u l=3.8u
+xcb2 pb2 vss_rf cap_cmim w=55u l=55u
+xrb2d b2 pb2 vss rppd w=40u l=0.5u
+
+* tank 1 damping
+xr1 c1 vdd1 vss rppd w=8u l=4.1u
+
+* stage 1 supply, 10 pF from VDD1 to VSS_RF behind 100 ohm
+xrfeed vdd vdd1 vss rppd w=2u l=0.5u
+xcs1 vdd1 vss_rf cap_cmim w=58u l=58u
+xcs2 vdd1 vss_rf cap_cmim w=58u l=58u
+
+* Lm's return, 10 ohm
+xrlm lm vss_rf vss rppd w=20u l=0.5u
+
+* estimated wire loads, from the plan's floor plan
+cw_b1 b1 vss_rf 60f
+cw_e1 e1 vss_rf 100f
+cw_q1c q1c vss 85f
+cw_c1 c1 vss 35f
+
+.ends input_stage_hb

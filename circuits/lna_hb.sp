@@ -1,0 +1,36 @@
+* lna_hb: lna_hb_core with its nine coils, the high band
+
+* flow = 0 selects the in-band coils. A positive flow selects the
+* stability coils of the octave starting at flow.
+.subckt lna_hb rf_in rf_out vdd vss vss_rf iref hi en flow=0
++ lm=1.1n lg=0.6n le=0.18n le3=1.75n le5=1.25n l1=1.8n l2=1.5n l3=2.5n lf=2.5n
++ lw_rf_in=0.2p lw_b1=11p lw_e1=11p lw_vss_rf=0.9p f0=7.63e9
+xcore core_rf_in rf_out vdd vss core_vss_rf iref hi en lg_a core_b1 core_e1 e3 e5 c1 c2 c3 vdd1 vdd2 vdd3 lm lna_hb_core
+
+lwire_rf_in rf_in core_rf_in {max(lw_rf_in, 1e-15)}
+lwire_b1 b1 core_b1 {max(lw_b1, 1e-15)}
+lwire_e1 e1 core_e1 {max(lw_e1, 1e-15)}
+lwire_vss_rf vss_rf core_vss_rf {max(lw_vss_rf, 1e-15)}
+
+.if (flow > 0)
+xlm rf_in lm coil_octave l={lm} f0={f0} flow={flow}
+xlg lg_a b1 coil_octave l={lg} f0={f0} flow={flow}
+xle e1 vss_rf coil_octave l={le} f0={f0} flow={flow}
+xle3 e3 vss coil_octave l={le3} f0={f0} flow={flow}
+xle5 e5 vss coil_octave l={le5} f0={f0} flow={flow}
+xl1 vdd1 c1 coil_octave l={l1} f0={f0} flow={flow}
+xlf vdd vdd1 coil_octave l={lf} f0={f0} flow={flow}
+xl2 vdd2 c2 coil_octave l={l2} f0={f0} flow={flow}
+xl3 vdd3 c3 coil_octave l={l3} f0={f0} flow={flow}
+.else
+xlm rf_in lm coil l={lm} f0={f0}
+xlg lg_a b1 coil l={lg} f0={f0}
+xle e1 vss_rf coil l={le} f0={f0}
+xle3 e3 vss coil l={le3} f0={f0}
+xle5 e5 vss coil l={le5} f0={f0}
+xl1 vdd1 c1 coil l={l1} f0={f0}
+xlf vdd vdd1 coil l={lf} f0={f0}
+xl2 vdd2 c2 coil l={l2} f0={f0}
+xl3 vdd3 c3 coil l={l3} f0={f0}
+.endif
+.ends lna_hb
