@@ -38,6 +38,6 @@ xcl4 vdd4 vss cap_cmim w=88u l=58u
 
 * estimated wire loads
 cw_e7 e7 vss 40f
-cw_eo eo vss 40f
+cw_eo eo vss 65f
 
 .ends buffer_hb

@@ -25,7 +25,7 @@ xq3_4 q3c b3 e3 vss npn13G2 Nx=5
 xm4 c2 vdd2 q3c vss sg13_lv_nmos w=120u l=0.13u ng=24
 
 * tank 2, 100 ohm damping
-xr2 c2 vdd2 vss rppd w=8u l=2.8u
+xr2 c2 vdd2 vss rppd w=8u l=5.6u
 
 * stage 2 supply, 10 pF to VSS behind 10 ohm
 * L2 hangs from VDD2, so the tank's current closes through these plates

@@ -5,7 +5,7 @@
 * series match capacitor, 2.6 pF
 * With Lm at the pad it makes the second resonance of the match, and it
 * blocks DC because Lm grounds the pad.
-xcin rf_in lg_a cap_cmim w=42u l=42u
+xcin rf_in lg_a cap_cmim w=33u l=33u
 
 * base feed, 4 kOhm and 1.35 pF
 xrb1 vb1 b1 vss rppd w=0.5u l=7.6u
@@ -33,10 +33,10 @@ xq2_3 c1 b2 q1c vss npn13G2 Nx=10
 * cascode base from VDD, 2 kOhm and 4.5 pF through 5 ohm
 xrb2 vdd b2 vss rppd w=0.5u l=3.8u
 xcb2 pb2 vss_rf cap_cmim w=55u l=55u
-xrb2d b2 pb2 vss rppd w=40u l=0.5u
+xrb2d b2 pb2 vss rppd w=200u l=0.5u
 
 * tank 1 damping
-xr1 c1 vdd1 vss rppd w=8u l=4.1u
+xr1 c1 vdd1 vss rppd w=8u l=7.2u
 
 * stage 1 supply, 10 pF from VDD1 to VSS_RF behind 100 ohm
 xrfeed vdd vdd1 vss rppd w=2u l=0.5u
@@ -47,6 +47,8 @@ xcs2 vdd1 vss_rf cap_cmim w=58u l=58u
 xrlm lm vss_rf vss rppd w=20u l=0.5u
 
 * estimated wire loads, from the plan's floor plan
+cw_rf_in rf_in vss_rf 45f
+cw_lg_a lg_a vss_rf 44f
 cw_b1 b1 vss_rf 60f
 cw_e1 e1 vss_rf 100f
 cw_q1c q1c vss 85f

@@ -49,7 +49,7 @@ xcr range vdd3 cap_cmim w=26u l=26u
 xcrb range_b vdd3 cap_cmim w=26u l=26u
 
 * tank 3, 267 ohm damping
-xr3 c3 vdd3 vss rppd w=4u l=3.85u
+xr3 c3 vdd3 vss rppd w=4u l=1.9u
 
 * stage 3 supply, 10 pF to VSS behind 10 ohm
 * L3, unit 1's gate and the range inverters hang from VDD3, so the tank
