@@ -2,16 +2,20 @@
 
 .subckt input_stage_hb rf_in lg_a b1 e1 c1 vdd vdd1 lm vb1 vss vss_rf
 
-* series match capacitor, 2.6 pF
-* With Lm at the pad it makes the second resonance of the match, and it
-* blocks DC because Lm grounds the pad.
+* series match capacitor, 1.6 pF
+* Sized with Lm, Lg and Le from the input impedance with Q1's Cmu (about
+* 19 fF a device) kept apart from its Cpi, at ss_hot and ff_cold.
 xcin rf_in lg_a cap_cmim w=33u l=33u
 
 * base feed, 4 kOhm and 1.35 pF
 xrb1 vb1 b1 vss rppd w=0.5u l=7.6u
 xcvb1 vb1 vss_rf cap_cmim w=30u l=30u
 
-* Q1, 12 x Nx=10 at 0.5 mA
+* Q1, 12 x Nx=10 at 0.48 mA
+* Twice the low band's density. The table gives fT = 54 GHz and Cpi =
+* 50 fF a device here, so the array's current gain at 8 GHz is near 6
+* where 20 devices at the low band's density would give 4.4. rb/12 is
+* 1 ohm.
 xq1_1 q1c b1 e1 vss npn13G2 Nx=10
 xq1_2 q1c b1 e1 vss npn13G2 Nx=10
 xq1_3 q1c b1 e1 vss npn13G2 Nx=10
@@ -25,17 +29,20 @@ xq1_10 q1c b1 e1 vss npn13G2 Nx=10
 xq1_11 q1c b1 e1 vss npn13G2 Nx=10
 xq1_12 q1c b1 e1 vss npn13G2 Nx=10
 
-* Q2 cascode, 3 x Nx=10 at 2 mA
+* Q2 cascode, 3 x Nx=10 at 1.93 mA (fT 160 GHz)
+* Three devices keep tank 1 inside its 0.22 pF; a fourth bought no noise.
 xq2_1 c1 b2 q1c vss npn13G2 Nx=10
 xq2_2 c1 b2 q1c vss npn13G2 Nx=10
 xq2_3 c1 b2 q1c vss npn13G2 Nx=10
 
-* cascode base from VDD, 2 kOhm and 4.5 pF through 5 ohm
+* cascode base from VDD, 2 kOhm and 4.5 pF through 1 ohm
+* Q2's base resistance reaches the output through the collector node of
+* Q1, so the low band's 5 ohm damping cost 0.2 dB of NF at 9.7 GHz here.
 xrb2 vdd b2 vss rppd w=0.5u l=3.8u
 xcb2 pb2 vss_rf cap_cmim w=55u l=55u
 xrb2d b2 pb2 vss rppd w=200u l=0.5u
 
-* tank 1 damping
+* tank 1 damping, 242 ohm
 xr1 c1 vdd1 vss rppd w=8u l=7.2u
 
 * stage 1 supply, 10 pF from VDD1 to VSS_RF behind 100 ohm
@@ -46,7 +53,11 @@ xcs2 vdd1 vss_rf cap_cmim w=58u l=58u
 * Lm's return, 10 ohm
 xrlm lm vss_rf vss rppd w=20u l=0.5u
 
-* estimated wire loads, from the plan's floor plan
+* estimated wire loads
+* Buses of the 12-device array are twelve twentieths of the low band's
+* extracted ones, tanks as the low band's. The pad trace and C_in run
+* over a metal shield on VSS_RF: over the substrate, 0.2 nH on VSS took
+* S11 to -7.3 dB at ff_cold.
 cw_rf_in rf_in vss_rf 45f
 cw_lg_a lg_a vss_rf 44f
 cw_b1 b1 vss_rf 60f

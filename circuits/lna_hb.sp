@@ -1,5 +1,7 @@
 * lna_hb: lna_hb_core with its nine coils, the high band
 
+* The coils are the low band's model with f0 = 7.63 GHz, the band's
+* geometric centre, which holds Q between 9.72 and 10 from 6.0 to 9.7 GHz.
 * flow = 0 selects the in-band coils. A positive flow selects the
 * stability coils of the octave starting at flow.
 .subckt lna_hb rf_in rf_out vdd vss vss_rf iref hi en flow=0
@@ -7,6 +9,10 @@
 + lw_rf_in=0.2p lw_b1=11p lw_e1=11p lw_vss_rf=0.9p f0=7.63e9
 xcore core_rf_in rf_out vdd vss core_vss_rf iref hi en lg_a core_b1 core_e1 e3 e5 c1 c2 c3 vdd1 vdd2 vdd3 lm lna_hb_core
 
+* stage 1 wiring inductance, estimated from the planned floor plan
+* Q1's base and emitter buses are twelve twentieths of the low band's
+* drawn 17.9 and 17.8 pH, with the array in the same row pitch. With Le
+* at 0.22 nH they are a twentieth of it.
 lwire_rf_in rf_in core_rf_in {max(lw_rf_in, 1e-15)}
 lwire_b1 b1 core_b1 {max(lw_b1, 1e-15)}
 lwire_e1 e1 core_e1 {max(lw_e1, 1e-15)}

@@ -10,17 +10,13 @@ xbias iref en vdd vb1 vb3 vb5 vbf vl vss bias_hb
 xesd rf_in rf_out hi en iref vdd vss vss_rf esd
 
 * ground tie, 15 ohm from VSS_RF to VSS
-* With long leads on both grounds, the two leads and the 0.18 pF between the
-* grounds ring near 12 GHz, which took mu to -1.5 at 0.5 nH each (extracted,
-* ff_cold). The tie damps that loop and carries no DC. With both grounds
-* ideal it carries nothing at all.
+* As the low band's. It damps the ring of the two ground leads and the
+* capacitance between the grounds, and carries no DC.
 xtie vss_rf vss vss rppd w=13.4u l=0.5u
 
 * supply decoupling, 10 pF in two plates through 5 ohm
-* The resistor damps the plates against the VDD and VSS leads, a
-* resonance that otherwise took high-gain mu under 1 near 1.45 GHz at
-* ff_cold. The stages' own plates behind their feed resistors are damped
-* the same way.
+* The resistor damps the plates against the VDD and VSS leads, as in the
+* low band.
 xcd1 vdd pd cap_cmim w=58u l=58u
 xcd2 vdd pd cap_cmim w=58u l=58u
 xrd pd vss vss rppd w=40u l=0.5u

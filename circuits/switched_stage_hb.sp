@@ -2,24 +2,22 @@
 
 .subckt switched_stage_hb c2 e5 c3 vdd vdd3 vdd4 vb5 vl hi vss
 
-* coupling from tank 2, 0.6 pF
+* coupling from tank 2, 0.3 pF
 xcc2 c2 b5 cap_cmim w=14u l=14u
 
 * base feed, 2 kOhm and 1.35 pF
 xrb5 vb5 b5 vss rppd w=0.5u l=3.8u
 xcvb5 vb5 vss cap_cmim w=30u l=30u
 
-* Q5, 4 x Nx=5 at 0.49 mA (fT 95 GHz)
-* Stage 3 gave up most of the current cut. Its gain is set by Le5 and its
-* load, and its noise is divided by the gain ahead of it.
+* Q5, 4 x Nx=5 at 0.71 mA (fT 124 GHz)
 xq5_1 q5c b5 e5 vss npn13G2 Nx=5
 xq5_2 q5c b5 e5 vss npn13G2 Nx=5
 xq5_3 q5c b5 e5 vss npn13G2 Nx=5
 xq5_4 q5c b5 e5 vss npn13G2 Nx=5
 
-* steering units, 20 um each at 0.49 mA (24 uA/um, gm/ID near 10)
-* Wide enough that their sources hold Q5 above 0.4 V at ss_cold.
-* Unit 1 always feeds the tank. Units 2 to 4 feed it in high gain and
+* steering units, 14 um each at 0.71 mA (51 uA/um, gm/ID near 7.7)
+* The four load-side units share tank 3's 0.22 pF, which sets their width.
+* Q5 keeps 0.61 V at ss_cold before the tone. Unit 1 always feeds the tank. Units 2 to 4 feed it in high gain and
 * dump into the buffer's supply VDD4 in low gain, so the step is
 * 20 log10(4) by device ratio. Dumped into VDD3, the dumped current's
 * voltage on the plates reached the tank and added 1 dB to the step.
@@ -33,10 +31,9 @@ xm6_4d vdd4 range_b q5c vss sg13_lv_nmos w=14u l=0.13u ng=2
 
 * range inverters between VDD3 and VL
 * Gates swing from VL to VDD3 so that no thin-oxide device sees more than
-* 1.2 V. At ss_cold only 0.88 V is left, so the thick-oxide NMOS works
+* 1.2 V. At ss_cold only 0.81 V is left, so the thick-oxide NMOS works
 * near threshold and the gates take about 100 ns to settle after
-* power-up; the devices are three times the width that switched at VL
-* = 0.34 VDD.
+* power-up. Sizes as the low band's.
 xmi1p range_b hi vdd3 vdd3 sg13_hv_pmos w=48u l=0.45u ng=8
 xmi1n range_b hi vl vss sg13_hv_nmos w=24u l=0.45u ng=4
 xmi2p range range_b vdd3 vdd3 sg13_hv_pmos w=48u l=0.45u ng=8
@@ -48,14 +45,15 @@ xmi2n range range_b vl vss sg13_hv_nmos w=24u l=0.45u ng=4
 xcr range vdd3 cap_cmim w=26u l=26u
 xcrb range_b vdd3 cap_cmim w=26u l=26u
 
-* tank 3, 267 ohm damping
+* tank 3, 141 ohm damping
+* The low-Q tank on the larger coil tilts stage 3's gain up towards 6 GHz
+* against tanks 1 and 2.
 xr3 c3 vdd3 vss rppd w=4u l=1.9u
 
 * stage 3 supply, 10 pF to VSS behind 10 ohm
 * L3, unit 1's gate and the range inverters hang from VDD3, so the tank
 * current closes through these plates and Le5, and every steering gate
-* sits at the same DC level. The resistor drops 19 mV in high gain and
-* 5 mV in low gain.
+* sits at the same DC level. The resistor drops 29 mV in high gain.
 xrf3 vdd vdd3 vss rppd w=20u l=0.5u
 xcl3a vdd3 vss cap_cmim w=58u l=58u
 xcl3b vdd3 vss cap_cmim w=58u l=58u
