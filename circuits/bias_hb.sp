@@ -22,7 +22,7 @@ xmp0 nw nw vdds vdds sg13_lv_pmos w=20u l=0.5u ng=4
 xmp1 vb1 nw vdds vdds sg13_lv_pmos w=25u l=0.5u ng=4
 xmp3 vb3 nw vdds vdds sg13_lv_pmos w=14.5u l=0.5u ng=4
 xmp5 vb5 nw vdds vdds sg13_lv_pmos w=13.8u l=0.5u ng=4
-xmpf vbf nw vdds vdds sg13_lv_pmos w=4.0u l=0.5u ng=2
+xmpf vbf nw vdds vdds sg13_lv_pmos w=6.0u l=0.5u ng=2
 xcnw nw vdds cap_cmim w=20u l=20u
 
 * mirror supply switch, 120 um thick oxide
@@ -51,7 +51,7 @@ xqr5 vb5 br5 er5 vss npn13G2 Nx=1
 xrr5 vb5 br5 vss rppd w=0.5u l=81u
 xre5 er5 vss vss rppd w=4u l=0.805u
 
-* M8 diode, 43 uA, 1:40
+* M8 diode, 64 uA, 1:40
 xmnf vbf vbf vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 xcvbf vbf vss cap_cmim w=30u l=30u
 
