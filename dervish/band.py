@@ -1,13 +1,46 @@
 """Band limits, in-band search and figure output shared by the measurement scripts."""
 
+import argparse
 import os
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-LOW = 3.1e9
-HIGH = 4.9e9
-CENTRE = 4.0e9
+
+@dataclass(frozen=True)
+class Band:
+    """Edges, centre and stability top of one amplifier's band, in Hz.
+
+    The centre is also where the gain step is read and where the tone of
+    every transient bench sits.
+    """
+    name: str
+    low: float
+    high: float
+    centre: float
+    stability_top: float
+
+    @property
+    def label(self):
+        """The centre as figure names carry it (4g, 8g)."""
+        return f"{self.centre / 1e9:g}g"
+
+
+BANDS = {
+    "lb": Band("lb", 3.1e9, 4.9e9, 4.0e9, 20e9),
+    "hb": Band("hb", 6.0e9, 9.7e9, 8.0e9, 30e9),
+}
+LB = BANDS["lb"]
+HB = BANDS["hb"]
+
+# the low band under its older names
+LOW = LB.low
+HIGH = LB.high
+CENTRE = LB.centre
+
+# Every band's stability sweep starts here.
+STABILITY_LOW = 0.5e9
 
 # WLAN channels that reach the LNA through the antenna filter, by figure name
 INTERFERERS = {"2g45": 2.45e9, "5g5": 5.5e9}
@@ -19,6 +52,27 @@ EDGE_SLACK = 1e-9
 
 class BandError(ValueError):
     """Swept data that do not cover the frequencies asked for."""
+
+
+def named(name):
+    """The band called name (lb or hb)."""
+    try:
+        return BANDS[name]
+    except KeyError:
+        raise BandError(f"unknown band {name!r}: choose {' or '.join(BANDS)}") from None
+
+
+def _band_option(text):
+    try:
+        return named(text)
+    except BandError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
+def add_band_option(parser):
+    """The --band option of every post, giving a Band and lb by default."""
+    parser.add_argument("--band", type=_band_option, default=LB, metavar="{" + ",".join(BANDS) + "}",
+                        help="band whose edges, centre and stability top are used (default lb)")
 
 
 def _checked(freq, values):

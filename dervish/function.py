@@ -8,7 +8,7 @@ import numpy as np
 from dervish import band, tone
 from dervish.raw import read_plot
 
-FREQ = 4e9
+FREQ = band.CENTRE
 WINDOW = 5e-9
 
 
@@ -55,14 +55,16 @@ def main(argv=None):
                                      description="Gain and supply power from the function testbench.")
     parser.add_argument("folder", nargs="?", help="run folder holding function.raw")
     parser.add_argument("--signoff", action="store_true", help="read $SIGNOFF_DIR")
-    parser.add_argument("--freq", type=float, default=FREQ, help="tone frequency in Hz (default 4e9)")
+    parser.add_argument("--freq", type=float, help="tone frequency in Hz (default: the band's centre)")
     parser.add_argument("--window", type=float, default=WINDOW,
                         help="measurement window at the end of the run in s (default 5e-9)")
+    band.add_band_option(parser)
     args = parser.parse_args(argv)
 
     try:
         folder = band.run_folder(parser, args)
-        band.print_figures(function_figures(folder / "function.raw", args.freq, args.window))
+        freq = args.freq if args.freq is not None else args.band.centre
+        band.print_figures(function_figures(folder / "function.raw", freq, args.window))
     except (ValueError, OSError) as error:
         print(f"dervish.function: {error}", file=sys.stderr)
         return 1

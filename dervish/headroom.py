@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from dervish import band
 from dervish.raw import RawError, read_plot
 
 RANGES = ("hi", "lo")
@@ -472,6 +473,7 @@ def main(argv=None):
     parser.add_argument("--powered-down", nargs="+", default=[], metavar="NAME",
                         help="ranges run with EN low, of which only the thin-oxide stress is read")
     parser.add_argument("--print-saves", action="store_true", help="print the .save statement the deck needs")
+    band.add_band_option(parser)
     args = parser.parse_args(argv)
 
     if sum(bool(source) for source in (args.deck, args.bench, args.listing)) != 1:
@@ -506,7 +508,8 @@ def main(argv=None):
         unknown = set(args.powered_down) - set(args.ranges)
         if unknown:
             raise HeadroomError(f"powered-down range(s) {', '.join(sorted(unknown))} are not among --ranges")
-        lines = []
+        # The tone is the deck's, so the band only labels the report.
+        lines = [f"# band {args.band.name}"]
         for name in args.ranges:
             powered = name not in args.powered_down
             if not name.replace("_", "").isalnum():

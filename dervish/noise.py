@@ -137,14 +137,14 @@ def shares(plot, dut=DUT, spectrum=None):
     return {group: 100 * power / total for group, power in sorted(groups.items())}
 
 
-def noise_figures(path, mode, temp_c, resistance=50.0, with_shares=True, dut=DUT):
+def noise_figures(path, mode, temp_c, resistance=50.0, with_shares=True, dut=DUT, rf_band=band.LB):
     spectrum, integrated = read_noise(path)
     freq = spectrum["frequency"].real
     nf = noise_figure_db(spectrum["inoise_spectrum"].real, temp_c, resistance)
-    worst, _ = band.worst_in_band(freq, nf, band.LOW, band.HIGH, "max")
+    worst, _ = band.worst_in_band(freq, nf, rf_band.low, rf_band.high, "max")
     figures = {
         f"nf_{mode}_max_db": worst,
-        f"nf_{mode}_4g_db": band.value_at(freq, nf, band.CENTRE),
+        f"nf_{mode}_{rf_band.label}_db": band.value_at(freq, nf, rf_band.centre),
     }
     if with_shares and integrated is not None:
         label = "" if mode == "hi" else f"{mode}_"
@@ -173,6 +173,7 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, help="circuit temperature in C (default $SIGNOFF_TEMP)")
     parser.add_argument("--resistance", type=float, default=50.0, help="source resistance in ohm")
     parser.add_argument("--dut", default=DUT, help="instance name of the LNA in the testbench")
+    band.add_band_option(parser)
     args = parser.parse_args(argv)
 
     try:
@@ -194,7 +195,7 @@ def main(argv=None):
         figures = {}
         for mode in modes:
             figures.update(noise_figures(folder / f"noise_{mode}.raw", mode, temp_c,
-                                         args.resistance, dut=args.dut))
+                                         args.resistance, dut=args.dut, rf_band=args.band))
         band.print_figures(figures)
     except (ValueError, OSError) as error:
         print(f"dervish.noise: {error}", file=sys.stderr)

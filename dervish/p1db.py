@@ -78,15 +78,17 @@ def main(argv=None):
                                      description="Input 1 dB compression point of the LNA.")
     parser.add_argument("folder", nargs="?", help="run folder holding p1db_1.raw, p1db_2.raw, ...")
     parser.add_argument("--signoff", action="store_true", help="read $SIGNOFF_DIR")
-    parser.add_argument("--freq", type=float, default=FREQ, help="tone frequency in Hz (default 4e9)")
+    parser.add_argument("--freq", type=float, help="tone frequency in Hz (default: the band's centre)")
     parser.add_argument("--window", type=float, default=WINDOW,
                         help="measurement window at the end of each run in s (default 5e-9)")
+    band.add_band_option(parser)
     args = parser.parse_args(argv)
 
     try:
         folder = band.run_folder(parser, args)
 
-        points = sorted(measure(path, args.freq, args.window) for path in sweep_files(folder))
+        freq = args.freq if args.freq is not None else args.band.centre
+        points = sorted(measure(path, freq, args.window) for path in sweep_files(folder))
         pin = [point[0] for point in points]
         gain = [point[1] for point in points]
         for power, value in points:

@@ -10,7 +10,7 @@ from dervish import band, tone
 from dervish.function import transducer_gain_db
 from dervish.raw import read_plot
 
-FREQ = 4e9
+FREQ = band.CENTRE
 WINDOW = 10e-9
 
 # times of the bench, relative to the edge that wakes the range
@@ -51,13 +51,13 @@ def standby_current(plot, end=STANDBY_END, window=STANDBY_WINDOW):
     return tone.mean(time, current, window)
 
 
-def powerdown_figures(folder):
+def powerdown_figures(folder, freq=FREQ):
     figures = {}
     standby = []
     for name, (file, edge) in RUNS.items():
         plot = read_plot(Path(folder) / file)
-        early = gain_at(plot, edge + EARLY_END)
-        settled = gain_at(plot, edge + SETTLED_END)
+        early = gain_at(plot, edge + EARLY_END, freq)
+        settled = gain_at(plot, edge + SETTLED_END, freq)
         figures[f"gain_{name}_300ns_db"] = early
         figures[f"gain_{name}_settled_db"] = settled
         figures[f"wake_{name}_error_db"] = abs(early - settled)
@@ -72,11 +72,12 @@ def main(argv=None):
                                      description="Standby current and wake-up from the power-down testbench.")
     parser.add_argument("folder", nargs="?", help="run folder holding powerdown_*.raw")
     parser.add_argument("--signoff", action="store_true", help="read $SIGNOFF_DIR")
+    band.add_band_option(parser)
     args = parser.parse_args(argv)
 
     try:
         folder = band.run_folder(parser, args)
-        band.print_figures(powerdown_figures(folder))
+        band.print_figures(powerdown_figures(folder, args.band.centre))
     except (ValueError, OSError) as error:
         print(f"dervish.powerdown: {error}", file=sys.stderr)
         return 1

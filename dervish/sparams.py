@@ -13,8 +13,8 @@ from dervish.raw import RawError, read_plot
 
 MODES = ("hi", "lo")
 Z0 = 50.0
-MU_LOW = 0.5e9
-MU_HIGH = 20e9
+MU_LOW = band.STABILITY_LOW
+MU_HIGH = band.LB.stability_top
 
 
 def network(plot, input_port=1, name=None):
@@ -68,21 +68,22 @@ def db(values):
     return 20 * np.log10(np.abs(values))
 
 
-def sparam_figures(net, mode):
+def sparam_figures(net, mode, rf_band=band.LB):
     freq = net.f
     s21 = db(net.s[:, 1, 0])
     s11 = db(net.s[:, 0, 0])
     s22 = db(net.s[:, 1, 1])
 
-    s21_min, s21_min_freq = band.worst_in_band(freq, s21, band.LOW, band.HIGH, "min")
-    s11_max, _ = band.worst_in_band(freq, s11, band.LOW, band.HIGH, "max")
-    s22_max, _ = band.worst_in_band(freq, s22, band.LOW, band.HIGH, "max")
+    low, high = rf_band.low, rf_band.high
+    s21_min, s21_min_freq = band.worst_in_band(freq, s21, low, high, "min")
+    s11_max, _ = band.worst_in_band(freq, s11, low, high, "max")
+    s22_max, _ = band.worst_in_band(freq, s22, low, high, "max")
     figures = {
         f"s21_{mode}_min_db": s21_min,
         f"s21_{mode}_min_ghz": s21_min_freq / 1e9,
         f"s11_{mode}_max_db": s11_max,
         f"s22_{mode}_max_db": s22_max,
-        f"s21_{mode}_4g_db": band.value_at(freq, s21, band.CENTRE),
+        f"s21_{mode}_{rf_band.label}_db": band.value_at(freq, s21, rf_band.centre),
     }
     for name, frequency in band.INTERFERERS.items():
         figures[f"s21_{mode}_{name}_db"] = band.value_at(freq, s21, frequency)
@@ -131,19 +132,27 @@ def mu_figures(paths, mode, input_port=1, low=MU_LOW, high=MU_HIGH):
     return {f"mu_{mode}_min": least[0], f"mu_{mode}_min_ghz": least[1] / 1e9}
 
 
-def signoff(folder, input_port=1):
+def gain_step(figures, rf_band=band.LB):
+    """S21 in high gain less S21 in low gain at the centre, None unless both are there."""
+    high, low = (figures.get(f"s21_{mode}_{rf_band.label}_db") for mode in MODES)
+    if high is None or low is None:
+        return None
+    return high - low
+
+
+def signoff(folder, input_port=1, rf_band=band.LB):
     figures = {}
     for mode in MODES:
         net = read_network(Path(folder) / f"sp_{mode}.raw", input_port)
         write_s2p(net, Path(folder) / f"lna_{mode}.s2p")
-        figures.update(sparam_figures(net, mode))
-    figures["gain_step_db"] = figures["s21_hi_4g_db"] - figures["s21_lo_4g_db"]
+        figures.update(sparam_figures(net, mode, rf_band))
+    figures["gain_step_db"] = gain_step(figures, rf_band)
     for mode in MODES:
-        figures.update(mu_figures(mu_files(folder, mode), mode, input_port))
+        figures.update(mu_figures(mu_files(folder, mode), mode, input_port, high=rf_band.stability_top))
     return figures
 
 
-def standalone(folder, modes, s2p=None, stability=False, input_port=1):
+def standalone(folder, modes, s2p=None, stability=False, input_port=1, rf_band=band.LB):
     folder = Path(folder)
     if not folder.is_dir():
         raise RawError(f"{folder}: no such folder")
@@ -154,7 +163,8 @@ def standalone(folder, modes, s2p=None, stability=False, input_port=1):
             if not modes:
                 raise RawError(f"{folder}: no mu_hi_*.raw or mu_lo_*.raw files")
         for mode in modes:
-            figures.update(mu_figures(mu_files(folder, mode), mode, input_port))
+            figures.update(mu_figures(mu_files(folder, mode), mode, input_port,
+                                      high=rf_band.stability_top))
         return figures
 
     if modes is None:
@@ -167,9 +177,10 @@ def standalone(folder, modes, s2p=None, stability=False, input_port=1):
         net = read_network(folder / f"sp_{mode}.raw", input_port)
         if s2p is not None:
             write_s2p(net, s2p)
-        figures.update(sparam_figures(net, mode))
-    if "s21_hi_4g_db" in figures and "s21_lo_4g_db" in figures:
-        figures["gain_step_db"] = figures["s21_hi_4g_db"] - figures["s21_lo_4g_db"]
+        figures.update(sparam_figures(net, mode, rf_band))
+    step = gain_step(figures, rf_band)
+    if step is not None:
+        figures["gain_step_db"] = step
     return figures
 
 
@@ -220,6 +231,7 @@ def main(argv=None):
                         "(relative to the run folder with --signoff)")
     parser.add_argument("--input-port", type=int, choices=(1, 2), default=1,
                         help="deck port that carries the RF input (default 1)")
+    band.add_band_option(parser)
     args = parser.parse_args(argv)
 
     try:
@@ -227,14 +239,15 @@ def main(argv=None):
             if args.folder or args.mode or args.s2p or args.stability:
                 parser.error("--signoff takes no folder, --mode, --s2p or --stability")
             folder = band.signoff_folder()
-            figures = signoff(folder, args.input_port)
+            figures = signoff(folder, args.input_port, args.band)
             if args.bias_log:
                 figures["octave_bias_error_pct"] = octave_bias_error(Path(folder) / args.bias_log)
         else:
             if not args.folder:
                 parser.error("give a run folder or --signoff")
             modes = [args.mode] if args.mode else None
-            figures = standalone(args.folder, modes, args.s2p, args.stability, args.input_port)
+            figures = standalone(args.folder, modes, args.s2p, args.stability, args.input_port,
+                                 args.band)
             if args.bias_log:
                 figures["octave_bias_error_pct"] = octave_bias_error(Path(args.folder) / args.bias_log)
         band.print_figures(figures)
