@@ -39,7 +39,7 @@ LOW = LB.low
 HIGH = LB.high
 CENTRE = LB.centre
 
-# Every band's stability sweep starts here.
+# start of every band's stability sweep
 STABILITY_LOW = 0.5e9
 
 # WLAN channels that reach the LNA through the antenna filter, by figure name
@@ -51,7 +51,7 @@ EDGE_SLACK = 1e-9
 
 
 class BandError(ValueError):
-    """Swept data that do not cover the frequencies asked for."""
+    """Swept data that do not cover the frequencies asked for, or a band not known."""
 
 
 def named(name):
