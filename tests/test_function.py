@@ -41,3 +41,20 @@ def test_short_record_fails(tmp_path, write_raw, run_module):
     result = run_module("dervish.function", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def test_high_band_tone(tmp_path, write_raw, run_module, parse_figures):
+    # 12 dB at 8 GHz and 6 dB at 4 GHz in one record, so each band reads its own tone
+    time = np.linspace(0, 15e-9, 6001)
+    source = 0.02 * (np.cos(2 * np.pi * 8e9 * time) + np.cos(2 * np.pi * 4e9 * time))
+    output = 0.01 * (10 ** (12 / 20) * np.cos(2 * np.pi * 8e9 * time + 1.0)
+                     + 10 ** (6 / 20) * np.cos(2 * np.pi * 4e9 * time + 0.5))
+    write_raw(tmp_path / "function.raw", {"time": time, "v(src)": source, "v(out)": output,
+                                          "v(vdd)": np.full(time.size, 1.5),
+                                          "i(vsup)": np.full(time.size, -10e-3)})
+    for name, gain in (("hb", 12.0), ("lb", 6.0)):
+        result = run_module("dervish.function", "--signoff", "--band", name, env={"SIGNOFF_DIR": str(tmp_path)})
+        assert result.returncode == 0, result.stderr
+        figures = parse_figures(result.stdout)
+        assert set(figures) == {"gain_hi_db", "power_hi_mw", "settled_ratio"}
+        assert figures["gain_hi_db"] == pytest.approx(gain, abs=0.01)

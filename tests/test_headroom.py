@@ -408,3 +408,17 @@ def test_range_inverters_found_by_their_nets(kit, capsys):
 
         assert code == 0, err
         assert ("# triode by design hi device xdut.x17" in out) == triode
+
+
+def test_band_labels_the_report(tmp_path, deck, capsys):
+    write_raw(tmp_path / "headroom_hi.raw", bench_voltages())
+    write_raw(tmp_path / "headroom_lo.raw", bench_voltages())
+
+    code, low, err = run(capsys, tmp_path, "--deck", deck)
+    assert code == 0, err
+    code, high, err = run(capsys, tmp_path, "--deck", deck, "--band", "hb")
+    assert code == 0, err
+
+    assert low.splitlines()[0] == "# band lb"
+    assert high.splitlines()[0] == "# band hb"
+    assert figures(high) == figures(low)

@@ -96,3 +96,19 @@ def test_signoff_needs_high_gain_file(ngspice, run_module, tmp_path):
     result = run_module("dervish.noise", folder, "--temp", "16.85")
     assert result.returncode == 0, result.stderr
     assert "nf_lo_max_db" in result.stdout
+
+
+def test_pad_noise_figure_high_band(ngspice, run_module, parse_figures, tmp_path):
+    folder = ngspice("pad_3db.sp", tmp_path, {"lin 21 3e9 5e9": "lin 41 5.5e9 10.5e9"})
+    result = run_module("dervish.noise", "--signoff", "--band", "hb",
+                        env={"SIGNOFF_DIR": str(folder), "SIGNOFF_TEMP": "16.85"})
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert figures["nf_hi_max_db"] == pytest.approx(3.0103, abs=0.05)
+    assert figures["nf_hi_8g_db"] == pytest.approx(3.0103, abs=0.05)
+    assert "nf_hi_4g_db" not in figures
+
+    # the low band's edges lie outside this sweep
+    result = run_module("dervish.noise", "--signoff", env={"SIGNOFF_DIR": str(folder), "SIGNOFF_TEMP": "16.85"})
+    assert result.returncode != 0
+    assert result.stdout == ""

@@ -55,3 +55,12 @@ def test_undecided_cli_fails(ngspice, run_module, tmp_path):
     assert result.returncode != 0
     assert "higher" in result.stderr
     assert "ip1db_dbm" not in result.stdout
+
+
+def test_cubic_compression_high_band(ngspice, run_module, parse_figures, tmp_path):
+    folder = ngspice("cubic_p1db.sp", tmp_path, {"sin(0 {amp} 4e9)": "sin(0 {amp} 8e9)"})
+    result = run_module("dervish.p1db", folder, "--band", "hb")
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert figures["ip1db_dbm"] == pytest.approx(_analytic_ip1db(), abs=0.1)
+    assert figures["gain_small_db"] == pytest.approx(20 * np.log10(A1), abs=0.02)

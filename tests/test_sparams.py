@@ -62,8 +62,8 @@ def _sp_vectors(freq, s21, s11=0.1, s22=0.2, s12=0.01):
             "s_2_1": s21 * ones, "s_2_2": s22 * ones}
 
 
-def _signoff_folder(folder, write_raw, mu_spans=((0.5e9, 2e9), (2e9, 8e9), (8e9, 20e9))):
-    freq = np.linspace(0.5e9, 20e9, 196)
+def _signoff_folder(folder, write_raw, mu_spans=((0.5e9, 2e9), (2e9, 8e9), (8e9, 20e9)), top=20e9):
+    freq = np.linspace(0.5e9, top, int(round((top - 0.5e9) / 0.1e9)) + 1)
     s21_hi = np.full(freq.size, 10.0, dtype=complex)
     s21_hi[(freq > 3.4e9) & (freq < 3.6e9)] = 8.0
     write_raw(folder / "sp_hi.raw", _sp_vectors(freq, s21_hi), "SP Analysis")
@@ -159,3 +159,61 @@ def test_octave_bias_error_needs_both_runs(tmp_path):
         sparams.octave_bias_error(log)
     with pytest.raises(OSError):
         sparams.octave_bias_error(tmp_path / "missing.log")
+
+
+HIGH_BAND_SPANS = ((0.5e9, 2e9), (2e9, 8e9), (8e9, 16e9), (16e9, 30e9))
+
+
+def test_signoff_cli_high_band(tmp_path, write_raw, run_module, parse_figures):
+    # The notch at 3.5 GHz lies outside the high band and the dip at 8.5 GHz inside.
+    _signoff_folder(tmp_path, write_raw, HIGH_BAND_SPANS, top=30e9)
+    freq = np.linspace(0.5e9, 30e9, 296)
+    s21 = np.full(freq.size, 10.0, dtype=complex)
+    s21[(freq > 8.4e9) & (freq < 8.6e9)] = 8.0
+    s21[(freq > 3.4e9) & (freq < 3.6e9)] = 1.0
+    write_raw(tmp_path / "sp_hi.raw", _sp_vectors(freq, s21), "SP Analysis")
+
+    result = run_module("dervish.sparams", "--signoff", "--band", "hb", env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert figures["s21_hi_min_db"] == pytest.approx(20 * np.log10(8), abs=1e-6)
+    assert figures["s21_hi_min_ghz"] == pytest.approx(8.5)
+    assert figures["s21_hi_8g_db"] == pytest.approx(20.0)
+    assert figures["gain_step_db"] == pytest.approx(20.0)
+    assert figures["s21_hi_2g45_db"] == pytest.approx(20.0)
+    assert figures["s21_hi_5g5_db"] == pytest.approx(20.0)
+    assert figures["mu_hi_min_ghz"] == pytest.approx(5.0)
+    assert not [name for name in figures if "_4g_" in name]
+
+
+def test_high_band_figure_names(tmp_path, write_raw, run_module, parse_figures):
+    _signoff_folder(tmp_path, write_raw, HIGH_BAND_SPANS, top=30e9)
+    result = run_module("dervish.sparams", tmp_path, "--mode", "lo", "--band", "hb")
+    assert result.returncode == 0, result.stderr
+    assert set(parse_figures(result.stdout)) == {
+        "s21_lo_min_db", "s21_lo_min_ghz", "s11_lo_max_db", "s22_lo_max_db", "s21_lo_8g_db",
+        "s21_lo_2g45_db", "s21_lo_5g5_db"}
+
+    result = run_module("dervish.sparams", tmp_path, "--stability", "--band", "hb")
+    assert result.returncode == 0, result.stderr
+    assert set(parse_figures(result.stdout)) == {"mu_hi_min", "mu_hi_min_ghz",
+                                                 "mu_lo_min", "mu_lo_min_ghz"}
+
+
+def test_high_band_needs_mu_to_30_ghz(tmp_path, write_raw, run_module):
+    _signoff_folder(tmp_path, write_raw, top=30e9)
+    result = run_module("dervish.sparams", "--signoff", "--band", "hb", env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode != 0
+    assert "30 GHz" in result.stderr
+    result = run_module("dervish.sparams", "--signoff", env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+
+
+def test_low_band_sweep_fails_the_high_band(tmp_path, write_raw, run_module):
+    _signoff_folder(tmp_path, write_raw, HIGH_BAND_SPANS)
+    freq = np.linspace(0.5e9, 9.5e9, 91)
+    for mode in ("hi", "lo"):
+        write_raw(tmp_path / f"sp_{mode}.raw", _sp_vectors(freq, np.ones(freq.size)), "SP Analysis")
+    result = run_module("dervish.sparams", "--signoff", "--band", "hb", env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode != 0
+    assert result.stdout == ""
