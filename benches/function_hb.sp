@@ -29,8 +29,8 @@ set filetype=ascii
 set strict_errorhandling
 
 * tstep stays at 1 ns because ngspice caps every step at tstep, and 2 ps
-* over the 1 us ramp takes ten minutes. The tone alone sets the step in
-* the kept window.
+* over the 1 us ramp takes ten minutes. Once the tone starts, it alone
+* sets the step.
 tran 1n 1.04u 1u
 write function.raw time v(src) v(out) v(vdd) i(vsup)
 .endc
