@@ -39,11 +39,13 @@ xmi1n range_b hi vl vss sg13_hv_nmos w=24u l=0.45u ng=4
 xmi2p range range_b vdd3 vdd3 sg13_hv_pmos w=48u l=0.45u ng=8
 xmi2n range range_b vl vss sg13_hv_nmos w=24u l=0.45u ng=4
 
-* steering gate decoupling, 1 pF
+* steering gate decoupling, 0.5 pF
 * The inverters leave kilohm gates, which follow the sources through Cgs
-* and shift the current split at RF (the step read 8.8 dB without them).
-xcr range vdd3 cap_cmim w=26u l=26u
-xcrb range_b vdd3 cap_cmim w=26u l=26u
+* and shift the current split at RF. Half the low band's plates hold them
+* as well at 8 GHz. With 1 pF, HI rising 500 ns after EN left the gain
+* 1.85 dB short 300 ns later at ss_cold.
+xcr range vdd3 cap_cmim w=18.4u l=18.4u
+xcrb range_b vdd3 cap_cmim w=18.4u l=18.4u
 
 * tank 3, 141 ohm damping
 * The low-Q tank on the larger coil tilts stage 3's gain up towards 6 GHz
