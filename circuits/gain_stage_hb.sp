@@ -21,8 +21,10 @@ xq3_4 q3c b3 e3 vss npn13G2 Nx=5
 * 0.67 V at ss_cold before the tone.
 xm4 c2 vdd2 q3c vss sg13_lv_nmos w=120u l=0.13u ng=24
 
-* tank 2, 190 ohm damping
-xr2 c2 vdd2 vss rppd w=8u l=5.6u
+* tank 2, 135 ohm damping
+* At 190 ohm tank 2 swung far enough at -22 dBm in low gain to leave Q5
+* 0.37 V at ss_cold, and M4 saw 1.27 V at the low-gain P1dB.
+xr2 c2 vdd2 vss rppd w=8u l=3.9u
 
 * stage 2 supply, 10 pF to VSS behind 10 ohm
 * L2 hangs from VDD2, so the tank's current closes through these plates

@@ -47,10 +47,10 @@ xmi2n range range_b vl vss sg13_hv_nmos w=24u l=0.45u ng=4
 xcr range vdd3 cap_cmim w=18.4u l=18.4u
 xcrb range_b vdd3 cap_cmim w=18.4u l=18.4u
 
-* tank 3, 141 ohm damping
+* tank 3, 160 ohm damping
 * The low-Q tank on the larger coil tilts stage 3's gain up towards 6 GHz
 * against tanks 1 and 2.
-xr3 c3 vdd3 vss rppd w=4u l=1.9u
+xr3 c3 vdd3 vss rppd w=4u l=2.2u
 
 * stage 3 supply, 10 pF to VSS behind 10 ohm
 * L3, unit 1's gate and the range inverters hang from VDD3, so the tank

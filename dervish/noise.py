@@ -87,12 +87,19 @@ def device_powers(plot, spectrum=None):
         if not is_part:
             powers[name] = values[prefix + name] ** 2
 
+    # An off thick-oxide switch can leave NaN in ngspice's integrated total
+    # at -40 C while every density stays finite, so the total is integrated
+    # here too.
     if spectrum is not None:
         freq = np.asarray(spectrum["frequency"].real, dtype=float)
         for name in powers:
             density = np.asarray(spectrum[f"onoise_{name}"].real, dtype=float)
             powers[name] = float(np.trapezoid(density ** 2, freq))
+        output = np.asarray(spectrum["onoise_spectrum"].real, dtype=float)
+        total = float(np.trapezoid(output ** 2, freq))
 
+    if not np.isfinite(total):
+        raise RawError(f"{plot.name}: onoise_total is {total}")
     listed = sum(powers.values())
     if abs(listed - total) > SUM_TOLERANCE * total:
         raise RawError(f"{plot.name}: device noise powers add up to {listed:.4g} V^2, "

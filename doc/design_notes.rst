@@ -694,3 +694,84 @@ smallest tank resistors. There S21 reads 12.53 dB and the in-band NF
 ss_hot. Every row holds there, but the NF has only 0.01 dB in hand, so a
 change that adds noise after stage 1 must be checked at this crossing as
 well as at ss_hot.
+
+The high band
+-------------
+
+The entries below were met while sizing dervish-rx-hb, the 6.0 to 9.7 GHz
+amplifier, on its schematic. The figures come from design runs of
+``lna_hb`` at the corners (S-parameters, noise and short transients) unless
+a make target is named.
+
+Noise figure of 5.9 dB at 9.7 GHz
+---------------------------------
+
+The first cut took the low band's blocks with the plan's sizes and halved
+reactances. At ss_hot its NF reached 5.9 dB at the top of the band and S11
+only -5.7 dB. Q1 and its cascode Q2 gave about half the excess noise, and
+tank 2 at 100 ohm most of the rest. Q2's base noise reaches the output
+through the capacitance at Q1's collector, so the low band's 5 ohm in
+series with Q2's base plate cost 0.2 dB here. It is now 1 ohm. Tank 2 is
+damped with 190 ohm rather than 100 ohm, and the match and the three tanks
+were fitted again over ss_hot and ff_cold together. The worst NF is now
+3.9 dB at ss_hot. A fourth Q2 device made NF worse.
+
+S11 through the package
+-----------------------
+
+With 1 nH on VDD and 0.2 nH on VSS, S11 read -7.3 dB at ff_cold against
+-9.8 dB with ideal leads. The later stages' supplies were not the cause.
+Their plates made larger and their feeds made longer moved S11 by under
+0.05 dB. What moved it was the capacitance from RF_IN and C_in's lower
+plate to VSS: the ESD diode and about 90 fF of estimated wiring over the
+substrate. VSS moves with its lead, and through that capacitance it drives
+the input against VSS_RF, the input's own ground. The pad trace and C_in
+are now planned over a metal shield on VSS_RF, so their wiring
+capacitance returns to VSS_RF. S11 through the package is -9.1 dB or
+lower at every corner. The ESD diodes are shared with the low band and
+stay on VSS.
+
+Low-gain compression at ss_cold
+-------------------------------
+
+With the buffer at 2.0 mA, the low-gain input P1dB at 8 GHz fell short of
+-22 dBm at ss_cold, where the gain at -22 dBm was already 1.15 dB down.
+Following the fundamental through the chain showed the compression spread
+over every stage, with about half of it in the follower. A longer Le3 or
+Le5 cut the gain but hardly the compression, and more current in stage 2
+or 3 did not help. The buffer now runs at 2.8 mA, which took the
+compression at -22 dBm to 0.8 dB at ss_cold. S22 at ff_cold went from
+-14.0 to -12.5 dB because the follower's own resistance fell.
+
+HI rising after EN at ss_cold
+-----------------------------
+
+The first run of the high band's powerdown bench left the gain 1.85 dB
+short of its settled value 300 ns after HI rose, 500 ns after EN, at
+ss_cold. Stage 3's supply drops 29 mV here against 19 mV in the low band,
+which leaves the range inverters 0.81 V. Twice the inverters' NMOS width
+did not help. Halving the steering gates' plates to 0.5 pF did, and they
+hold the gates as well at 8 GHz as 1 pF does at 4 GHz. The gain step fell
+from 11.67 to 11.48 dB at tt.
+
+Q5 and M4 in low gain at ss_cold
+--------------------------------
+
+The first run of the high band's headroom bench left Q5 0.37 V at the
+-22 dBm peak in low gain at ss_cold, and M4 saw 1.27 V at the low-gain
+P1dB level. Both came from tank 2's swing. Stage 1 gives about 15 dB at
+8 GHz, 3 dB more than its budget, and tank 2 at 190 ohm passed it on.
+Tank 2 is now damped with 135 ohm and tank 3 with 160 ohm in place of
+141 ohm, which moves about 1 dB of gain from stage 2 to stage 3. Q5 keeps
+0.42 V and M4 sees 1.14 V at ss_cold, and the worst NF rose from 3.90 to
+4.07 dB at ss_hot.
+
+NaN in the integrated noise at ff_cold
+--------------------------------------
+
+The noise post failed at ff_cold on the high band with a NaN share of the
+source resistor. ngspice's integrated total held NaN because one off
+thick-oxide switch of the bias (its noise at -40 C) gave NaN in the
+integrated summary, while every spectral density stayed finite. The post
+now integrates the total from the output spectrum as it already did for
+each device, and fails with a clear message when the total is not finite.

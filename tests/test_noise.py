@@ -63,6 +63,18 @@ def test_device_powers_from_spectrum(ngspice, tmp_path):
     assert sum(powers.values()) == pytest.approx(total, rel=1e-3)
     assert noise.shares(integrated, spectrum=spectrum)["xdut.rtail"] == pytest.approx(10, abs=0.05)
 
+def test_device_powers_with_a_nan_total(ngspice, tmp_path):
+    folder = ngspice("noise_groups.sp", tmp_path)
+    spectrum, integrated = noise.read_noise(folder / "noise_hi.raw")
+
+    integrated.vectors["v(onoise_total)"] = integrated.vectors["v(onoise_total)"] * np.nan
+    with pytest.raises(ValueError, match="onoise_total is nan"):
+        noise.device_powers(integrated)
+    powers, total = noise.device_powers(integrated, spectrum)
+    assert np.isfinite(total)
+    assert noise.shares(integrated, spectrum=spectrum)["rsource"] == pytest.approx(50, abs=0.05)
+
+
 def test_group_names():
     assert noise.group_of("r.xdut.xcore.xin.xdeep.rdeep") == "xdut.xcore.xin"
     assert noise.group_of("q.xdut.xcore.xin.q1") == "xdut.xcore.xin"
