@@ -16,15 +16,17 @@ xq3_2 q3c b3 e3 vss npn13G2 Nx=5
 xq3_3 q3c b3 e3 vss npn13G2 Nx=5
 xq3_4 q3c b3 e3 vss npn13G2 Nx=5
 
-* M4 common gate, gate on the stage's own supply, 24 uA/um (gm/ID near 10)
-* Half the low band's width for its share of tank 2's 0.22 pF. Q3 keeps
-* 0.67 V at ss_cold before the tone.
-xm4 c2 vdd2 q3c vss sg13_lv_nmos w=120u l=0.13u ng=24
+* M4 common gate, gate on the stage's own supply, 18 uA/um (gm/ID near 11)
+* Four fifths of the low band's width for its share of tank 2's 0.22 pF.
+* Its VGS adds to tank 2's swing in its drain-source stress at the
+* low-gain P1dB level.
+xm4 c2 vdd2 q3c vss sg13_lv_nmos w=160u l=0.13u ng=32
 
-* tank 2, 135 ohm damping
-* At 190 ohm tank 2 swung far enough at -22 dBm in low gain to leave Q5
-* 0.37 V at ss_cold, and M4 saw 1.27 V at the low-gain P1dB.
-xr2 c2 vdd2 vss rppd w=8u l=3.9u
+* tank 2, 106 ohm damping
+* Tank 2's swing sets Q5's headroom in low gain and M4's stress at the
+* low-gain P1dB level, both at ss_cold. At 190 ohm they were 0.37 V and
+* 1.27 V.
+xr2 c2 vdd2 vss rppd w=8u l=3.0u
 
 * stage 2 supply, 10 pF to VSS behind 10 ohm
 * L2 hangs from VDD2, so the tank's current closes through these plates

@@ -761,10 +761,19 @@ The first run of the high band's headroom bench left Q5 0.37 V at the
 -22 dBm peak in low gain at ss_cold, and M4 saw 1.27 V at the low-gain
 P1dB level. Both came from tank 2's swing. Stage 1 gives about 15 dB at
 8 GHz, 3 dB more than its budget, and tank 2 at 190 ohm passed it on.
-Tank 2 is now damped with 135 ohm and tank 3 with 160 ohm in place of
-141 ohm, which moves about 1 dB of gain from stage 2 to stage 3. Q5 keeps
-0.42 V and M4 sees 1.14 V at ss_cold, and the worst NF rose from 3.90 to
-4.07 dB at ss_hot.
+Tank 2 went to 135 ohm and tank 3 from 141 to 160 ohm, which moved about
+1 dB of gain from stage 2 to stage 3.
+
+That was not the end of it, because the stress rows are read at the
+low-gain P1dB at ff_cold, rounded up, and at ss_cold too. Less gain in
+low gain raises that P1dB, so each cut in tank 2 raised the level at
+which ss_cold is read, by then 7 to 8 dB into its own compression. There
+Q3's mean current grows with the drive, and tank 2 swung from 0.66 to
+1.95 V. M4's drain-source voltage is that swing plus its own VGS, and it
+read 1.19 V at -13 dBm with tank 2 at 118 ohm. Less current in Q3 and a
+larger base feed resistor each took off under 15 mV. Tank 2 at 106 ohm
+with M4 widened from 120 to 160 um (a lower VGS) took it to HB_M4 V, at
+the price of NF, now HB_NF dB at worst (ss_hot).
 
 NaN in the integrated noise at ff_cold
 --------------------------------------

@@ -407,3 +407,81 @@ the package rows had landed (H1 to H6). Rows named
        (``make package`` at c3ac8cc).
      - ``make package``, whose records give the step for every lead set
        against the step with ideal leads
+
+Review of the high-band plan
+----------------------------
+
+The plan's section "The high band" was reviewed once before any design
+work, by hand calculation against the specification, the kit's model cards
+and the device tables (J1 to J7). The high band's schematic now carries
+each fix, and its configuration, ``signoff/dervish_rx_hb.toml``, holds the
+rows that cover them. The figures are from ``signoff run
+signoff/dervish_rx_hb.toml`` at HB_RUN on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - J1
+     - The follower with 32 ohm in series into 50 ohm loses 6.0 dB at tt
+       and about 6.5 dB at ss_hot, not the 4.5 dB first budgeted.
+     - serious
+     - Budgeted at -6.5 dB. The high band's follower drives 20 ohm in
+       series, which costs about 1 dB less. S22 is HB_S22 dB at worst
+       (ff_cold), against -10 dB.
+     - spec:s21_hi and spec:s22_hi, spec:s22_lo at every corner
+   * - J2
+     - Each later stage's gain follows its rppd tank resistor, which moves
+       against stage 1 over the corners, so a chain fitted flat at ss_hot
+       falls to about 9.6 dB at 9.7 GHz at ff_cold. Stage 3's swing at
+       ss_hot and ss_cold is 1.18 times its ff_cold value.
+     - serious
+     - The match and the three tanks were fitted over ss_hot and ff_cold
+       together, with S21 kept at 14 dB or more at both band edges at
+       both corners (HB_S21EDGES). Swing was checked at ss_cold, where Q5's
+       headroom and M4's stress set tank 2 at 118 ohm (design notes).
+       The crossing of wcs HBTs with bcs passives at 85 C is recorded.
+     - spec:s21_hi, spec:headroom_vce_lo and spec:stress_lo; ``make
+       corners BAND=hb``
+   * - J3
+     - Q1's PTAT bias is 4.66 mA at -40 C, so its peak current at
+       -22 dBm at ff_cold is 0.67 of bias at 8 GHz and 0.79 at 6.0 GHz.
+     - minor
+     - The low-gain P1dB row is judged from the transistor sweep at every
+       corner (HB_P1DB dBm at worst), and the sweep also runs at 6.0 GHz
+       at ff_cold and ss_cold as a record.
+     - spec:p1db_lo; ``make p1db-record BAND=hb``
+   * - J4
+     - Cmu is about 19 fF per Nx=10 device, 37 % of Cpi, so the base sees
+       28 to 31 ohm rather than ωT·Le, and S11 has only about 1 dB in
+       hand.
+     - minor
+     - Lm, C_in, Lg and Le were sized from the input impedance with Cmu
+       kept apart, with estimated wiring on the base bus and the pad. S11
+       is HB_S11 dB at worst (ss_hot), and through the package leads of
+       the rows HB_PS11 dB.
+     - spec:s11_hi, spec:s11_lo and the package S11 rows at every corner
+   * - J5
+     - The noise shares were wrong though the total stood.
+     - minor
+     - Shares restated in the plan. The schematic's worst NF is HB_NF dB
+       at ss_hot. ``make nf BAND=hb CORNER=ss_hot`` prints the share of
+       each block.
+     - spec:nf_hi at every corner
+   * - J6
+     - The budget of 21.9 mW was over the low band's 20 mW goal.
+     - minor
+     - The high band's row is 26 mW at tt. The follower's extra current
+       for the low-gain P1dB took the schematic to HB_POWER mW.
+     - spec:power
+   * - J7
+     - The plan put the dump devices on tank 3, but their drains are at
+       VDD4 and they load Q5's collector node.
+     - minor
+     - Wording fixed. Tank 3 is loaded by the four load-side units.
+     - none needed

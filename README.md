@@ -1,13 +1,26 @@
 # dervish-rx
 
-dervish-rx is a switched-gain low-noise amplifier for the DS-UWB low band
-(3.1 to 4.9 GHz) in IHP SG13G2. It sits between the antenna filter and the
-mixer, runs from 1.5 V (1.425 to 1.575 V) over -40 to 85 C, and has two gain
-ranges about 12 dB apart, selected by the static pin HI. The signal path is a
-chain of three npn13G2 cascodes. The first stage carries a dual-resonance
-wideband input match: a shunt coil at the pad and a series capacitor add a
-second resonance to the usual base and emitter coils, so S11 stays low
-across the whole band.
+dervish-rx is a family of two switched-gain low-noise amplifiers for
+DS-UWB receivers in IHP SG13G2, one for each band. Each sits between the
+antenna filter and the mixer, runs from 1.5 V (1.425 to 1.575 V) over -40
+to 85 C, and has two gain ranges about 12 dB apart, selected by the static
+pin HI. The two share their eight pins and levels, the enable pin EN, the
+matched 50 ohm output, the ESD ring and their tolerance of package leads,
+so a receiver that uses both bands places one of each behind its own
+filter.
+
+| Amplifier | Band | Top cell | Core | State |
+|---|---|---|---|---|
+| dervish-rx | 3.1 to 4.9 GHz | `lna` (`circuits/lna.sp`) | `lna_core`, drawn | every row signed off on the extracted core |
+| dervish-rx-hb | 6.0 to 9.7 GHz | `lna_hb` (`circuits/lna_hb.sp`) | `lna_hb_core`, schematic | every row met on the schematic, with estimated wire loads; core, model and datasheet section not built yet |
+
+The signal path is a chain of three npn13G2 cascodes. The first stage
+carries a dual-resonance wideband input match: a shunt coil at the pad and
+a series capacitor add a second resonance to the usual base and emitter
+coils, so S11 stays low across the whole band. The high band keeps this
+architecture and changes every reactance and the current density of the
+input devices, because the band's geometric centre moves from 3.9 to
+7.63 GHz while the transistors' own capacitances stay where they are.
 
 ## Block diagram
 
@@ -15,7 +28,7 @@ across the whole band.
               ESD                                                                                    ESD
  RF_IN -+-----||--- C_in - Lg -+     L1||R1            L2||R2                  L3||R3         VDD4    ||
         |                      |       |                 |                       |             |      |
-       Lm               Q1 x20 - Q2 x3 +- Cc1 - Q3 x4 - M4 -+- Cc2 - Q5 x4 - M6 x4 -+- Rbf - Q7 -+- C_out - 32 ohm -+- RF_OUT
+       Lm               Q1 xN1 - Q2 x3 +- Cc1 - Q3 x4 - M4 -+- Cc2 - Q5 x4 - M6 x4 -+- Rbf - Q7 -+- C_out - Rout -+- RF_OUT
         |                      |       |           |                  |                         |
       10 ohm                  Le     VDD1 -Lf||100 ohm- VDD          Le5                        M8 sink
         |                      |       |           |                  |                         |
@@ -29,6 +42,54 @@ across the whole band.
  protection: 2 kV diodes to VDD and VSS on RF_IN, RF_OUT, HI, EN and IREF,
              a diode pair between VSS_RF and VSS, and the nmoscl_2 clamp from VDD to VSS
 ```
+
+What differs between the two amplifiers, at tt:
+
+| Part | dervish-rx | dervish-rx-hb |
+|---|---|---|
+| Q1 | 20 x Nx=10 at 0.29 mA | 12 x Nx=10 at 0.49 mA |
+| C_in, Lm, Lg, Le | 5.4 pF, 6.5, 1.25, 0.36 nH | 1.6 pF, 1.06, 0.21, 0.22 nH |
+| L1, L2, L3 (coil f0) | 3.6, 2.95, 5.15 nH (3.9 GHz) | 1.8, 1.5, 3.6 nH (7.63 GHz) |
+| R1, R2, R3 | 142, 100, 267 ohm | 242, 135, 160 ohm |
+| Le3, Le5, Lf | 3.5, 2.5, 5 nH | 1.75, 1.25, 2.5 nH |
+| Q3, Q5 per device | 0.61, 0.48 mA | 0.73, 0.71 mA |
+| Coupling Cc1, Cc2 | 0.6 pF | 0.3 pF |
+| Steering units M6 | 20 um | 14 um |
+| Q7, Rout | 2.2 mA, 32 ohm | 2.8 mA, 20 ohm |
+| Steering gate plates | 1 pF | 0.5 pF |
+| Q2's base plate resistor | 5 ohm | 1 ohm |
+
+The ESD ring (`circuits/esd.sp`) and the coil model (`circuits/coil.sp`)
+serve both. Every other block of the high band has its own file with
+`_hb` in its name and the reasons for its sizes beside its devices.
+
+## Results
+
+Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_cold
+and, where marked, over ten mismatch samples at tt, from one run of each
+configuration. The low band's run (`signoff run signoff/dervish_rx.toml`
+at 6d435ad) judges its extracted core and ended in SIGNOFF PASS. The high
+band's run (`signoff run signoff/dervish_rx_hb.toml` at HB_RUN) judges its
+schematic and ended in HB_VERDICT. The full tables follow in "dervish-rx"
+and "dervish-rx-hb" below.
+
+| Row | Limit | dervish-rx | dervish-rx-hb |
+|---|---|---|---|
+| S21 over the band, high gain | at least 11 dB | 14.23 dB | HB_S21 dB |
+| S21 with mismatch | at least 11 dB | 14.95 dB | HB_S21MC dB |
+| Gain step at the band's centre | 9 to 15 dB | 11.85 to 11.93 dB | HB_STEP dB |
+| S11, both ranges | at most -8 dB | -9.73 dB | HB_S11 dB |
+| S22, both ranges | at most -10 dB | -16.62 dB | HB_S22 dB |
+| mu, high and low gain, octave coils | above 1 | 1.893 (to 20 GHz) | HB_MU (to 30 GHz) |
+| NF over the band, high gain | at most 4.5 dB | 4.02 dB | HB_NF dB |
+| Tone gain from power-up at the centre | at least 11 dB | 15.87 dB | HB_TONE dB |
+| Supply power, tt | at most 26 mW | 19.91 mW | HB_POWER mW |
+| Input P1dB at the centre, low gain | at least -22 dBm | -19.09 dBm (model) | HB_P1DB dBm (transistors) |
+| S11 through the package, high gain | at most -8 dB | -11.39 dB | HB_PS11 dB |
+| mu through the package, both ranges | above 1 | 1.998 | HB_PMU |
+| VDD current with EN low | at most 25 uA | 1.74 uA | HB_STANDBY uA |
+
+## dervish-rx, the low band
 
 The nine coils are lumped models with a Q of 10 (`circuits/coil.sp`) and
 stay outside the core. The core (`circuits/lna_core.sp`) holds the
@@ -83,7 +144,7 @@ CMOS input, VDD for on. The model bench fits the model to the transistors
 at one corner, and with EN low the model's gain and supply current drop to
 the transistors' power-down figures from the same bench.
 
-## Layout
+### Layout
 
 `layout/lna_core.py` draws the core from the kit's PCells with KLayout's
 Python interface, and `make gds` writes `build/gds/lna_core.gds` (not
@@ -120,7 +181,7 @@ clamp's pins swapped in a copy of the schematic.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
-## Results
+### Results
 
 The figures below are from `signoff run signoff/dervish_rx.toml` at
 commit 6d435ad (8 cores, 19 min beside other runs), which ended in
@@ -233,6 +294,48 @@ its P1dB of -13.96 dBm put it before the stages got their own supplies,
 the run above read -25.96 and -14.54 dBm. The figure of merit and the
 power-down figures are in the datasheet. What is still open is listed in
 `signoff/pending`, which CI prints.
+
+## dervish-rx-hb, the high band
+
+`lna_hb` (`circuits/lna_hb.sp`) has exactly the ports of `lna` and holds
+`lna_hb_core` (`circuits/lna_hb_core.sp`) with its nine coils. The coils
+are the low band's model with f0 at 7.63 GHz, the band's geometric centre,
+and the stability octaves run to 30 GHz, about three times the top of the
+band, because the cascodes' loop gain above the band must be shown to
+fall. The core has not been drawn yet, so every bench simulates its
+schematic. The kit's MOS models compute junction areas from each device's
+width and fingers, and the blocks carry estimated wire loads as plain
+capacitors named `cw_*`: the buses of the 12-device Q1 array are twelve
+twentieths of the low band's extracted ones, and the tank and stage nodes
+take the low band's extracted values. `lna_hb.sp` places the inductance of
+Q1's base and emitter buses, 11 pH each, estimated in the same way from the
+low band's drawn 17.9 and 17.8 pH. These stand in until the core is drawn.
+
+Q1 runs at about twice the low band's current density, 12 devices of
+Nx=10 at 0.49 mA (fT about 54 GHz), so its current gain at 8 GHz is about
+6. Cmu is more than a third of Cpi there, so Lm, C_in, Lg and Le were sized
+from the input impedance with Cmu kept apart, over ss_hot and ff_cold
+together. Q2 is three Nx=10 devices, so that tank 1 closes within its
+0.22 pF. The pad trace and C_in are planned over a metal shield on VSS_RF:
+over the substrate, their capacitance coupled the VSS lead into the input
+and S11 through the package fell to -7.3 dB at ff_cold (design notes).
+Every stage closes its signal loop on the chip through its own supply, as
+in the low band. The follower drives 20 ohm in series rather than 32 ohm,
+which keeps S22 at -12.5 dB at ff_cold and costs about 1 dB less, and it
+runs at 2.8 mA so that low gain meets its P1dB row at ss_cold.
+
+| Port | Direction | Level |
+|---|---|---|
+| VDD, VSS | supply | 1.425 to 1.575 V, with a VDD lead from 0 to 1 nH and a VSS lead of up to 0.5 nH |
+| VSS_RF | ground | the input stage's own ground pin, with a lead of up to 0.1 nH for the match (S11 rows) and up to 0.5 nH for stability (mu rows) |
+| RF_IN, RF_OUT, IREF, HI, EN | as dervish-rx | |
+
+Le is 0.22 nH, so a VSS_RF lead adds to it directly. With 0.5 nH on VSS_RF
+the amplifier stays stable, but S11 rises to about -7 dB, and the package
+records show it.
+
+HB_TABLE
+
 
 ## Tools
 
