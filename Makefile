@@ -2,8 +2,9 @@ CORNER ?= tt
 MODE ?= hi
 BAND ?= lb
 
-# The records and the layout serve the low band alone, so the mk files use
-# CONFIG and RUNS, and only the targets below follow BAND.
+# The layout, the datasheet and the linearity and ESD records serve the low
+# band alone, so their mk files use CONFIG and RUNS. The targets below and the
+# records of mk/records.mk follow BAND.
 CONFIG := signoff/dervish_rx.toml
 RUNS := build/signoff/dervish_rx.sim
 VENV := .venv

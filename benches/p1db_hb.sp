@@ -1,10 +1,10 @@
-dervish-rx-hb input 1 dB compression at 8 GHz, low gain
+dervish-rx-hb input 1 dB compression, low gain, tone at 8 GHz unless freq is set
 
 .include circuits/lna_hb_core.sp
 .include circuits/lna_hb.sp
 .include circuits/coil.sp
 
-.param ramp=1u pin_dbm=-34 high=0
+.param ramp=1u pin_dbm=-34 high=0 freq=8g
 .param amplitude={sqrt(8*50*1e-3*pow(10, pin_dbm/10))}
 
 * supply and reference, both ramped from zero
@@ -18,7 +18,7 @@ ehi hi 0 vdd 0 {high}
 * tone from 20 ns after the ramp
 * Starting the 8 GHz tone late keeps the 160 cycles of the low band's
 * 4 GHz tone, and so each run's cost, with the same 40 ns of settling.
-vsrc src 0 dc 0 sin(0 {amplitude} 8g {ramp+20n})
+vsrc src 0 dc 0 sin(0 {amplitude} {freq} {ramp+20n})
 rsrc src in 50
 xdut in out vdd 0 0 iref hi vdd lna_hb
 rload out 0 50

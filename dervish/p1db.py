@@ -88,6 +88,7 @@ def main(argv=None):
         folder = band.run_folder(parser, args)
 
         freq = args.freq if args.freq is not None else args.band.centre
+        print(f"# tone {freq / 1e9:g} GHz")
         points = sorted(measure(path, freq, args.window) for path in sweep_files(folder))
         pin = [point[0] for point in points]
         gain = [point[1] for point in points]

@@ -1,4 +1,4 @@
-"""Records of the crossing, mismatch and package runs, written as reStructuredText."""
+"""Records of the crossing, mismatch, package, P1dB and out-of-band runs, written as reStructuredText."""
 
 import argparse
 import itertools
@@ -8,8 +8,10 @@ import statistics
 import subprocess
 import sys
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
+
+from dervish import band
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 LIB_LINE = re.compile(r"^\.lib\s+\S*corner(MOSlv|MOShv|RES|CAP|HBT)\.lib\s+(\S+)", re.IGNORECASE)
@@ -33,6 +35,10 @@ class Figure:
     rows_of: str = ""
     worst_is: str = "low"
     short: str = ""
+
+    def on(self, rf_band):
+        """The figure with the band's centre in its label."""
+        return replace(self, label=self.label.format(centre=f"{rf_band.centre / 1e9:g} GHz"))
 
     def limit(self, limits):
         """The bar of the bench's own row, else of the row that rows_of names."""
@@ -80,13 +86,13 @@ class Point:
 CORNER_FIGURES = [
     Figure("sparams", "s21_hi_min_db", "S21 least in band, high gain", "dB", "s21_hi_min_ghz",
            short="S21 hi"),
-    Figure("sparams", "gain_step_db", "Gain step at 4 GHz", "dB", short="Step"),
+    Figure("sparams", "gain_step_db", "Gain step at {centre}", "dB", short="Step"),
     Figure("sparams", "s11_hi_max_db", "S11 greatest in band, high gain", "dB", short="S11 hi"),
     Figure("sparams", "s11_lo_max_db", "S11 greatest in band, low gain", "dB", short="S11 lo"),
     Figure("sparams", "mu_hi_min", "mu least, high gain", "", "mu_hi_min_ghz", short="mu hi"),
     Figure("sparams", "mu_lo_min", "mu least, low gain", "", "mu_lo_min_ghz", short="mu lo"),
     Figure("noise", "nf_hi_max_db", "NF greatest in band, high gain", "dB", short="NF hi"),
-    Figure("function", "gain_hi_db", "Tone gain at 4 GHz, high gain", "dB", short="Gain hi"),
+    Figure("function", "gain_hi_db", "Tone gain at {centre}, high gain", "dB", short="Gain hi"),
     Figure("function", "power_hi_mw", "Supply power, high gain", "mW", worst_is="high",
            short="Power hi"),
     Figure("sparams", "s22_hi_max_db", "S22 greatest in band, high gain", "dB", worst_is="high",
@@ -102,7 +108,7 @@ MC_FIGURES = [
            short="S21 hi"),
     Figure("sparams", "s11_hi_max_db", "S11 greatest in band, high gain", "dB", short="S11 hi"),
     Figure("sparams", "s11_lo_max_db", "S11 greatest in band, low gain", "dB", short="S11 lo"),
-    Figure("sparams", "gain_step_db", "Gain step at 4 GHz", "dB", short="Step"),
+    Figure("sparams", "gain_step_db", "Gain step at {centre}", "dB", short="Step"),
 ]
 
 # The package bench prints the figures of the sparams post. Where it has no row
@@ -115,7 +121,7 @@ PACKAGE_FIGURES = [
     Figure("package", "s21_hi_min_db", "S21 least in band, high gain", "dB", "s21_hi_min_ghz",
            "sparams"),
 ]
-PACKAGE_STEP = Figure("package", "gain_step_db", "Gain step at 4 GHz", "dB")
+PACKAGE_STEP = Figure("package", "gain_step_db", "Gain step at {centre}", "dB")
 LEADS = ("lvdd", "lvss", "lvss_rf")
 
 # The step through the package has an aim and no row, so a miss is printed in
@@ -363,28 +369,53 @@ def netlists(runs):
     return "The cells were simulated from these netlists: " + ", ".join(found) + "."
 
 
-def preamble(title, target, arguments, summary):
+def state_sentence(before):
+    """Where the circuit stood, from the state taken ahead of the runs and the state now."""
     after = state_text(*circuit_state())
-    before = arguments.before
     if not before:
-        state = f"The record was written at {after}."
-    else:
-        before = state_text(before.split()[0], before.split()[1:])
-        state = f"The circuit was that of {before}."
-        if before != after:
-            state += (f" It changed while the benches ran, so the results may mix the two, "
-                      f"and the record was written at {after}.")
-            state += committed_between(arguments.before.split()[0], circuit_state()[0])
-    if arguments.status:
-        outcome = (f"signoff sim exited with status {arguments.status}, which it does when a row "
-                   "is missed or a run fails.")
-    else:
-        outcome = "signoff sim exited with status 0."
+        return f"The record was written at {after}."
+    then = state_text(before.split()[0], before.split()[1:])
+    text = f"The circuit was that of {then}."
+    if then != after:
+        text += (f" It changed while the benches ran, so the results may mix the two, "
+                 f"and the record was written at {after}.")
+        text += committed_between(before.split()[0], circuit_state()[0])
+    return text
+
+
+def outcome_sentence(status):
+    if status:
+        return (f"signoff sim exited with status {status}, which it does when a row "
+                "is missed or a run fails.")
+    return "signoff sim exited with status 0."
+
+
+def make_words(target, arguments):
+    """The make command that wrote a record, naming BAND only away from the low band."""
+    rf_band = getattr(arguments, "band", band.LB)
+    return target if rf_band is band.LB else f"{target} BAND={rf_band.name}"
+
+
+BAND_WORDS = {"lb": "low band", "hb": "high band"}
+
+
+def band_title(title, arguments):
+    rf_band = getattr(arguments, "band", band.LB)
+    return title if rf_band is band.LB else f"{title}, {BAND_WORDS[rf_band.name]}"
+
+
+def generated(make, target):
+    return [f"Generated by ``make {make}`` through ``python3 -m dervish.records {target}``.",
+            "Edits are lost when the target runs again.", ""]
+
+
+def preamble(title, target, arguments, summary, make=None):
+    title = band_title(title, arguments)
     return "\n".join([
         title, "=" * len(title), "",
-        f"Generated by ``make {target}`` through ``python3 -m dervish.records {target}``.",
-        "Edits are lost when the target runs again.", "",
-        summary, state, netlists(arguments.runs), f"The runs took {duration(arguments.seconds)}. {outcome}", "",
+        *generated(make or make_words(target, arguments), target),
+        summary, state_sentence(arguments.before), netlists(arguments.runs),
+        f"The runs took {duration(arguments.seconds)}. {outcome_sentence(arguments.status)}", "",
         "The command was::", "", "    " + arguments.command, ""])
 
 
@@ -435,36 +466,41 @@ def runs_folder(folder):
     return spec
 
 
-def corner_points(spec, crossings, corners):
+def deck_problems(bench, deck, corner):
+    """Where a run deck's sections, temperature or supply differ from its corner."""
+    problems = []
+    expected = {"mos": f"mos_{corner['process']}"}
+    for group in ("res", "cap", "hbt"):
+        expected[group] = f"{group}_{corner.get(group, 'typ')}"
+    for group, section in expected.items():
+        if deck["sections"].get(group) != {section}:
+            found = ", ".join(sorted(deck["sections"].get(group, []))) or "nothing"
+            problems.append(f"{bench} deck carries {found}, not {section}")
+    if deck.get("temp") != corner["temp"]:
+        problems.append(f"{bench} deck runs at {deck.get('temp')} C")
+    if deck["params"].get("vdd") is None or \
+            not math.isclose(spice_number(deck["params"]["vdd"]), corner["vdd"]):
+        problems.append(f"{bench} deck has vdd {deck['params'].get('vdd')}")
+    return problems
+
+
+def corner_points(spec, crossings, corners, figures=CORNER_FIGURES):
+    """One point per corner, each bench's run deck checked against the corner."""
     points = []
     for name in crossings:
         if name not in corners:
             raise RecordError(f"the configuration has no corner {name}")
-        corner = corners[name]
         point = Point(name)
-        expected = {"mos": f"mos_{corner['process']}"}
-        for group in ("res", "cap", "hbt"):
-            expected[group] = f"{group}_{corner.get(group, 'typ')}"
-
-        for bench in dict.fromkeys(figure.bench for figure in CORNER_FIGURES):
+        for bench in dict.fromkeys(figure.bench for figure in figures):
             folder = spec / bench / name
             if not (folder / "run.sp").is_file():
                 point.problems.append(f"{bench} left no run deck")
                 continue
             deck = read_deck(folder / "run.sp")
-            for group, section in expected.items():
-                if deck["sections"].get(group) != {section}:
-                    found = ", ".join(sorted(deck["sections"].get(group, []))) or "nothing"
-                    point.problems.append(f"{bench} deck carries {found}, not {section}")
-            if deck.get("temp") != corner["temp"]:
-                point.problems.append(f"{bench} deck runs at {deck.get('temp')} C")
-            if deck["params"].get("vdd") is None or \
-                    not math.isclose(spice_number(deck["params"]["vdd"]), corner["vdd"]):
-                point.problems.append(f"{bench} deck has vdd {deck['params'].get('vdd')}")
-            if bench == CORNER_FIGURES[0].bench:
+            point.problems += deck_problems(bench, deck, corners[name])
+            if bench == figures[0].bench:
                 point.deck = deck
-            take_figures(point, folder,
-                         [figure for figure in CORNER_FIGURES if figure.bench == bench])
+            take_figures(point, folder, [figure for figure in figures if figure.bench == bench])
         points.append(point)
     return points
 
@@ -474,7 +510,8 @@ def corners_record(arguments):
     specs, corners = load_config(arguments.config)
     limits = limits_of(specs)
     crossings = arguments.corners.split(",")
-    points = corner_points(spec, crossings, corners)
+    figures = [figure.on(arguments.band) for figure in CORNER_FIGURES]
+    points = corner_points(spec, crossings, corners, figures)
 
     summary = ("The sparams, noise, function and powerdown benches ran once at each crossing of the "
                "specification's process, temperature and supply ranges that is not a corner "
@@ -499,15 +536,15 @@ def corners_record(arguments):
 
     text += ["Worst cases", "-----------", "",
              "Each figure's worst crossing is the one nearest to its limit:", "",
-             table(WORST_HEADER, worst_rows(points, CORNER_FIGURES, limits)), ""]
+             table(WORST_HEADER, worst_rows(points, figures, limits)), ""]
 
     header = ["Crossing"] + [f"{figure.short} ({figure.unit})" if figure.unit else figure.short
-                             for figure in CORNER_FIGURES]
+                             for figure in figures]
     rows = [[point.label] + [figure_number(figure, point.values.get((figure.bench, figure.name)))
-                             for figure in CORNER_FIGURES] for point in points]
+                             for figure in figures] for point in points]
     text += ["Values", "------", "", table(header, rows), ""]
 
-    lines = failures(points, CORNER_FIGURES, limits)
+    lines = failures(points, figures, limits)
     text += failure_section(lines, "Every crossing gave every value and met every limit.")
     return "\n".join(text), points
 
@@ -516,9 +553,10 @@ def mc_record(arguments):
     spec = runs_folder(arguments.runs)
     specs, _ = load_config(arguments.config)
     limits = limits_of(specs)
+    figures = [figure.on(arguments.band) for figure in MC_FIGURES]
 
     nominal = Point(f"{arguments.corner} without mismatch")
-    take_figures(nominal, spec / "sparams" / arguments.corner, MC_FIGURES)
+    take_figures(nominal, spec / "sparams" / arguments.corner, figures)
 
     points = []
     for sample in range(1, arguments.samples + 1):
@@ -536,7 +574,7 @@ def mc_record(arguments):
                      if not section.endswith("_mismatch")]
             if plain or not deck["sections"]:
                 point.problems.append("run deck carries no mismatch sections")
-            take_figures(point, folder, MC_FIGURES)
+            take_figures(point, folder, figures)
         points.append(point)
 
     summary = (f"The sparams bench ran {arguments.samples} mismatch samples with fixed seeds at "
@@ -545,10 +583,10 @@ def mc_record(arguments):
 
     text += ["Worst cases", "-----------", "",
              "Each figure's worst seed is the one nearest to its limit:", "",
-             table(WORST_HEADER, worst_rows(points, MC_FIGURES, limits)), ""]
+             table(WORST_HEADER, worst_rows(points, figures, limits)), ""]
 
     rows = []
-    for figure in MC_FIGURES:
+    for figure in figures:
         values = [point.values[(figure.bench, figure.name)] for point in points
                   if (figure.bench, figure.name) in point.values]
         spread = statistics.stdev(values) if len(values) > 1 else None
@@ -561,7 +599,7 @@ def mc_record(arguments):
              table(["Figure", "Unit", "Nominal", "Mean", "Sigma", "Least", "Greatest", "Samples"],
                    rows), ""]
 
-    lines = failures([nominal] + points, MC_FIGURES, limits)
+    lines = failures([nominal] + points, figures, limits)
     text += failure_section(lines, "Every sample gave every value and met every limit.")
     return "\n".join(text), [nominal] + points
 
@@ -598,7 +636,7 @@ def step_of(point):
     return point.values.get((PACKAGE_STEP.bench, PACKAGE_STEP.name))
 
 
-def step_section(points):
+def step_section(points, rf_band=band.LB):
     """The gain step against the run with ideal leads, and a problem where no such run is swept."""
     ideal = next((point for point in points if not any(point.leads)), None)
     reference = step_of(ideal) if ideal else None
@@ -638,6 +676,9 @@ def step_section(points):
                f'The plan (dervish-rx architecture, "A packageable part") aims for a step '
                f"through the package within {STEP_AIM_DB:g} dB of the step with ideal leads. "
                "It is an aim for the gain step, not a row of the specification."]
+        if rf_band is not band.LB:
+            aim.append("The high band's plan carries the low band's package rows over and does "
+                       "not restate the aim, so it is applied here as it stands.")
         if abs(difference) <= STEP_AIM_DB:
             aim.append(f"The sweep meets the aim, with {STEP_AIM_DB - abs(difference):.2f} dB "
                        "in hand.")
@@ -687,7 +728,7 @@ def package_record(arguments):
              "Each figure's worst lead set is the one nearest to its limit:", "",
              table(WORST_HEADER, worst_rows(points, PACKAGE_FIGURES, limits)), ""]
 
-    step_text, unreferenced = step_section(points)
+    step_text, unreferenced = step_section(points, arguments.band)
     text.append(step_text)
 
     rows = []
@@ -712,19 +753,299 @@ def package_record(arguments):
     return "\n".join(text), points + unreferenced
 
 
+RANGE_WORDS = {"hi": "high", "lo": "low"}
+HIGH_PIN = {"hi": 1, "lo": 0}
+
+
+def spoken(items):
+    """Items joined as in a sentence (a, b and c)."""
+    items = list(items)
+    return " and ".join(filter(None, [", ".join(items[:-1]), items[-1]])) if items else ""
+
+
+def corner_text(corner):
+    sections = [f"mos_{corner['process']}"] + [f"{group}_{corner.get(group, 'typ')}"
+                                                for group in ("res", "cap", "hbt")]
+    return f"{spoken(sections)} at {corner['vdd']:g} V and {corner['temp']:g} C"
+
+
+def param_is(deck, name, value):
+    try:
+        return math.isclose(spice_number(deck["params"][name]), value, rel_tol=1e-9, abs_tol=1e-12)
+    except (KeyError, ValueError):
+        return False
+
+
+# P1dB sweeps
+
+SWEEP_LINE = re.compile(r"^#\s*pin\s+(\S+)\s+dBm\s+gain\s+(\S+)\s+dB\s*$")
+TONE_LINE = re.compile(r"^#\s*tone\s+(\S+)\s+GHz\s*$")
+
+# The p1db row is judged on the configuration's own bench, whose deck runs at
+# the band's centre in low gain, so only a sweep at both is held to it.
+P1DB_ROW_MODE = "lo"
+
+
+@dataclass
+class Sweep:
+    corner: str
+    freq: float
+    point: Point
+    pairs: list = field(default_factory=list)
+
+
+def take_sweep(sweep, folder):
+    """Gain at each input power, the tone the post read and any complaint of the post."""
+    point = sweep.point
+    log = folder / "post.log"
+    if not log.is_file():
+        point.problems.append(f"no post.log in {folder}{first_error(folder / 'run.log')}")
+        return
+    lines = log.read_text(errors="replace").splitlines()
+    tones = [match.group(1) for match in map(TONE_LINE.match, lines) if match]
+    if not tones:
+        point.problems.append("the post named no tone frequency")
+    else:
+        try:
+            tone = float(tones[0]) * 1e9
+        except ValueError:
+            tone = math.nan
+        if not math.isclose(tone, sweep.freq, rel_tol=1e-6):
+            point.problems.append(f"the post read the tone at {tones[0]} GHz, not at "
+                                  f"{sweep.freq / 1e9:g} GHz")
+    for match in filter(None, map(SWEEP_LINE.match, lines)):
+        try:
+            sweep.pairs.append((float(match.group(1)), float(match.group(2))))
+        except ValueError:
+            point.problems.append(f"the post printed {match.group(0)!r}")
+    if not sweep.pairs:
+        point.problems.append("the post printed no gain at any input power")
+    point.problems += [f"post: {line.partition(':')[2].strip()}" for line in lines
+                       if line.startswith("dervish.p1db:")]
+
+
+def p1db_sweeps(spec, bench, wanted, corners, frequencies, mode, figures):
+    decks = [(path.parent, read_deck(path)) for path in sorted((spec / bench).glob("*/run.sp"))]
+    sweeps = []
+    for name in wanted:
+        if name not in corners:
+            raise RecordError(f"the configuration has no corner {name}")
+        for freq in frequencies:
+            sweep = Sweep(name, freq, Point(f"{name} at {freq / 1e9:g} GHz"))
+            found = [(folder, deck) for folder, deck in decks
+                     if (folder.name == name or folder.name.startswith(f"{name}_"))
+                     and param_is(deck, "freq", freq) and param_is(deck, "high", HIGH_PIN[mode])]
+            # a longer corner name can start with this one (ss_cold_bcs), so a
+            # deck of this very corner is taken first
+            found.sort(key=lambda entry: bool(deck_problems(bench, entry[1], corners[name])))
+            if not found:
+                sweep.point.problems.append(f"no {bench} run at this corner and tone in "
+                                            f"{RANGE_WORDS[mode]} gain")
+            else:
+                folder, deck = found[0]
+                sweep.point.deck = deck
+                sweep.point.problems += deck_problems(bench, deck, corners[name])
+                take_sweep(sweep, folder)
+                take_figures(sweep.point, folder, figures)
+            sweeps.append(sweep)
+    return sweeps
+
+
+def p1db_text(sweep, arguments, corners, limit, count):
+    rf_band, mode = arguments.band, arguments.mode
+    point = sweep.point
+    ip1db = point.values.get((arguments.bench, "ip1db_dbm"))
+    small = point.values.get((arguments.bench, "gain_small_db"))
+    frequencies = spoken(f"{spice_number(text) / 1e9:g}" for text in arguments.freqs.split(","))
+
+    summary = (f"The {arguments.bench} bench swept a {sweep.freq / 1e9:g} GHz tone in "
+               f"{RANGE_WORDS[mode]} gain at {sweep.corner} ({corner_text(corners[sweep.corner])}), "
+               "one transient for each available input power, and its post read the gain of "
+               f"each from the tone at the output. The command ran {count} sweeps, at "
+               f"{spoken(arguments.corners.split(','))}, each at {frequencies} GHz, and each "
+               "sweep has a record of its own.")
+    title = f"P1dB sweep at {sweep.corner}, {RANGE_WORDS[mode]} gain, {sweep.freq / 1e9:g} GHz"
+    text = [preamble(title, "p1db", arguments, summary,
+                     make=f"{make_words('p1db-records', arguments)} MODE={mode}")]
+
+    if ip1db is None:
+        result = ["The sweep gave no input P1dB (see Failures)."]
+    else:
+        gain = "no value" if small is None else f"{small:.2f} dB"
+        result = [f"The input P1dB is {ip1db:.2f} dBm and the small-signal gain {gain}."]
+    if limit is None:
+        result.append(f"The p1db row is judged at {rf_band.centre / 1e9:g} GHz in low gain "
+                      "only, so this sweep is a record and is not judged.")
+    else:
+        result.append(f"The p1db row asks for {limit.text()} dBm here.")
+        if ip1db is not None:
+            margin = limit.margin(ip1db)
+            result.append(f"The sweep meets it with {margin:.2f} dB in hand." if margin >= 0 else
+                          f"The sweep misses it by {-margin:.2f} dB.")
+    text += ["Result", "------", "", " ".join(result), ""]
+
+    if sweep.pairs:
+        reference = sweep.pairs[0][1]
+        rows = [[f"{power:.1f}", f"{gain:.2f}", f"{reference - gain:.2f}"]
+                for power, gain in sweep.pairs]
+        text += ["Sweep", "-----", "",
+                 "Available input power, gain, and compression against the gain at the lowest "
+                 "power, as the post printed them:", "",
+                 table(["Input (dBm)", "Gain (dB)", "Compression (dB)"], rows), ""]
+
+    figures = [Figure(arguments.bench, "ip1db_dbm", "Input P1dB", "dBm", rows_of="p1db")]
+    limits = {} if limit is None else {"p1db.ip1db_dbm": limit}
+    lines = failures([point], figures, limits)
+    text += failure_section(lines, "The sweep gave every value and met every limit that applies.")
+    return "\n".join(text)
+
+
+def p1db_records(arguments):
+    if arguments.mode not in HIGH_PIN:
+        raise RecordError(f"the gain range must be hi or lo, not {arguments.mode!r}")
+    spec = runs_folder(arguments.runs)
+    specs, corners = load_config(arguments.config)
+    row = limits_of(specs).get("p1db.ip1db_dbm")
+    frequencies = [spice_number(text) for text in arguments.freqs.split(",")]
+    figures = [Figure(arguments.bench, "ip1db_dbm", "Input P1dB", "dBm"),
+               Figure(arguments.bench, "gain_small_db", "Small-signal gain", "dB")]
+    sweeps = p1db_sweeps(spec, arguments.bench, arguments.corners.split(","), corners,
+                         frequencies, arguments.mode, figures)
+
+    records = {}
+    for sweep in sweeps:
+        judged = (row is not None and arguments.mode == P1DB_ROW_MODE
+                  and math.isclose(sweep.freq, arguments.band.centre)
+                  and (not row.corners or sweep.corner in row.corners))
+        limit = replace(row, corners=()) if judged else None
+        name = f"p1db_{sweep.corner}_{arguments.mode}_{sweep.freq / 1e9:g}g.rst"
+        records[Path(arguments.records) / name] = p1db_text(sweep, arguments, corners, limit,
+                                                           len(sweeps))
+    return records, [sweep.point for sweep in sweeps]
+
+
+# Gain at the WLAN channels
+
+OUT_OF_BAND_REFERENCE = Figure("sparams", "s21_hi_min_db", "S21 least in band, high gain", "dB",
+                               "s21_hi_min_ghz")
+OUT_OF_BAND_FIGURES = [Figure("sparams", f"s21_{mode}_{name}_db",
+                              f"S21 at {frequency / 1e9:g} GHz, {RANGE_WORDS[mode]} gain", "dB")
+                       for mode in RANGE_WORDS for name, frequency in band.INTERFERERS.items()]
+
+
+def by_band(values, option):
+    """BAND=VALUE options as a dict, in the order given."""
+    found = {}
+    for value in values:
+        name, equals, rest = value.partition("=")
+        if not equals or name not in band.BANDS:
+            raise RecordError(f"--{option} takes BAND=VALUE with BAND one of "
+                              f"{', '.join(band.BANDS)}, not {value!r}")
+        found[name] = rest
+    return found
+
+
+def band_heading(rf_band):
+    return (f"{BAND_WORDS[rf_band.name].capitalize()}, {rf_band.low / 1e9:.1f} to "
+            f"{rf_band.high / 1e9:.1f} GHz")
+
+
+def attenuation(point, figure):
+    reference = point.values.get((OUT_OF_BAND_REFERENCE.bench, OUT_OF_BAND_REFERENCE.name))
+    value = point.values.get((figure.bench, figure.name))
+    return None if reference is None or value is None else reference - value
+
+
+def out_of_band_record(arguments):
+    runs = by_band(arguments.runs, "runs")
+    configs = by_band(arguments.config, "config")
+    commands = by_band(arguments.command, "command")
+    statuses = {name: int(value) for name, value in by_band(arguments.status, "status").items()}
+    for name in runs:
+        if name not in configs or name not in commands:
+            raise RecordError(f"band {name} needs its --config and --command as well as --runs")
+    wanted = arguments.corners.split(",")
+    figures = [OUT_OF_BAND_REFERENCE] + OUT_OF_BAND_FIGURES
+    channels = [figure.label.removeprefix("S21 at ") for figure in OUT_OF_BAND_FIGURES]
+
+    title = "Gain outside the bands"
+    text = [title, "=" * len(title), "", *generated("out-of-band", "out-of-band"),
+            "Each band's sparams bench ran at the corners of its limits file, on the netlists "
+            "named in the band's section, as ``make sparams`` runs it. The WLAN channels at 2.45 and 5.5 GHz reach the amplifier through the antenna "
+            "filter, and the plan records how much less gain they get than the band "
+            '(dervish-rx architecture, "The high band"). Neither figure is a row.',
+            "The attenuation of a channel is the least S21 over the band in high gain less S21 "
+            "at the channel in the range named, so a positive value means that the channel gets "
+            "less gain than any frequency of the band does in high gain.",
+            state_sentence(arguments.before), f"The runs took {duration(arguments.seconds)}.", ""]
+
+    every = []
+    least = []
+    for name, folder in runs.items():
+        rf_band = band.named(name)
+        spec = runs_folder(folder)
+        _, corners = load_config(configs[name])
+        points = corner_points(spec, wanted, corners, figures)
+        for point in points:
+            point.label = f"{BAND_WORDS[name]} at {point.label}"
+        every += points
+
+        rows = []
+        for corner, point in zip(wanted, points):
+            reference = point.values.get((OUT_OF_BAND_REFERENCE.bench, OUT_OF_BAND_REFERENCE.name))
+            at = point.values.get((OUT_OF_BAND_REFERENCE.bench, OUT_OF_BAND_REFERENCE.frequency))
+            rows.append([corner, figure_number(OUT_OF_BAND_REFERENCE, reference), number(at, 3)]
+                        + [figure_number(figure, point.values.get((figure.bench, figure.name)))
+                           for figure in OUT_OF_BAND_FIGURES])
+        simulated = table(["Corner", "Least in band (dB)", "At (GHz)"]
+                          + [f"{channel} (dB)" for channel in channels], rows)
+        rows = [[corner] + [figure_number(figure, attenuation(point, figure))
+                            for figure in OUT_OF_BAND_FIGURES]
+                for corner, point in zip(wanted, points)]
+        attenuated = table(["Corner"] + [f"{channel} (dB)" for channel in channels], rows)
+
+        for figure, channel in zip(OUT_OF_BAND_FIGURES, channels):
+            entries = [(corner, attenuation(point, figure)) for corner, point in zip(wanted, points)]
+            pick = worst(entries, None, "low")
+            frequency, _, gain_range = channel.partition(", ")
+            least.append([BAND_WORDS[name].capitalize(), frequency, gain_range,
+                          figure_number(figure, pick[1] if pick else None),
+                          pick[0] if pick else "no corner gave a value"])
+
+        heading = band_heading(rf_band)
+        text += [heading, "-" * len(heading), "",
+                 netlists(folder) + " " + outcome_sentence(statuses.get(name, 0)), "",
+                 "The command was::", "", "    " + commands[name], "",
+                 "S21 as simulated, with the least in-band S21 in high gain and its frequency:", "",
+                 simulated, "", "Attenuation below the least in-band S21:", "", attenuated, ""]
+
+    text += ["Least attenuation", "-----------------", "",
+             "Each channel's least attenuation over the corners, in each band and range:", "",
+             table(["Band", "Channel", "Range", "Least (dB)", "Corner"], least), ""]
+    lines = failures(every, figures, {})
+    text += failure_section(lines, "Every corner of both bands gave every value.")
+    return "\n".join(text), every
+
+
+def run_options(target, output=True):
+    target.add_argument("--command", required=True, help="signoff sim command that was run")
+    target.add_argument("--status", type=int, default=0, help="its exit status")
+    target.add_argument("--seconds", type=float, default=0, help="its run time")
+    target.add_argument("--before", help="output of the state command ahead of the run")
+    if output:
+        target.add_argument("--output", required=True, help="record to write")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dervish.records")
     targets = parser.add_subparsers(dest="target", required=True)
     for name in ("corners", "mc", "package"):
         target = targets.add_parser(name)
         target.add_argument("runs", help="--out folder of the signoff sim run")
-        target.add_argument("--output", required=True, help="record to write")
         target.add_argument("--config", default="signoff/dervish_rx.toml",
                             help="configuration holding the rows and corners")
-        target.add_argument("--command", required=True, help="signoff sim command that was run")
-        target.add_argument("--status", type=int, default=0, help="its exit status")
-        target.add_argument("--seconds", type=float, default=0, help="its run time")
-        target.add_argument("--before", help="output of the state command ahead of the run")
+        run_options(target)
+        band.add_band_option(target)
         if name == "corners":
             target.add_argument("--corners", required=True, help="crossings, comma-separated")
         else:
@@ -736,6 +1057,30 @@ def main(argv=None):
             target.add_argument("--lvss", required=True, help="VSS lead values, comma-separated")
             target.add_argument("--lvss-rf", required=True,
                                 help="VSS_RF lead values, comma-separated")
+
+    target = targets.add_parser("p1db", help="one record for each corner and tone of a sweep run")
+    target.add_argument("runs", help="--out folder of the signoff sim run")
+    target.add_argument("--config", required=True, help="configuration holding the bench")
+    target.add_argument("--bench", required=True, help="bench that swept the tone")
+    target.add_argument("--corners", required=True, help="corners, comma-separated")
+    target.add_argument("--freqs", required=True, help="tone frequencies in Hz, comma-separated")
+    target.add_argument("--mode", required=True, help="gain range, hi or lo")
+    target.add_argument("--records", required=True, help="folder of the records")
+    run_options(target, output=False)
+    band.add_band_option(target)
+
+    target = targets.add_parser("out-of-band", help="S21 at the WLAN channels for the bands")
+    for option, meaning in (("runs", "--out folder of the band's signoff sim run"),
+                            ("config", "the band's configuration"),
+                            ("command", "the band's signoff sim command"),
+                            ("status", "its exit status")):
+        target.add_argument(f"--{option}", action="append", default=[], metavar="BAND=VALUE",
+                            help=meaning)
+    target.add_argument("--corners", required=True, help="corners, comma-separated")
+    target.add_argument("--seconds", type=float, default=0, help="run time of both")
+    target.add_argument("--before", help="output of the state command ahead of the runs")
+    target.add_argument("--output", required=True, help="record to write")
+
     targets.add_parser("state", help="print the commit and the changed files, for --before")
     arguments = parser.parse_args(argv)
 
@@ -748,15 +1093,21 @@ def main(argv=None):
         print(" ".join([commit, *changed]))
         return 0
 
-    writers = {"corners": corners_record, "mc": mc_record, "package": package_record}
+    writers = {"corners": corners_record, "mc": mc_record, "package": package_record,
+               "out-of-band": out_of_band_record}
     try:
-        text, points = writers[arguments.target](arguments)
+        if arguments.target == "p1db":
+            records, points = p1db_records(arguments)
+        else:
+            text, points = writers[arguments.target](arguments)
+            records = {Path(arguments.output): text}
     except (RecordError, ValueError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 2
-    Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
-    Path(arguments.output).write_text(text.rstrip("\n") + "\n")
-    print(f"wrote {arguments.output}")
+    for path, text in records.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text.rstrip("\n") + "\n")
+        print(f"wrote {path}")
 
     # A missing value means a run failed, so the target fails too, after the
     # record has said where.

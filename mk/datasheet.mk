@@ -48,7 +48,7 @@ datasheet: setup gds datasheet-mc datasheet-linearity
 # refuses them when a seed is missing or their run without mismatch is not
 # this circuit's.
 datasheet-mc:
-	if [ ! -d $(RECORDS)/mc/spec ]; then $(MAKE) mc; fi
+	if [ ! -d $(RECORDS)/mc/spec ]; then $(MAKE) mc BAND=lb; fi
 
 # The gain against input power reads make linearity's runs, made first in a
 # clean clone.
