@@ -858,7 +858,7 @@ def p1db_text(sweep, arguments, corners, limit, count):
     small = point.values.get((arguments.bench, "gain_small_db"))
     frequencies = spoken(f"{spice_number(text) / 1e9:g}" for text in arguments.freqs.split(","))
 
-    summary = (f"The {arguments.bench} bench swept a {sweep.freq / 1e9:g} GHz tone in "
+    summary = (f"The {arguments.bench} bench ran a tone at {sweep.freq / 1e9:g} GHz in "
                f"{RANGE_WORDS[mode]} gain at {sweep.corner} ({corner_text(corners[sweep.corner])}), "
                "one transient for each available input power, and its post read the gain of "
                f"each from the tone at the output. The command ran {count} sweeps, at "
@@ -970,8 +970,8 @@ def out_of_band_record(arguments):
 
     title = "Gain outside the bands"
     text = [title, "=" * len(title), "", *generated("out-of-band", "out-of-band"),
-            "Each band's sparams bench ran at the corners of its limits file, on the netlists "
-            "named in the band's section, as ``make sparams`` runs it. The WLAN channels at 2.45 and 5.5 GHz reach the amplifier through the antenna "
+            f"Each band's sparams bench ran at {spoken(wanted)} as ``make sparams`` runs it, "
+            "on the netlists named in the band's section. The WLAN channels at 2.45 and 5.5 GHz reach the amplifier through the antenna "
             "filter, and the plan records how much less gain they get than the band "
             '(dervish-rx architecture, "The high band"). Neither figure is a row.',
             "The attenuation of a channel is the least S21 over the band in high gain less S21 "

@@ -1,0 +1,3 @@
+* lna_hb_core
+.subckt lna_hb_core a b
+.ends
