@@ -52,7 +52,7 @@ xrr5 vb5 br5 vss rppd w=0.5u l=81u
 xre5 er5 vss vss rppd w=4u l=0.805u
 
 * M8 diode, 64 uA, 1:40
-xmnf vbf vbf vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+xmnf vbf vbf vss vss sg13_lv_nmos w=3u l=0.5u ng=1
 xcvbf vbf vss cap_cmim w=30u l=30u
 
 * VL at 0.41 of VDD, 16.8 and 11.7 kOhm

@@ -11,12 +11,13 @@ xrbf c3 b7 vss rppd w=6u l=0.7u
 * Q7, Nx=4 at 2.8 mA (fT 250 GHz)
 xq7 vdd4 b7 e7 vss npn13G2 Nx=4
 
-* M8 sink, 1:40 mirror of the bias diode, 2.8 mA
+* M8 sink, 1:40 mirror of the bias diode, 2.8 mA at 23 uA/um
 * Low gain meets its P1dB row with this current. At 2.0 mA the follower
 * alone took 0.6 dB of the 1.15 dB compression at -22 dBm and 8 GHz at
-* ss_cold. Its drain sits about 0.35 V above the diode's, so it carries
-* more than 40 times the diode's current.
-xm8 e7 vbf vss vss sg13_lv_nmos w=80u l=0.5u ng=16
+* ss_cold. At 80 um it kept only 0.09 V above saturation at the bottom
+* of the -34 dBm swing at ss_hot. Its drain sits about 0.35 V above the
+* diode's, so it carries more than 40 times the diode's current.
+xm8 e7 vbf vss vss sg13_lv_nmos w=120u l=0.5u ng=24
 
 * output coupling, 6 pF
 xcout e7 eo cap_cmim w=63u l=63u
