@@ -772,8 +772,8 @@ Q3's mean current grows with the drive, and tank 2 swung from 0.66 to
 1.95 V. M4's drain-source voltage is that swing plus its own VGS, and it
 read 1.19 V at -13 dBm with tank 2 at 118 ohm. Less current in Q3 and a
 larger base feed resistor each took off under 15 mV. Tank 2 at 106 ohm
-with M4 widened from 120 to 160 um (a lower VGS) took it to HB_M4 V, at
-the price of NF, now HB_NF dB at worst (ss_hot).
+with M4 widened from 120 to 160 um (a lower VGS) took it to 1.131 V, at
+the price of NF, now 4.30 dB at worst (ss_hot).
 
 NaN in the integrated noise at ff_cold
 --------------------------------------

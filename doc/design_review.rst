@@ -416,7 +416,7 @@ work, by hand calculation against the specification, the kit's model cards
 and the device tables (J1 to J7). The high band's schematic now carries
 each fix, and its configuration, ``signoff/dervish_rx_hb.toml``, holds the
 rows that cover them. The figures are from ``signoff run
-signoff/dervish_rx_hb.toml`` at HB_RUN on the schematic.
+signoff/dervish_rx_hb.toml`` at 5abc2d2 on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -432,7 +432,7 @@ signoff/dervish_rx_hb.toml`` at HB_RUN on the schematic.
        and about 6.5 dB at ss_hot, not the 4.5 dB first budgeted.
      - serious
      - Budgeted at -6.5 dB. The high band's follower drives 20 ohm in
-       series, which costs about 1 dB less. S22 is HB_S22 dB at worst
+       series, which costs about 1 dB less. S22 is -12.52 dB at worst
        (ff_cold), against -10 dB.
      - spec:s21_hi and spec:s22_hi, spec:s22_lo at every corner
    * - J2
@@ -443,8 +443,8 @@ signoff/dervish_rx_hb.toml`` at HB_RUN on the schematic.
      - serious
      - The match and the three tanks were fitted over ss_hot and ff_cold
        together, with S21 kept at 14 dB or more at both band edges at
-       both corners (HB_S21EDGES). Swing was checked at ss_cold, where Q5's
-       headroom and M4's stress set tank 2 at 118 ohm (design notes).
+       both corners (16.40 and 14.69 dB at 6.0 and 9.7 GHz at ss_hot, 16.55 and 15.39 dB at ff_cold). Swing was checked at ss_cold, where Q5's
+       headroom and M4's stress set tank 2 at 106 ohm (design notes).
        The crossing of wcs HBTs with bcs passives at 85 C is recorded.
      - spec:s21_hi, spec:headroom_vce_lo and spec:stress_lo; ``make
        corners BAND=hb``
@@ -453,9 +453,9 @@ signoff/dervish_rx_hb.toml`` at HB_RUN on the schematic.
        -22 dBm at ff_cold is 0.67 of bias at 8 GHz and 0.79 at 6.0 GHz.
      - minor
      - The low-gain P1dB row is judged from the transistor sweep at every
-       corner (HB_P1DB dBm at worst), and the sweep also runs at 6.0 GHz
+       corner (-17.70 dBm at worst), and the sweep also runs at 6.0 GHz
        at ff_cold and ss_cold as a record.
-     - spec:p1db_lo; ``make p1db-record BAND=hb``
+     - spec:p1db_lo; ``make p1db-records BAND=hb MODE=lo``
    * - J4
      - Cmu is about 19 fF per Nx=10 device, 37 % of Cpi, so the base sees
        28 to 31 ohm rather than ωT·Le, and S11 has only about 1 dB in
@@ -463,13 +463,13 @@ signoff/dervish_rx_hb.toml`` at HB_RUN on the schematic.
      - minor
      - Lm, C_in, Lg and Le were sized from the input impedance with Cmu
        kept apart, with estimated wiring on the base bus and the pad. S11
-       is HB_S11 dB at worst (ss_hot), and through the package leads of
-       the rows HB_PS11 dB.
+       is -9.59 dB at worst (ss_hot), and through the package leads of
+       the rows -9.06 dB or lower.
      - spec:s11_hi, spec:s11_lo and the package S11 rows at every corner
    * - J5
      - The noise shares were wrong though the total stood.
      - minor
-     - Shares restated in the plan. The schematic's worst NF is HB_NF dB
+     - Shares restated in the plan. The schematic's worst NF is 4.30 dB
        at ss_hot. ``make nf BAND=hb CORNER=ss_hot`` prints the share of
        each block.
      - spec:nf_hi at every corner
@@ -477,7 +477,7 @@ signoff/dervish_rx_hb.toml`` at HB_RUN on the schematic.
      - The budget of 21.9 mW was over the low band's 20 mW goal.
      - minor
      - The high band's row is 26 mW at tt. The follower's extra current
-       for the low-gain P1dB took the schematic to HB_POWER mW.
+       for the low-gain P1dB took the schematic to 23.17 mW.
      - spec:power
    * - J7
      - The plan put the dump devices on tank 3, but their drains are at

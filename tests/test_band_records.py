@@ -1,15 +1,7 @@
 import re
 import shutil
-from pathlib import Path
 
-CASES = Path(__file__).resolve().parent / "cases" / "records"
-
-
-def run_records(run_module, target, case, tmp_path, *extra):
-    output = tmp_path / f"{target}.rst"
-    result = run_module("dervish.records", target, CASES / case, "--command", "signoff sim test",
-                        "--output", output, *extra)
-    return result, output
+from test_records import CASES, run_records
 
 
 # High band

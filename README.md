@@ -69,25 +69,25 @@ Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_cold
 and, where marked, over ten mismatch samples at tt, from one run of each
 configuration. The low band's run (`signoff run signoff/dervish_rx.toml`
 at 6d435ad) judges its extracted core and ended in SIGNOFF PASS. The high
-band's run (`signoff run signoff/dervish_rx_hb.toml` at HB_RUN) judges its
-schematic and ended in HB_VERDICT. The full tables follow in "dervish-rx"
+band's run (`signoff run signoff/dervish_rx_hb.toml` at 5abc2d2) judges its
+schematic and ended in SIGNOFF PASS. The full tables follow in "dervish-rx"
 and "dervish-rx-hb" below.
 
 | Row | Limit | dervish-rx | dervish-rx-hb |
 |---|---|---|---|
-| S21 over the band, high gain | at least 11 dB | 14.23 dB | HB_S21 dB |
-| S21 with mismatch | at least 11 dB | 14.95 dB | HB_S21MC dB |
-| Gain step at the band's centre | 9 to 15 dB | 11.85 to 11.93 dB | HB_STEP dB |
-| S11, both ranges | at most -8 dB | -9.73 dB | HB_S11 dB |
-| S22, both ranges | at most -10 dB | -16.62 dB | HB_S22 dB |
-| mu, high and low gain, octave coils | above 1 | 1.893 (to 20 GHz) | HB_MU (to 30 GHz) |
-| NF over the band, high gain | at most 4.5 dB | 4.02 dB | HB_NF dB |
-| Tone gain from power-up at the centre | at least 11 dB | 15.87 dB | HB_TONE dB |
-| Supply power, tt | at most 26 mW | 19.91 mW | HB_POWER mW |
-| Input P1dB at the centre, low gain | at least -22 dBm | -19.09 dBm (model) | HB_P1DB dBm (transistors) |
-| S11 through the package, high gain | at most -8 dB | -11.39 dB | HB_PS11 dB |
-| mu through the package, both ranges | above 1 | 1.998 | HB_PMU |
-| VDD current with EN low | at most 25 uA | 1.74 uA | HB_STANDBY uA |
+| S21 over the band, high gain | at least 11 dB | 14.23 dB | 14.69 dB |
+| S21 with mismatch | at least 11 dB | 14.95 dB | 14.74 dB |
+| Gain step at the band's centre | 9 to 15 dB | 11.85 to 11.93 dB | 11.49 to 11.53 dB |
+| S11, both ranges | at most -8 dB | -9.73 dB | -9.59 dB |
+| S22, both ranges | at most -10 dB | -16.62 dB | -12.52 dB |
+| mu, high and low gain, octave coils | above 1 | 1.893 (to 20 GHz) | 1.647 (to 30 GHz) |
+| NF over the band, high gain | at most 4.5 dB | 4.02 dB | 4.30 dB |
+| Tone gain from power-up at the centre | at least 11 dB | 15.87 dB | 17.74 dB |
+| Supply power, tt | at most 26 mW | 19.91 mW | 23.17 mW |
+| Input P1dB at the centre, low gain | at least -22 dBm | -19.09 dBm (model) | -17.70 dBm (transistors) |
+| S11 through the package, high gain | at most -8 dB | -11.39 dB | -9.06 dB |
+| mu through the package, both ranges | above 1 | 1.998 | 1.722 |
+| VDD current with EN low | at most 25 uA | 1.74 uA | 1.72 uA |
 
 ## dervish-rx, the low band
 
@@ -334,7 +334,54 @@ Le is 0.22 nH, so a VSS_RF lead adds to it directly. With 0.5 nH on VSS_RF
 the amplifier stays stable, but S11 rises to about -7 dB, and the package
 records show it.
 
-HB_TABLE
+The figures below are from `signoff run signoff/dervish_rx_hb.toml` at
+commit 5abc2d2 (8 cores beside other runs, 13 min), which ended in SIGNOFF PASS
+(39 rows, 1 fault). lna_hb_core is simulated from its schematic with the
+estimated wire loads and bus inductance, with its nine coils, worst case
+over the corners tt, ss_cold, ss_hot and ff_cold, and over ten mismatch
+samples at tt where marked.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| S21, 6.0 to 9.7 GHz, high gain | at least 11 dB | 14.69 dB | ss_hot |
+| S21 with mismatch | at least 11 dB | 14.74 dB | tt sample 8 |
+| Gain step at 8 GHz | 9 to 15 dB | 11.49 to 11.53 dB | every corner |
+| Gain step with mismatch | 9 to 15 dB | 11.32 to 11.65 dB | tt samples |
+| S11, high gain | at most -8 dB | -9.59 dB | ss_hot |
+| S11, low gain | at most -8 dB | -9.59 dB | ss_hot |
+| S22, high gain | at most -10 dB | -12.57 dB | ff_cold |
+| S22, low gain | at most -10 dB | -12.52 dB | ff_cold |
+| mu, 0.5 to 30 GHz, high gain | above 1 | 1.647 | ff_cold |
+| mu, 0.5 to 30 GHz, low gain | above 1 | 1.647 | ff_cold |
+| NF, 6.0 to 9.7 GHz, high gain | at most 4.5 dB | 4.30 dB | ss_hot |
+| 8 GHz tone gain from power-up, tt | at least 11 dB | 18.21 dB | tt |
+| 8 GHz tone gain from power-up | at least 11 dB | 17.73 dB | ff_cold |
+| Supply power, tt | at most 26 mW | 23.17 mW | tt |
+| Input P1dB at 8 GHz, low gain (transistor sweep) | at least -22 dBm | -17.70 dBm | ss_hot |
+| Least VCE, -34 dBm high gain | at least 0.4 V | 0.531 V | ss_cold |
+| Least VCE, -22 dBm low gain | at least 0.4 V | 0.450 V | ss_cold |
+| Least MOS margin above saturation, high gain | at least 0.1 V | 0.121 V | ss_cold |
+| Least MOS margin above saturation, low gain | at least 0.1 V | 0.149 V | ss_cold |
+| Thin-oxide stress with EN low and -13 dBm at the input | at most 1.2 V | 0.866 V | ff_cold |
+| Thin-oxide stress at -24 dBm, high gain | at most 1.2 V | 0.991 V | ff_cold |
+| Thin-oxide stress at -13 dBm, low gain | at most 1.2 V | 1.131 V | ss_cold |
+| VDD current with EN low | at most 25 uA | 1.72 uA | ss_hot |
+| Gain 300 ns after EN rises, high gain | at most 1 dB | 0.0004 dB | tt |
+| Gain 300 ns after EN rises, low gain | at most 1 dB | 0.0008 dB | tt |
+| Gain 300 ns after HI rises, EN raised first | at most 1 dB | 0.0006 dB | ss_hot |
+| mu through the package, high gain | above 1 | 1.722 | ff_cold |
+| mu through the package, low gain | above 1 | 1.751 | ff_cold |
+| S11 through the package, high gain | at most -8 dB | -9.06 dB | ff_cold |
+| S21 through the package, high gain | at least 11 dB | 12.95 dB | ss_hot |
+| mu with 0.5 nH on VSS_RF and 0 or 0.5 nH on VSS, high gain | above 1 | 1.710 | ff_cold, no VSS lead |
+| mu with 0.5 nH on VSS_RF and 0 or 0.5 nH on VSS, low gain | above 1 | 1.733 | ff_cold, no VSS lead |
+| S11 with 0.5 nH on VSS and 0.1 nH on VSS_RF, high gain | at most -8 dB | -9.15 dB | ff_cold |
+| S11 with 0.5 nH on VSS and 0.1 nH on VSS_RF, low gain | at most -8 dB | -9.09 dB | ff_cold |
+| mu with no VDD lead, 0.5 nH on VSS and 0 or 0.5 nH on VSS_RF, high gain | above 1 | 1.672 | ff_cold, 0.5 nH on VSS_RF |
+| mu with no VDD lead, 0.5 nH on VSS and 0 or 0.5 nH on VSS_RF, low gain | above 1 | 1.682 | ff_cold, 0.5 nH on VSS_RF |
+| S11 with no VDD lead, 0.5 nH on VSS and 0.1 nH on VSS_RF, high gain | at most -8 dB | -10.33 dB | ff_cold lvdd=0 |
+| S11 with no VDD lead, 0.5 nH on VSS and 0.1 nH on VSS_RF, low gain | at most -8 dB | -10.85 dB | ff_cold lvdd=0 |
+| Stage current change between stability octaves | at most 1 % | 0 % | tt |
 
 
 ## Tools
@@ -344,8 +391,10 @@ The project needs ngspice 45, OpenVAF (for `model/lna.va`), xschem (for the symb
 installs into `.venv` for the layout script), Magic and Netgen (for the extraction and LVS that `signoff`
 runs), Python 3.11 with `venv`, and `signoff`, the machine's sign-off
 command. `signoff run signoff/dervish_rx.toml` simulates every row
-at every corner on the extracted core, `signoff run signoff/lna_core.toml`
-adds the kit's DRC and LVS of the drawn core, and each prints a verdict
+at every corner on the extracted core, `signoff run
+signoff/dervish_rx_hb.toml` does the same for the high band on its
+schematic, `signoff run signoff/lna_core.toml` adds the kit's DRC and LVS
+of the drawn core, and each prints a verdict
 as its last line. Only SIGNOFF PASS
 means signed off. SIGNOFF OPEN means every failing item is on the pending
 list, and FAIL or ERROR means the run does not land.
@@ -361,7 +410,21 @@ make sparams          # S-parameters of the LNA at tt, written to build/lna_hi_t
 make test             # the measurement code's tests
 ```
 
-Other targets take `MODE=hi|lo` and `CORNER=tt|ss_cold|ss_hot|ff_cold`:
+Other targets take `MODE=hi|lo`, `CORNER=tt|ss_cold|ss_hot|ff_cold` and
+`BAND=lb|hb` (default `lb`, the low band). With `BAND=hb` they run the high
+band's configuration, `signoff/dervish_rx_hb.toml`, on its schematic, with
+its own band edges, 8 GHz centre and stability octaves to 30 GHz, and need
+no GDS. Any other band is refused.
+
+| Target | Does |
+|---|---|
+| `make sparams BAND=hb MODE=hi CORNER=tt` | writes `build/lna_hb_hi_tt.s2p` and prints S21, S11 and the gain step of the high band |
+| `make nf BAND=hb`, `make stability BAND=hb`, `make p1db BAND=hb MODE=lo` | the same for the high band, the P1dB sweep at 8 GHz |
+| `make corners BAND=hb`, `make mc BAND=hb`, `make package BAND=hb` | the high band's records in `doc/records/hb/` |
+| `make p1db-records BAND=hb MODE=lo` | transistor P1dB sweeps at 8 and 6.0 GHz at ff_cold and ss_cold, one record each in `doc/records/hb/` |
+| `make out-of-band` | S21 at 2.45 and 5.5 GHz for both bands at the four corners, as attenuation below each band's least in-band S21, in `doc/records/out_of_band.rst` |
+
+The low band's targets:
 
 | Target | Does |
 |---|---|
@@ -385,13 +448,15 @@ Other targets take `MODE=hi|lo` and `CORNER=tt|ss_cold|ss_hot|ff_cold`:
 | `make datasheet` | the datasheet's plots in `doc/datasheet/`, from fresh runs (and `make mc` and `make linearity` where their runs are missing) |
 
 CI runs `bash .ci/run`: it installs what it needs, runs `make test`,
-draws the core with `make gds`, then runs `signoff run` on each
-configuration in `signoff/` and prints `signoff/pending`.
+draws the core with `make gds`, then runs `signoff run` on every
+configuration in `signoff/` side by side, prints each one's log and then
+`signoff/pending`.
 
 ## Documents
 
-- `doc/datasheet.rst`: the datasheet, with pins, ratings, every row's worst
-  figure and the plots.
+- `doc/datasheet.rst`: the low band's datasheet, with pins, ratings, every
+  row's worst figure and the plots. It has no section on the high band yet
+  (`signoff/pending`).
 - `doc/design_notes.rst`: the design failures met so far, with cause and fix.
 - `doc/design_review.rst`: the findings of the design review and how each is covered.
 - `doc/records/`: records of runs too long for CI: the P1dB sweeps at
@@ -405,4 +470,13 @@ configuration in `signoff/` and prints `signoff/pending`.
 ran on the present core, at c3ac8cc, and the P1dB sweeps at 6d435ad,
 whose circuit is the same. In the HBM record the positive discharge into
 VDD still stops, as the design notes explain.
+- `doc/records/hb/`: the high band's records on its schematic: the
+  crossings (`corners.rst`), a hundred mismatch seeds (`mc.rst`), the
+  package lead sweep at four corners (`package_CORNER.rst`) and the
+  low-gain P1dB sweeps at 8 and 6.0 GHz at ff_cold and ss_cold, each with
+  its command and commit. The package records hold every lead set to the
+  S11 limit, so they list S11 misses with 0.3 nH or more on VSS_RF, where
+  the high band's match is not specified.
+- `doc/records/out_of_band.rst`: the gain of both bands at 2.45 and
+  5.5 GHz, as attenuation below each band's least in-band S21.
 - `doc/lna_core_layout.png`: the drawn core, from `make layout-png`.
