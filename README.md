@@ -335,7 +335,7 @@ the amplifier stays stable, but S11 rises to about -7 dB, and the package
 records show it.
 
 The figures below are from `signoff run signoff/dervish_rx_hb.toml` at
-commit 5abc2d2 (8 cores beside other runs, 13 min), which ended in SIGNOFF PASS
+commit 5abc2d2 (8 cores beside other runs, 8.5 min), which ended in SIGNOFF PASS
 (39 rows, 1 fault). lna_hb_core is simulated from its schematic with the
 estimated wire loads and bus inductance, with its nine coils, worst case
 over the corners tt, ss_cold, ss_hot and ff_cold, and over ten mismatch
