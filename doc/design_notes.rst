@@ -784,3 +784,15 @@ thick-oxide switch of the bias (its noise at -40 C) gave NaN in the
 integrated summary, while every spectral density stayed finite. The post
 now integrates the total from the output spectrum as it already did for
 each device, and fails with a clear message when the total is not finite.
+
+The high band's slowest crossing
+--------------------------------
+
+At the crossing of ss devices with wcs HBTs and bcs passives at 85 C and
+1.425 V, the high band's NF reads 4.88 dB against the 4.5 dB limit, and
+S21 11.44 dB at 9.7 GHz (``make corners BAND=hb`` at 2b3dda4). The crossing
+is not a corner of the limits file, so no row fails, but the record lists
+it as missed and ``signoff/pending`` carries it. The smallest tank
+resistors meet the slowest transistors there, and tank 2, cut to 106 ohm
+for M4's stress at ss_cold, leaves stages 2 and 3 more of the noise than
+the plan's budget gave them. The same circuit reads 4.30 dB at ss_hot.
