@@ -796,3 +796,15 @@ it as missed and ``signoff/pending`` carries it. The smallest tank
 resistors meet the slowest transistors there, and tank 2, cut to 106 ohm
 for M4's stress at ss_cold, leaves stages 2 and 3 more of the noise than
 the plan's budget gave them. The same circuit reads 4.30 dB at ss_hot.
+
+M8 at the bottom of the swing at ss_hot
+---------------------------------------
+
+The headroom rows are judged at ss_cold and ff_cold, but the plan also
+budgets the later stages' swing at ss_hot. A run of the headroom bench
+there (``signoff sim signoff/dervish_rx_hb.toml headroom --corner
+ss_hot``) left the buffer's sink M8 only 0.09 V above saturation at the
+bottom of the -34 dBm swing in high gain. At 2.8 mA the 80 um device ran
+at 35 uA/um. It is now 120 um, with its diode widened from 2 to 3 um to
+keep the 1:40 ratio, and the margin is 0.17 V at ss_hot and 0.15 V or
+more at ss_cold. S22 at ff_cold moved by 0.05 dB.

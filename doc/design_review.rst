@@ -444,7 +444,8 @@ signoff/dervish_rx_hb.toml`` at 5abc2d2 on the schematic.
      - The match and the three tanks were fitted over ss_hot and ff_cold
        together, with S21 kept at 14 dB or more at both band edges at
        both corners (16.40 and 14.69 dB at 6.0 and 9.7 GHz at ss_hot, 16.55 and 15.39 dB at ff_cold). Swing was checked at ss_cold, where Q5's
-       headroom and M4's stress set tank 2 at 106 ohm (design notes).
+       headroom and M4's stress set tank 2 at 106 ohm, and at ss_hot,
+       where M8's margin set its width (design notes).
        The crossing of wcs HBTs with bcs passives at 85 C is recorded,
        and there NF misses at 4.88 dB and S21 falls to 11.44 dB, which
        ``signoff/pending`` lists.
