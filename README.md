@@ -56,6 +56,7 @@ What differs between the two amplifiers, at tt:
 | Coupling Cc1, Cc2 | 0.6 pF | 0.3 pF |
 | Steering units M6 | 20 um | 14 um |
 | Q7, Rout | 2.2 mA, 32 ohm | 2.8 mA, 20 ohm |
+| M8 sink | 80 um | 120 um |
 | Steering gate plates | 1 pF | 0.5 pF |
 | Q2's base plate resistor | 5 ohm | 1 ohm |
 
