@@ -364,7 +364,7 @@ samples at tt where marked.
 | Least MOS margin above saturation, high gain | at least 0.1 V | 0.121 V | ss_cold |
 | Least MOS margin above saturation, low gain | at least 0.1 V | 0.149 V | ss_cold |
 | Thin-oxide stress with EN low and -13 dBm at the input | at most 1.2 V | 0.866 V | ff_cold |
-| Thin-oxide stress at -24 dBm, high gain | at most 1.2 V | 0.991 V | ff_cold |
+| Thin-oxide stress at -25 dBm, high gain | at most 1.2 V | 0.991 V | ff_cold |
 | Thin-oxide stress at -13 dBm, low gain | at most 1.2 V | 1.131 V | ss_cold |
 | VDD current with EN low | at most 25 uA | 1.72 uA | ss_hot |
 | Gain 300 ns after EN rises, high gain | at most 1 dB | 0.0004 dB | tt |
