@@ -434,7 +434,7 @@ The low band's targets:
 | `make p1db CORNER=ff_cold MODE=lo` | single-tone amplitude sweep at 4 GHz on the extracted core, about 10 minutes |
 | `make stability` | mu-factor from 0.5 to 20 GHz, octave by octave |
 | `make signoff` | the sign-off run of `signoff/dervish_rx.toml`, about 10 minutes on 8 cores |
-| `make gds` | the drawn core, `build/gds/lna_core.gds`, from `layout/lna_core.py`, and the netlist that both configurations simulate, `build/extracted/lna_core.spice` (Magic's extraction of the core without its ESD cells, with the cells added on their nets) |
+| `make gds` | the drawn core, `build/gds/lna_core.gds`, from `layout/lna_core.py`, and the netlist that the low band's two configurations simulate, `build/extracted/lna_core.spice` (Magic's extraction of the core without its ESD cells, with the cells added on their nets) |
 | `make lvs-core` | LVS of the drawn core with the clamp's pins in the order of the kit's LVS deck, which stands in for signoff's own LVS while that is pending |
 | `make wiring` | the partial inductance of stage 1's emitter and base buses, the VSS_RF wiring and the RF_IN feed, from the drawn bars |
 | `make layout-png` | the layout picture `doc/lna_core_layout.png` |
