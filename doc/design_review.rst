@@ -416,7 +416,7 @@ work, by hand calculation against the specification, the kit's model cards
 and the device tables (J1 to J7). The high band's schematic now carries
 each fix, and its configuration, ``signoff/dervish_rx_hb.toml``, holds the
 rows that cover them. The figures are from ``signoff run
-signoff/dervish_rx_hb.toml`` at 5abc2d2 on the schematic.
+signoff/dervish_rx_hb.toml`` at de9fc2a on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -432,7 +432,7 @@ signoff/dervish_rx_hb.toml`` at 5abc2d2 on the schematic.
        and about 6.5 dB at ss_hot, not the 4.5 dB first budgeted.
      - serious
      - Budgeted at -6.5 dB. The high band's follower drives 20 ohm in
-       series, which costs about 1 dB less. S22 is -12.52 dB at worst
+       series, which costs about 1 dB less. S22 is -12.47 dB at worst
        (ff_cold), against -10 dB.
      - spec:s21_hi and spec:s22_hi, spec:s22_lo at every corner
    * - J2
@@ -456,7 +456,7 @@ signoff/dervish_rx_hb.toml`` at 5abc2d2 on the schematic.
        -22 dBm at ff_cold is 0.67 of bias at 8 GHz and 0.79 at 6.0 GHz.
      - minor
      - The low-gain P1dB row is judged from the transistor sweep at every
-       corner (-17.70 dBm at worst), and the sweep also runs at 6.0 GHz
+       corner (-17.86 dBm at worst), and the sweep also runs at 6.0 GHz
        at ff_cold and ss_cold as a record.
      - spec:p1db_lo; ``make p1db-records BAND=hb MODE=lo``
    * - J4
@@ -480,7 +480,7 @@ signoff/dervish_rx_hb.toml`` at 5abc2d2 on the schematic.
      - The budget of 21.9 mW was over the low band's 20 mW goal.
      - minor
      - The high band's row is 26 mW at tt. The follower's extra current
-       for the low-gain P1dB took the schematic to 23.17 mW.
+       for the low-gain P1dB took the schematic to 23.14 mW.
      - spec:power
    * - J7
      - The plan put the dump devices on tank 3, but their drains are at

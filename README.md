@@ -70,25 +70,25 @@ Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_cold
 and, where marked, over ten mismatch samples at tt, from one run of each
 configuration. The low band's run (`signoff run signoff/dervish_rx.toml`
 at 6d435ad) judges its extracted core and ended in SIGNOFF PASS. The high
-band's run (`signoff run signoff/dervish_rx_hb.toml` at 5abc2d2) judges its
+band's run (`signoff run signoff/dervish_rx_hb.toml` at de9fc2a) judges its
 schematic and ended in SIGNOFF PASS. The full tables follow in "dervish-rx"
 and "dervish-rx-hb" below.
 
 | Row | Limit | dervish-rx | dervish-rx-hb |
 |---|---|---|---|
-| S21 over the band, high gain | at least 11 dB | 14.23 dB | 14.69 dB |
-| S21 with mismatch | at least 11 dB | 14.95 dB | 14.74 dB |
+| S21 over the band, high gain | at least 11 dB | 14.23 dB | 14.64 dB |
+| S21 with mismatch | at least 11 dB | 14.95 dB | 14.68 dB |
 | Gain step at the band's centre | 9 to 15 dB | 11.85 to 11.93 dB | 11.49 to 11.53 dB |
 | S11, both ranges | at most -8 dB | -9.73 dB | -9.59 dB |
-| S22, both ranges | at most -10 dB | -16.62 dB | -12.52 dB |
-| mu, high and low gain, octave coils | above 1 | 1.893 (to 20 GHz) | 1.647 (to 30 GHz) |
+| S22, both ranges | at most -10 dB | -16.62 dB | -12.47 dB |
+| mu, high and low gain, octave coils | above 1 | 1.893 (to 20 GHz) | 1.645 (to 30 GHz) |
 | NF over the band, high gain | at most 4.5 dB | 4.02 dB | 4.30 dB |
-| Tone gain from power-up at the centre | at least 11 dB | 15.87 dB | 17.74 dB |
-| Supply power, tt | at most 26 mW | 19.91 mW | 23.17 mW |
-| Input P1dB at the centre, low gain | at least -22 dBm | -19.09 dBm (model) | -17.70 dBm (transistors) |
+| Tone gain from power-up at the centre | at least 11 dB | 15.87 dB | 17.69 dB |
+| Supply power, tt | at most 26 mW | 19.91 mW | 23.14 mW |
+| Input P1dB at the centre, low gain | at least -22 dBm | -19.09 dBm (model) | -17.86 dBm (transistors) |
 | S11 through the package, high gain | at most -8 dB | -11.39 dB | -9.06 dB |
-| mu through the package, both ranges | above 1 | 1.998 | 1.722 |
-| VDD current with EN low | at most 25 uA | 1.74 uA | 1.72 uA |
+| mu through the package, both ranges | above 1 | 1.998 | 1.720 |
+| VDD current with EN low | at most 25 uA | 1.74 uA | 1.74 uA |
 
 ## dervish-rx, the low band
 
@@ -336,7 +336,7 @@ the amplifier stays stable, but S11 rises to about -7 dB, and the package
 records show it.
 
 The figures below are from `signoff run signoff/dervish_rx_hb.toml` at
-commit 5abc2d2 (8 cores beside other runs, 8.5 min), which ended in SIGNOFF PASS
+commit de9fc2a (8 cores beside other runs, 5 min), which ended in SIGNOFF PASS
 (39 rows, 1 fault). lna_hb_core is simulated from its schematic with the
 estimated wire loads and bus inductance, with its nine coils, worst case
 over the corners tt, ss_cold, ss_hot and ff_cold, and over ten mismatch
@@ -344,45 +344,45 @@ samples at tt where marked.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| S21, 6.0 to 9.7 GHz, high gain | at least 11 dB | 14.69 dB | ss_hot |
-| S21 with mismatch | at least 11 dB | 14.74 dB | tt sample 8 |
-| Gain step at 8 GHz | 9 to 15 dB | 11.49 to 11.53 dB | every corner |
+| S21, 6.0 to 9.7 GHz, high gain | at least 11 dB | 14.64 dB | ss_hot |
+| S21 with mismatch | at least 11 dB | 14.68 dB | tt sample 8 |
+| Gain step at 8 GHz | 9 to 15 dB | 11.48 to 11.53 dB | every corner |
 | Gain step with mismatch | 9 to 15 dB | 11.32 to 11.65 dB | tt samples |
 | S11, high gain | at most -8 dB | -9.59 dB | ss_hot |
 | S11, low gain | at most -8 dB | -9.59 dB | ss_hot |
-| S22, high gain | at most -10 dB | -12.57 dB | ff_cold |
-| S22, low gain | at most -10 dB | -12.52 dB | ff_cold |
-| mu, 0.5 to 30 GHz, high gain | above 1 | 1.647 | ff_cold |
-| mu, 0.5 to 30 GHz, low gain | above 1 | 1.647 | ff_cold |
+| S22, high gain | at most -10 dB | -12.53 dB | ff_cold |
+| S22, low gain | at most -10 dB | -12.47 dB | ff_cold |
+| mu, 0.5 to 30 GHz, high gain | above 1 | 1.646 | ff_cold |
+| mu, 0.5 to 30 GHz, low gain | above 1 | 1.645 | ff_cold |
 | NF, 6.0 to 9.7 GHz, high gain | at most 4.5 dB | 4.30 dB | ss_hot |
-| 8 GHz tone gain from power-up, tt | at least 11 dB | 18.21 dB | tt |
-| 8 GHz tone gain from power-up | at least 11 dB | 17.73 dB | ff_cold |
-| Supply power, tt | at most 26 mW | 23.17 mW | tt |
-| Input P1dB at 8 GHz, low gain (transistor sweep) | at least -22 dBm | -17.70 dBm | ss_hot |
+| 8 GHz tone gain from power-up, tt | at least 11 dB | 18.16 dB | tt |
+| 8 GHz tone gain from power-up | at least 11 dB | 17.69 dB | ff_cold |
+| Supply power, tt | at most 26 mW | 23.14 mW | tt |
+| Input P1dB at 8 GHz, low gain (transistor sweep) | at least -22 dBm | -17.86 dBm | ss_hot |
 | Least VCE, -34 dBm high gain | at least 0.4 V | 0.531 V | ss_cold |
 | Least VCE, -22 dBm low gain | at least 0.4 V | 0.450 V | ss_cold |
-| Least MOS margin above saturation, high gain | at least 0.1 V | 0.121 V | ss_cold |
-| Least MOS margin above saturation, low gain | at least 0.1 V | 0.149 V | ss_cold |
+| Least MOS margin above saturation, high gain | at least 0.1 V | 0.179 V | ss_cold |
+| Least MOS margin above saturation, low gain | at least 0.1 V | 0.207 V | ss_cold |
 | Thin-oxide stress with EN low and -13 dBm at the input | at most 1.2 V | 0.866 V | ff_cold |
-| Thin-oxide stress at -25 dBm, high gain | at most 1.2 V | 0.991 V | ff_cold |
+| Thin-oxide stress at -25 dBm, high gain | at most 1.2 V | 1.044 V | ff_cold |
 | Thin-oxide stress at -13 dBm, low gain | at most 1.2 V | 1.131 V | ss_cold |
-| VDD current with EN low | at most 25 uA | 1.72 uA | ss_hot |
-| Gain 300 ns after EN rises, high gain | at most 1 dB | 0.0004 dB | tt |
-| Gain 300 ns after EN rises, low gain | at most 1 dB | 0.0008 dB | tt |
-| Gain 300 ns after HI rises, EN raised first | at most 1 dB | 0.0006 dB | ss_hot |
-| mu through the package, high gain | above 1 | 1.722 | ff_cold |
-| mu through the package, low gain | above 1 | 1.751 | ff_cold |
+| VDD current with EN low | at most 25 uA | 1.74 uA | ss_hot |
+| Gain 300 ns after EN rises, high gain | at most 1 dB | 0.0005 dB | tt |
+| Gain 300 ns after EN rises, low gain | at most 1 dB | 0.0004 dB | ss_cold |
+| Gain 300 ns after HI rises, EN raised first | at most 1 dB | 0.0002 dB | ss_hot |
+| mu through the package, high gain | above 1 | 1.720 | ff_cold |
+| mu through the package, low gain | above 1 | 1.749 | ff_cold |
 | S11 through the package, high gain | at most -8 dB | -9.06 dB | ff_cold |
-| S21 through the package, high gain | at least 11 dB | 12.95 dB | ss_hot |
-| mu with 0.5 nH on VSS_RF and 0 or 0.5 nH on VSS, high gain | above 1 | 1.710 | ff_cold, no VSS lead |
-| mu with 0.5 nH on VSS_RF and 0 or 0.5 nH on VSS, low gain | above 1 | 1.733 | ff_cold, no VSS lead |
+| S21 through the package, high gain | at least 11 dB | 12.90 dB | ss_hot |
+| mu with 0.5 nH on VSS_RF and 0 or 0.5 nH on VSS, high gain | above 1 | 1.709 | ff_cold, no VSS lead |
+| mu with 0.5 nH on VSS_RF and 0 or 0.5 nH on VSS, low gain | above 1 | 1.731 | ff_cold, no VSS lead |
 | S11 with 0.5 nH on VSS and 0.1 nH on VSS_RF, high gain | at most -8 dB | -9.15 dB | ff_cold |
 | S11 with 0.5 nH on VSS and 0.1 nH on VSS_RF, low gain | at most -8 dB | -9.09 dB | ff_cold |
-| mu with no VDD lead, 0.5 nH on VSS and 0 or 0.5 nH on VSS_RF, high gain | above 1 | 1.672 | ff_cold, 0.5 nH on VSS_RF |
-| mu with no VDD lead, 0.5 nH on VSS and 0 or 0.5 nH on VSS_RF, low gain | above 1 | 1.682 | ff_cold, 0.5 nH on VSS_RF |
-| S11 with no VDD lead, 0.5 nH on VSS and 0.1 nH on VSS_RF, high gain | at most -8 dB | -10.33 dB | ff_cold lvdd=0 |
-| S11 with no VDD lead, 0.5 nH on VSS and 0.1 nH on VSS_RF, low gain | at most -8 dB | -10.85 dB | ff_cold lvdd=0 |
-| Stage current change between stability octaves | at most 1 % | 0 % | tt |
+| mu with no VDD lead, 0.5 nH on VSS and 0 or 0.5 nH on VSS_RF, high gain | above 1 | 1.671 | ff_cold, 0.5 nH on VSS_RF |
+| mu with no VDD lead, 0.5 nH on VSS and 0 or 0.5 nH on VSS_RF, low gain | above 1 | 1.680 | ff_cold, 0.5 nH on VSS_RF |
+| S11 with no VDD lead, 0.5 nH on VSS and 0.1 nH on VSS_RF, high gain | at most -8 dB | -10.31 dB | ff_cold lvdd=0 |
+| S11 with no VDD lead, 0.5 nH on VSS and 0.1 nH on VSS_RF, low gain | at most -8 dB | -10.84 dB | ff_cold lvdd=0 |
+| Stage current change between stability octaves | at most 1 % | 0.00015 % | ff_cold |
 
 
 ## Tools
