@@ -789,8 +789,8 @@ The high band's slowest crossing
 --------------------------------
 
 At the crossing of ss devices with wcs HBTs and bcs passives at 85 C and
-1.425 V, the high band's NF reads 4.88 dB against the 4.5 dB limit, and
-S21 11.44 dB at 9.7 GHz (``make corners BAND=hb`` at 2b3dda4). The crossing
+1.425 V, the high band's NF reads 4.89 dB against the 4.5 dB limit, and
+S21 11.39 dB at 9.7 GHz (``make corners BAND=hb`` at e809af6). The crossing
 is not a corner of the limits file, so no row fails, but the record lists
 it as missed and ``signoff/pending`` carries it. The smallest tank
 resistors meet the slowest transistors there, and tank 2, cut to 106 ohm

@@ -447,7 +447,7 @@ signoff/dervish_rx_hb.toml`` at de9fc2a on the schematic.
        headroom and M4's stress set tank 2 at 106 ohm, and at ss_hot,
        where M8's margin set its width (design notes).
        The crossing of wcs HBTs with bcs passives at 85 C is recorded,
-       and there NF misses at 4.88 dB and S21 falls to 11.44 dB, which
+       and there NF misses at 4.89 dB and S21 falls to 11.39 dB, which
        ``signoff/pending`` lists.
      - spec:s21_hi, spec:headroom_vce_lo and spec:stress_lo; ``make
        corners BAND=hb``
