@@ -335,6 +335,14 @@ Le is 0.22 nH, so a VSS_RF lead adds to it directly. With 0.5 nH on VSS_RF
 the amplifier stays stable, but S11 rises to about -7 dB, and the package
 records show it.
 
+The high band has no selectivity at 5.5 GHz. Stage 3's larger coil and
+low-Q tank tilt its gain up towards 6 GHz, so in high gain S21 at 5.5 GHz
+is within 0.25 dB of the least in-band S21 at every corner, and above it
+at ss_hot
+(`make out-of-band` at e809af6, `doc/records/out_of_band.rst`). A
+receiver must take the 5.5 GHz WLAN band out in its filter ahead of the
+amplifier. At 2.45 GHz the high band is 17.7 dB or more down.
+
 The figures below are from `signoff run signoff/dervish_rx_hb.toml` at
 commit de9fc2a (8 cores beside other runs, 5 min), which ended in SIGNOFF PASS
 (39 rows, 1 fault). lna_hb_core is simulated from its schematic with the
