@@ -328,12 +328,16 @@ runs at 2.8 mA so that low gain meets its P1dB row at ss_cold.
 | Port | Direction | Level |
 |---|---|---|
 | VDD, VSS | supply | 1.425 to 1.575 V, with a VDD lead from 0 to 1 nH and a VSS lead of up to 0.5 nH |
-| VSS_RF | ground | the input stage's own ground pin, with a lead of up to 0.1 nH for the match (S11 rows) and up to 0.5 nH for stability (mu rows) |
+| VSS_RF | ground | the input stage's own ground pin, with a lead of up to 0.15 nH for the match and gain, and up to 0.5 nH for stability |
 | RF_IN, RF_OUT, IREF, HI, EN | as dervish-rx | |
 
-Le is 0.22 nH, so a VSS_RF lead adds to it directly. With 0.5 nH on VSS_RF
-the amplifier stays stable, but S11 rises to about -7 dB, and the package
-records show it.
+Le is 0.22 nH, so a VSS_RF lead adds to it directly. The package sweep
+(`make package BAND=hb` at e809af6, `doc/records/hb/package_CORNER.rst`)
+meets every limit at every corner with VSS_RF leads up to 0.15 nH, any
+VDD lead from 0 to 1 nH and any VSS lead up to 0.5 nH, and the gain step
+stays within 0.21 dB of its value with ideal leads. With 0.2 nH S21 falls
+to 10.99 dB at ss_hot, and with 0.5 nH S11 rises to -6.7 dB at ff_cold
+and S21 falls to 9.8 dB at ss_hot, while mu stays at 1.65 or more.
 
 The high band has no selectivity at 5.5 GHz. Stage 3's larger coil and
 low-Q tank tilt its gain up towards 6 GHz, so in high gain S21 at 5.5 GHz
@@ -484,8 +488,8 @@ VDD still stops, as the design notes explain.
   package lead sweep at four corners (`package_CORNER.rst`) and the
   low-gain P1dB sweeps at 8 and 6.0 GHz at ff_cold and ss_cold, each with
   its command and commit. The package records hold every lead set to the
-  S11 limit, so they list S11 misses with 0.3 nH or more on VSS_RF, where
-  the high band's match is not specified.
+  S11 and S21 limits, so they list the misses with 0.2 nH or more on
+  VSS_RF, beyond the pin table's range for the match.
 - `doc/records/out_of_band.rst`: the gain of both bands at 2.45 and
   5.5 GHz, as attenuation below each band's least in-band S21.
 - `doc/lna_core_layout.png`: the drawn core, from `make layout-png`.
