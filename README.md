@@ -333,9 +333,10 @@ runs at 2.8 mA so that low gain meets its P1dB row at ss_cold.
 
 Le is 0.22 nH, so a VSS_RF lead adds to it directly. The package sweep
 (`make package BAND=hb` at e809af6, `doc/records/hb/package_CORNER.rst`)
-meets every limit at every corner with VSS_RF leads up to 0.15 nH, any
-VDD lead from 0 to 1 nH and any VSS lead up to 0.5 nH, and the gain step
-stays within 0.21 dB of its value with ideal leads. With 0.2 nH S21 falls
+meets every limit at every corner with VSS_RF leads up to 0.15 nH, VDD
+leads of 0, 0.3 and 1 nH and VSS leads from 0 to 0.5 nH. Over the whole
+sweep the gain step stays within 0.21 dB of its value with ideal leads.
+With 0.2 nH on VSS_RF S21 falls
 to 10.99 dB at ss_hot, and with 0.5 nH S11 rises to -6.7 dB at ff_cold
 and S21 falls to 9.8 dB at ss_hot, while mu stays at 1.65 or more.
 
