@@ -772,8 +772,8 @@ Q3's mean current grows with the drive, and tank 2 swung from 0.66 to
 1.95 V. M4's drain-source voltage is that swing plus its own VGS, and it
 read 1.19 V at -13 dBm with tank 2 at 118 ohm. Less current in Q3 and a
 larger base feed resistor each took off under 15 mV. Tank 2 at 106 ohm
-with M4 widened from 120 to 160 um (a lower VGS) took it to HB_M4 V, at
-the price of NF, now HB_NF dB at worst (ss_hot).
+with M4 widened from 120 to 160 um (a lower VGS) took it to 1.131 V, at
+the price of NF, now 4.30 dB at worst (ss_hot).
 
 NaN in the integrated noise at ff_cold
 --------------------------------------
@@ -784,3 +784,27 @@ thick-oxide switch of the bias (its noise at -40 C) gave NaN in the
 integrated summary, while every spectral density stayed finite. The post
 now integrates the total from the output spectrum as it already did for
 each device, and fails with a clear message when the total is not finite.
+
+The high band's slowest crossing
+--------------------------------
+
+At the crossing of ss devices with wcs HBTs and bcs passives at 85 C and
+1.425 V, the high band's NF reads 4.89 dB against the 4.5 dB limit, and
+S21 11.39 dB at 9.7 GHz (``make corners BAND=hb`` at e809af6). The crossing
+is not a corner of the limits file, so no row fails, but the record lists
+it as missed and ``signoff/pending`` carries it. The smallest tank
+resistors meet the slowest transistors there, and tank 2, cut to 106 ohm
+for M4's stress at ss_cold, leaves stages 2 and 3 more of the noise than
+the plan's budget gave them. The same circuit reads 4.30 dB at ss_hot.
+
+M8 at the bottom of the swing at ss_hot
+---------------------------------------
+
+The headroom rows are judged at ss_cold and ff_cold, but the plan also
+budgets the later stages' swing at ss_hot. A run of the headroom bench
+there (``signoff sim signoff/dervish_rx_hb.toml headroom --corner
+ss_hot``) left the buffer's sink M8 only 0.09 V above saturation at the
+bottom of the -34 dBm swing in high gain. At 2.8 mA the 80 um device ran
+at 35 uA/um. It is now 120 um, with its diode widened from 2 to 3 um to
+keep the 1:40 ratio, and the margin is 0.17 V at ss_hot and 0.15 V or
+more at ss_cold. S22 at ff_cold moved by 0.05 dB.
