@@ -340,6 +340,12 @@ With 0.2 nH on VSS_RF S21 falls
 to 10.99 dB at ss_hot, and with 0.5 nH S11 rises to -6.7 dB at ff_cold
 and S21 falls to 9.8 dB at ss_hot, while mu stays at 1.65 or more.
 
+The transistor sweeps in low gain (`make p1db-records BAND=hb MODE=lo` at
+e809af6) read an input P1dB of -13.87 dBm at ff_cold and -17.11 dBm at
+ss_cold at 8 GHz, and -15.14 and -18.16 dBm at 6.0 GHz, where stage 1's
+current gain is largest. The stress rows are read at the P1dB of each
+range at ff_cold, rounded up (-25 dBm in high gain, -13 dBm in low gain).
+
 The high band has no selectivity at 5.5 GHz. Stage 3's larger coil and
 low-Q tank tilt its gain up towards 6 GHz, so in high gain S21 at 5.5 GHz
 is within 0.25 dB of the least in-band S21 at every corner, and above it
