@@ -17,10 +17,11 @@ xq5_4 q5c b5 e5 vss npn13G2 Nx=5
 
 * steering units, 14 um each at 0.71 mA (51 uA/um, gm/ID near 7.7)
 * The four load-side units share tank 3's 0.22 pF, which sets their width.
-* Q5 keeps 0.61 V at ss_cold before the tone. Unit 1 always feeds the tank. Units 2 to 4 feed it in high gain and
-* dump into the buffer's supply VDD4 in low gain, so the step is
-* 20 log10(4) by device ratio. Dumped into VDD3, the dumped current's
-* voltage on the plates reached the tank and added 1 dB to the step.
+* Q5 keeps 0.61 V at ss_cold before the tone. Unit 1 always feeds the
+* tank. Units 2 to 4 feed it in high gain and dump into the buffer's
+* supply VDD4 in low gain, so the step is 20 log10(4) by device ratio. In
+* the low band, dumped into VDD3, the dumped current's voltage on the
+* plates reached the tank and added 1 dB to the step.
 xm6_1 c3 vdd3 q5c vss sg13_lv_nmos w=14u l=0.13u ng=2
 xm6_2 c3 range q5c vss sg13_lv_nmos w=14u l=0.13u ng=2
 xm6_3 c3 range q5c vss sg13_lv_nmos w=14u l=0.13u ng=2
