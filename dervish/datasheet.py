@@ -18,10 +18,10 @@ from skrf import plotting as skrf_plotting  # noqa: E402
 from dervish import band, model, noise, records, sparams  # noqa: E402
 from dervish.raw import RawError  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 MODES = sparams.MODES
-# One colour for each corner on every plot, and one line style for each range.
-COLOURS = {"tt": "#1f77b4", "ss_cold": "#2ca02c", "ss_hot": "#d62728", "ff_cold": "#9467bd"}
+# The corners take these colours in the configuration's order, so a corner has
+# the same colour on every plot. Each range has its own line style.
+PALETTE = ("#1f77b4", "#2ca02c", "#d62728", "#9467bd", "#ff7f0e", "#8c564b", "#17becf")
 STYLES = {"hi": "-", "lo": "--"}
 RANGE_NAMES = {"hi": "high gain", "lo": "low gain"}
 SIZE = (8, 5)
@@ -50,9 +50,24 @@ class Runs:
 
     folders: dict
     config: Path = Path("signoff/dervish_rx.toml")
-    corners: tuple = CORNERS
+    selected: tuple = None
     samples: int = 100
     cache: dict = field(default_factory=dict)
+
+    @property
+    def corners(self):
+        """Every corner of the configuration in its order, or those that `selected` names."""
+        corners, _ = self.setup()
+        if not self.selected:
+            return tuple(corners)
+        unknown = [corner for corner in self.selected if corner not in corners]
+        if unknown:
+            raise DatasheetError(f"{self.config} has no corner {', '.join(unknown)}")
+        return tuple(self.selected)
+
+    @property
+    def colours(self):
+        return corner_colours(self.setup()[0])
 
     def folder(self, name):
         if name not in self.folders:
@@ -76,11 +91,22 @@ class Runs:
                 specs, corners = records.load_config(self.config)
             except records.RecordError as error:
                 raise DatasheetError(str(error)) from error
+            if not corners:
+                raise DatasheetError(f"{self.config} names no corners")
             self.cache["setup"] = corners, records.limits_of(specs)
         return self.cache["setup"]
 
     def limit(self, figure):
         return self.setup()[1].get(figure)
+
+
+def corner_colours(corners):
+    """{corner: colour}, the palette taken in the order of the corners."""
+    corners = list(corners)
+    if len(corners) > len(PALETTE):
+        raise DatasheetError(f"{len(corners)} corners ({', '.join(corners)}) and only "
+                             f"{len(PALETTE)} colours; add colours to PALETTE")
+    return dict(zip(corners, PALETTE))
 
 
 def checked_deck(folder, corner, corners):
@@ -253,9 +279,10 @@ def note(axes, lines, where=(0.99, 0.98), align="right", va="top"):
               fontsize=8, bbox={"facecolor": "white", "edgecolor": "#cccccc", "alpha": 0.9})
 
 
-def corner_legend(axes, corners, **options):
+def corner_legend(axes, runs, **options):
     """Colours for the corners, line styles for the ranges, and the band's shade."""
-    handles = [Line2D([], [], color=COLOURS[corner], label=corner) for corner in corners]
+    colours = runs.colours
+    handles = [Line2D([], [], color=colours[corner], label=corner) for corner in runs.corners]
     handles += [Line2D([], [], color="black", linestyle=STYLES[mode], label=RANGE_NAMES[mode])
                 for mode in MODES]
     handles.append(Line2D([], [], color=BAND_COLOUR, linewidth=8, label="3.1 to 4.9 GHz"))
@@ -278,10 +305,11 @@ def sparam_plot(runs, row, column, name, kind, ylim):
     networks = corner_networks(runs)
     fig, axes = figure(f"{name}, 0.5 to 20 GHz, at {', '.join(runs.corners)}")
     shade_band(axes)
+    colours = runs.colours
     for corner in runs.corners:
         for mode in MODES:
             net = networks[corner, mode]
-            axes.plot(net.f / 1e9, sparams.db(net.s[:, row, column]), color=COLOURS[corner],
+            axes.plot(net.f / 1e9, sparams.db(net.s[:, row, column]), color=colours[corner],
                       linestyle=STYLES[mode], linewidth=1.2)
     summary = []
     for mode in MODES:
@@ -311,7 +339,7 @@ def s21_plot(runs):
         if limit is not None and limit.low is not None:
             limit_line(axes, limit.low, band.LOW / 1e9, band.HIGH / 1e9,
                        f"{limit.low:g} dB, {RANGE_NAMES[mode]}")
-    corner_legend(axes, runs.corners, loc="lower left", ncol=2)
+    corner_legend(axes, runs, loc="lower left", ncol=2)
     note(axes, summary)
     return fig, summary
 
@@ -322,7 +350,7 @@ def s11_plot(runs):
     limit = runs.limit("sparams.s11_hi_max_db")
     if limit is not None and limit.high is not None:
         limit_line(axes, limit.high, band.LOW / 1e9, band.HIGH / 1e9, f"{limit.high:g} dB")
-    corner_legend(axes, runs.corners, loc="lower right", ncol=2)
+    corner_legend(axes, runs, loc="lower right", ncol=2)
     note(axes, summary, where=(0.99, 0.55))  # below the curves' high-frequency tails
     return fig, summary
 
@@ -330,7 +358,7 @@ def s11_plot(runs):
 @plot("s22.png")
 def s22_plot(runs):
     fig, axes, summary = sparam_plot(runs, 1, 1, "S22", "max", (-30, 0))
-    corner_legend(axes, runs.corners, loc="lower right", ncol=2)
+    corner_legend(axes, runs, loc="lower right", ncol=2)
     note(axes, summary, where=(0.99, 0.55))
     return fig, summary
 
@@ -344,7 +372,7 @@ def nf_plot(runs):
         folder = runs.run("corners", "noise", corner)
         deck = checked_deck(folder, corner, corners)
         freq, nf, worst, worst_freq = noise_figure(folder, "hi", deck["temp"])
-        axes.plot(freq / 1e9, nf, color=COLOURS[corner], linewidth=1.4,
+        axes.plot(freq / 1e9, nf, color=runs.colours[corner], linewidth=1.4,
                   label=f"{corner} ({deck['temp']:g} C): {worst:.2f} dB at worst")
         summary.append((worst, corner, worst_freq))
     limit = runs.limit("noise.nf_hi_max_db")
@@ -373,7 +401,7 @@ def mu_plot(runs):
         for mode in MODES:
             curves, value, where = mu_curves(folder, mode)
             for freq, mu in curves:
-                axes.plot(freq / 1e9, mu, color=COLOURS[corner], linestyle=STYLES[mode],
+                axes.plot(freq / 1e9, mu, color=runs.colours[corner], linestyle=STYLES[mode],
                           linewidth=1.2)
                 top = max(top, float(np.max(mu)))
             least[corner, mode] = (value, where)
@@ -391,7 +419,7 @@ def mu_plot(runs):
     axes.set_xticklabels(["0.5", "1", "2", "4", "8", "16", "20"])
     axes.set_xlabel("Frequency (GHz), octave boundaries marked")
     axes.set_ylabel("mu (input side)")
-    corner_legend(axes, runs.corners, loc="upper left", ncol=2)
+    corner_legend(axes, runs, loc="upper left", ncol=2)
     summary = []
     for mode in MODES:
         value, corner = min((least[corner, mode][0], corner) for corner in runs.corners)
@@ -459,7 +487,7 @@ def lm_plot(runs):
 def gain_step_plot(runs):
     if "tt" not in runs.corners:
         raise DatasheetError("the histogram compares make mc's runs with this datasheet's run "
-                             "at tt, which was not asked for")
+                             "at tt, which is not among the corners drawn")
     steps, nominal, nominal_folder = mismatch_steps(runs)
     reference = corner_networks(runs)
     ours = {mode: reference["tt", mode] for mode in MODES}
@@ -496,6 +524,7 @@ def gain_pin_plot(runs):
         raise DatasheetError("no --runs linearity=FOLDER was given")
     fig, axes = figure("Gain at 4 GHz against input power, model (lines) and transistors (points)")
     summary = []
+    colours = runs.colours
     for corner in runs.corners:
         transistors = root / "fit" / "spec" / "model" / corner / "transistors"
         behavioural = root / "model" / corner / "sweep"
@@ -507,8 +536,8 @@ def gain_pin_plot(runs):
                 measured = model.compression(*zip(*points)).ip1db_dbm
             except (RawError, model.ModelError, ValueError) as error:
                 raise DatasheetError(f"{corner} {mode}: {error}") from error
-            axes.plot(*zip(*curve), color=COLOURS[corner], linestyle=STYLES[mode], linewidth=1.2)
-            axes.plot(*zip(*points), color=COLOURS[corner], linestyle="none", marker="o",
+            axes.plot(*zip(*curve), color=colours[corner], linestyle=STYLES[mode], linewidth=1.2)
+            axes.plot(*zip(*points), color=colours[corner], linestyle="none", marker="o",
                       markersize=3.5)
             summary.append(f"{corner} {RANGE_NAMES[mode]}: P1dB {ip1db:.2f} dBm (model), "
                            f"{measured:.2f} dBm (transistors)")
@@ -521,7 +550,7 @@ def gain_pin_plot(runs):
     axes.set_ylim(0, 25)
     axes.set_xlabel("Available input power (dBm)")
     axes.set_ylabel("Transducer gain (dB)")
-    handles = [Line2D([], [], color=COLOURS[corner], label=corner) for corner in runs.corners]
+    handles = [Line2D([], [], color=colours[corner], label=corner) for corner in runs.corners]
     handles += [Line2D([], [], color="black", linestyle=STYLES[mode], label=f"{RANGE_NAMES[mode]}, model")
                 for mode in MODES]
     handles.append(Line2D([], [], color="black", linestyle="none", marker="o", markersize=3.5,
@@ -619,8 +648,8 @@ def main(argv=None):
                         "corners), lm (datasheet_lm at tt), mc (make mc's runs)")
     parser.add_argument("--output", default="doc/datasheet", help="folder for the PNG files")
     parser.add_argument("--config", default="signoff/dervish_rx.toml",
-                        help="configuration holding the corners and rows")
-    parser.add_argument("--corners", default=",".join(CORNERS), help="corners, comma-separated")
+                        help="configuration whose corners are drawn, in its order, and whose "
+                        "rows give the limits")
     parser.add_argument("--samples", type=int, default=100, help="mismatch seeds of the mc runs")
     parser.add_argument("--only", help="plots to draw, comma-separated (default: all)")
     parser.add_argument("--before", help="output of the state command ahead of the runs")
@@ -632,8 +661,7 @@ def main(argv=None):
         if args.what == "state":
             print(circuit_state())
             return 0
-        runs = Runs(named_folders(args.runs), Path(args.config),
-                    tuple(args.corners.split(",")), args.samples)
+        runs = Runs(named_folders(args.runs), Path(args.config), samples=args.samples)
         after = circuit_state()
         stamp = Stamp(args.before or after, after, args.command)
         names = args.only.split(",") if args.only else list(PLOTS)

@@ -12,7 +12,6 @@ from dervish.raw import RawError
 ROOT = model.ROOT
 SWEEP_BENCH = ROOT / "benches" / "linearity.sp"
 TWOTONE_BENCH = ROOT / "benches" / "twotone.sp"
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 RANGES = model.RANGES
 RANGE_NAMES = {"hi": "high gain", "lo": "low gain"}
 HIGH = {"hi": 1, "lo": 0}
@@ -170,7 +169,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dervish.linearity", description=__doc__)
     parser.add_argument("--fit", required=True, help="--out folder of signoff sim of the model bench")
     parser.add_argument("--out", required=True, help="folder for the model's runs")
-    parser.add_argument("--corners", default=",".join(CORNERS), help="corners, comma-separated")
+    parser.add_argument("--corners", required=True,
+                        help="corners, comma-separated, as python3 -m dervish.corners prints them")
     parser.add_argument("--transistors", nargs="+", default=[],
                         help="run folders of the transistor two-tone bench at tt")
     parser.add_argument("--record", help="reStructuredText record to write")

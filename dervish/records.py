@@ -14,6 +14,7 @@ from pathlib import Path
 from dervish import band
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+WORST_DEVICE_LINE = re.compile(r"^#\s*worst\s+(\w+)\s+device\s+(\S+)")
 LIB_LINE = re.compile(r"^\.lib\s+\S*corner(MOSlv|MOShv|RES|CAP|HBT)\.lib\s+(\S+)", re.IGNORECASE)
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*")
 SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
@@ -81,6 +82,7 @@ class Point:
     problems: list = field(default_factory=list)
     deck: dict = None
     leads: tuple = None
+    devices: dict = field(default_factory=dict)
 
 
 CORNER_FIGURES = [
@@ -122,6 +124,21 @@ PACKAGE_FIGURES = [
            "sparams"),
 ]
 PACKAGE_STEP = Figure("package", "gain_step_db", "Gain step at {centre}", "dB")
+
+# The headroom bench is a command, so its figures are in command.log and its
+# corner in the header that signoff wrote for it.
+HEADROOM_FIGURES = [
+    Figure("headroom", "lv_stress_max_off_v", "Thin-oxide stress with EN low", "V",
+           worst_is="high"),
+    Figure("headroom", "lv_stress_max_p1db_hi_v", "Thin-oxide stress at the high-gain P1dB level",
+           "V", worst_is="high"),
+    Figure("headroom", "lv_stress_max_p1db_lo_v", "Thin-oxide stress at the low-gain P1dB level",
+           "V", worst_is="high"),
+    Figure("headroom", "vce_min_hi_v", "Least VCE in high gain", "V"),
+    Figure("headroom", "vce_min_lo_v", "Least VCE in low gain", "V"),
+    Figure("headroom", "mos_margin_min_hi_v", "Least MOS margin in high gain", "V"),
+    Figure("headroom", "mos_margin_min_lo_v", "Least MOS margin in low gain", "V"),
+]
 LEADS = ("lvdd", "lvss", "lvss_rf")
 
 # The step through the package has an aim and no row, so a miss is printed in
@@ -148,11 +165,11 @@ def read_figures(path):
     return figures
 
 
-def take_figures(point, folder, figures):
-    """Fill point.values from folder/post.log, and note every figure that is absent or unreadable."""
-    log = Path(folder) / "post.log"
+def take_figures(point, folder, figures, log_name="post.log"):
+    """Fill point.values from the folder's log, and note every figure that is absent or unreadable."""
+    log = Path(folder) / log_name
     if not log.is_file():
-        point.problems.append(f"no post.log in {folder}{first_error(Path(folder) / 'run.log')}")
+        point.problems.append(f"no {log_name} in {folder}{first_error(Path(folder) / 'run.log')}")
         return
     printed = read_figures(log)
     for figure in figures:
@@ -307,10 +324,10 @@ def number(value, digits=4):
 
 
 def figure_number(figure, value):
-    """Decibels and milliwatts to 0.01, mu to 0.001."""
+    """Decibels and milliwatts to 0.01, volts and mu to 0.001."""
     if value is None:
         return "no value"
-    return f"{value:.2f}" if figure.unit else f"{value:.3f}"
+    return f"{value:.2f}" if figure.unit not in ("", "V") else f"{value:.3f}"
 
 
 def circuit_state():
@@ -505,6 +522,81 @@ def corner_points(spec, crossings, corners, figures=CORNER_FIGURES):
     return points
 
 
+def headroom_points(spec, crossings, corners):
+    """One point per crossing from the headroom bench, with the device behind each worst figure."""
+    points = []
+    for name in crossings:
+        if name not in corners:
+            raise RecordError(f"the configuration has no corner {name}")
+        point = Point(name)
+        folder = spec / "headroom" / name
+        if not (folder / "header.spice").is_file():
+            point.problems.append("headroom left no run header")
+            points.append(point)
+            continue
+        point.deck = read_deck(folder / "header.spice")
+        point.problems += deck_problems("headroom", point.deck, corners[name])
+        take_figures(point, folder, HEADROOM_FIGURES, "command.log")
+        log = folder / "command.log"
+        if log.is_file():
+            for line in log.read_text(errors="replace").splitlines():
+                match = WORST_DEVICE_LINE.match(line)
+                if match:
+                    point.devices[match.group(1)] = match.group(2)
+                elif line.startswith("headroom: error:"):
+                    point.problems.append(f"headroom: {line.partition('error:')[2].strip()}")
+        points.append(point)
+    return points
+
+
+def headroom_limits(limits):
+    """The headroom rows' limits, judged at any crossing, and the corners the rows name."""
+    judged, stated = {}, []
+    for figure in HEADROOM_FIGURES:
+        limit = figure.limit(limits)
+        if limit is None:
+            raise RecordError(f"the configuration has no row on {figure.bench}.{figure.name}")
+        judged[f"{figure.bench}.{figure.name}"] = replace(limit, corners=())
+        stated += [corner for corner in limit.corners if corner not in stated]
+    return judged, stated
+
+
+def headroom_section(points, limits, stated, arguments, corners):
+    crossings = [f"{point.label} ({corner_text(corners[point.label])})" for point in points]
+    about = [f"The headroom bench ran at {spoken(crossings)} in a run of its own."]
+    if stated:
+        about.append(f"Its rows are stated at {spoken(stated)} only, and the plan asks for the "
+                     f"bench at {'this crossing' if len(points) == 1 else 'these crossings'} as "
+                     "well (dervish-rx architecture, \"Both bands at a fifth corner, then the "
+                     "high band drawn\"), so each figure is judged here against its row's limit.")
+    about += [netlists(arguments.headroom_runs), outcome_sentence(arguments.headroom_status)]
+
+    rows, verdicts = [], []
+    for point in points:
+        for figure in HEADROOM_FIGURES:
+            value = point.values.get((figure.bench, figure.name))
+            limit = figure.limit(limits)
+            status = "no value" if value is None else "missed" if missed(value, limit) else "met"
+            rows.append([point.label, figure.label, f"{limit.text()} {figure.unit}",
+                         figure_number(figure, value), point.devices.get(figure.name, ""), status])
+            if status == "missed":
+                verdicts.append(f"At {point.label} the {figure.label[0].lower()}{figure.label[1:]} "
+                                f"is {figure_number(figure, value)} V, which misses its limit by "
+                                f"{-limit.margin(value):.3f} V.")
+    if not verdicts and not any(point.problems for point in points):
+        verdicts.append("Every headroom and stress figure meets its limit.")
+    elif not verdicts:
+        verdicts.append("Every figure that the bench gave meets its limit, and some gave no value "
+                        "(see Failures).")
+
+    text = ["Headroom and stress", "-------------------", "", " ".join(about), "",
+            "The command was::", "", "    " + arguments.headroom_command, "",
+            " ".join(verdicts), "",
+            "The device named is the one that sets each figure:", "",
+            table(["Crossing", "Figure", "Limit", "Value (V)", "Device", "Status"], rows), ""]
+    return text
+
+
 def corners_record(arguments):
     spec = runs_folder(arguments.runs)
     specs, corners = load_config(arguments.config)
@@ -512,10 +604,14 @@ def corners_record(arguments):
     crossings = arguments.corners.split(",")
     figures = [figure.on(arguments.band) for figure in CORNER_FIGURES]
     points = corner_points(spec, crossings, corners, figures)
+    stress_limits, stated = headroom_limits(limits)
+    headroom = headroom_points(runs_folder(arguments.headroom_runs),
+                               arguments.headroom.split(","), corners)
 
     summary = ("The sparams, noise, function and powerdown benches ran once at each crossing of the "
                "specification's process, temperature and supply ranges that is not a corner "
-               "of the limits file.")
+               "of the configuration, and the headroom bench at "
+               f"{spoken(arguments.headroom.split(','))}.")
     text = [preamble("Crossings of the specification's ranges", "corners", arguments, summary)]
 
     # crossings as the decks ran them
@@ -544,9 +640,11 @@ def corners_record(arguments):
                              for figure in figures] for point in points]
     text += ["Values", "------", "", table(header, rows), ""]
 
-    lines = failures(points, figures, limits)
+    text += headroom_section(headroom, stress_limits, stated, arguments, corners)
+
+    lines = failures(points, figures, limits) + failures(headroom, HEADROOM_FIGURES, stress_limits)
     text += failure_section(lines, "Every crossing gave every value and met every limit.")
-    return "\n".join(text), points
+    return "\n".join(text), points + headroom
 
 
 def mc_record(arguments):
@@ -1048,6 +1146,13 @@ def main(argv=None):
         band.add_band_option(target)
         if name == "corners":
             target.add_argument("--corners", required=True, help="crossings, comma-separated")
+            target.add_argument("--headroom", required=True,
+                                help="crossings of the headroom run, comma-separated")
+            target.add_argument("--headroom-runs", required=True,
+                                help="--out folder of the headroom run")
+            target.add_argument("--headroom-command", required=True,
+                                help="signoff sim command of the headroom run")
+            target.add_argument("--headroom-status", type=int, default=0, help="its exit status")
         else:
             target.add_argument("--corner", default="tt")
         if name == "mc":

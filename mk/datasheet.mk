@@ -1,10 +1,13 @@
 # The datasheet's plots, doc/datasheet/*.png, from runs under build/datasheet
 
 DATASHEET := build/datasheet
-DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold
 DATASHEET_CONFIG := $(DATASHEET)/datasheet.toml
 
-DATASHEET_SIM := signoff sim $(CONFIG) sparams noise --corner $(DATASHEET_CORNERS) --samples 0 \
+# Every corner of the configuration, in its order. These are expanded in the
+# recipe only, after setup has built the venv, and an empty list stops make.
+DATASHEET_CORNERS = $(or $(shell python3 -m dervish.corners $(CONFIG)),\
+  $(error python3 -m dervish.corners $(CONFIG) printed no corners))
+DATASHEET_SIM = signoff sim $(CONFIG) sparams noise --corner $(DATASHEET_CORNERS) --samples 0 \
   -j 2 --out $(DATASHEET)/corners
 DATASHEET_LM_SIM := signoff sim $(DATASHEET_CONFIG) datasheet_lm --corner tt --samples 0 \
   --out $(DATASHEET)/lm
@@ -39,7 +42,7 @@ datasheet: setup gds datasheet-mc datasheet-linearity
 	status=0; $(DATASHEET_LM_SIM) > $(DATASHEET)/lm.log 2>&1 || status=$$?; \
 	echo "$(strip $(DATASHEET_LM_SIM)): status $$status, log in $(DATASHEET)/lm.log"; \
 	python3 -m dervish.datasheet --runs corners=$(DATASHEET)/corners --runs lm=$(DATASHEET)/lm \
-	  --runs mc=$(RECORDS)/mc --runs linearity=build/linearity --config $(CONFIG) --corners $(DATASHEET_CORNERS) \
+	  --runs mc=$(RECORDS)/mc --runs linearity=build/linearity --config $(CONFIG) \
 	  --samples $(MC_SAMPLES) --output doc/datasheet --before "$$before" \
 	  --command "$(strip $(DATASHEET_SIM)); $(strip $(DATASHEET_LM_SIM)); $(strip $(MC_SIM))"
 

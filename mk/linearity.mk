@@ -23,8 +23,10 @@ twotone-tt: setup $(CORE_NETLIST)
 # driven with two tones, which takes seconds a corner. The transistors' own
 # two-tone runs at tt come from twotone-tt, made first in a clean clone.
 LINEARITY := build/linearity
-LINEARITY_CORNERS := tt,ss_cold,ss_hot,ff_cold
-LINEARITY_FIT := signoff sim $(CONFIG) model --corner $(LINEARITY_CORNERS) --samples 0 -j 2 \
+# every corner of the configuration, expanded in the recipe after setup
+LINEARITY_CORNERS = $(or $(shell python3 -m dervish.corners $(CONFIG)),\
+  $(error python3 -m dervish.corners $(CONFIG) printed no corners))
+LINEARITY_FIT = signoff sim $(CONFIG) model --corner $(LINEARITY_CORNERS) --samples 0 -j 2 \
   --out $(LINEARITY)/fit
 
 .PHONY: linearity linearity-twotone

@@ -1,13 +1,21 @@
 # Recorded runs outside CI
 
 RECORDS := build/records
-CROSSINGS := ff_hot_low,ff_hot_high,ss_cold_bcs,ff_hot_wcs,ss_hot_bcs,tt_low,tt_high
 MC_SAMPLES := 100
 LVDD := 0,0.3n,1n
 LVSS := 0,0.1n,0.2n,0.3n,0.4n,0.5n
 LVSS_RF := 0,0.05n,0.1n,0.15n,0.2n,0.3n,0.4n,0.5n
-PACKAGE_CORNERS := tt ss_cold ss_hot ff_cold
 PACKAGE_JOBS ?= 4
+
+# Corner lists come from the configurations. They are expanded only where a
+# target uses them, because the project's Python may not be set up yet when
+# make reads this file.
+comma := ,
+corner_names = $(or $(shell python3 -m dervish.corners $(1) --separator '$(2)'),\
+  $(error cannot list the corners of $(1)))
+CROSSINGS = $(call corner_names,records/crossing_corners.toml,$(comma))
+PACKAGE_CORNERS = $(call corner_names,$(BAND_CONFIG), )
+HEADROOM_CROSSINGS := ff_cold_wcs
 
 # per band: crossings, run folders, records and the netlist that the runs
 # simulate first (the low band's records keep the paths they had alone)
@@ -24,6 +32,8 @@ RECORD_DOCS = $(RECORD_DOCS_$(BAND))
 
 CORNERS_SIM = signoff sim $(CROSSINGS_CONFIG_$(BAND)) sparams noise function powerdown \
   --corner $(CROSSINGS) --samples 0 -j 2 --out $(RECORD_RUNS)/corners
+HEADROOM_SIM = signoff sim $(CROSSINGS_CONFIG_$(BAND)) headroom --corner $(HEADROOM_CROSSINGS) \
+  --samples 0 -j 2 --out $(RECORD_RUNS)/corners_headroom
 mc_sim = signoff sim $(CONFIG_$(1)) sparams --corner tt --samples $(MC_SAMPLES) -j 2 \
   --out $(RECORD_RUNS_$(1))/mc
 # the datasheet's histogram reads the low band's
@@ -46,18 +56,31 @@ define record
 endef
 # The drawn core is simulated wherever the configuration lists its layout, so
 # the GDS is remade first when its script is newer.
-.PHONY: corners mc package $(addprefix package-,$(PACKAGE_CORNERS))
+.PHONY: corners mc package
 
+# The headroom bench runs at its own crossings in a run of its own, ahead of
+# the others, and each run's status goes to the generator as above.
 corners: check-band setup $(RECORD_NETLIST_$(BAND))
-	$(call record,corners,$(CORNERS_SIM),--config $(CROSSINGS_CONFIG_$(BAND)) --corners $(CROSSINGS))
+	mkdir -p $(RECORD_RUNS)
+	before="$$(python3 -m dervish.records state)"; start=$$SECONDS; headroom=0; status=0; \
+	$(HEADROOM_SIM) 2>&1 | tee $(RECORD_RUNS)/corners_headroom.log || headroom=$$?; \
+	$(CORNERS_SIM) 2>&1 | tee $(RECORD_RUNS)/corners.log || status=$$?; \
+	python3 -m dervish.records corners $(RECORD_RUNS)/corners --command "$(strip $(CORNERS_SIM))" \
+	  --status $$status --headroom $(HEADROOM_CROSSINGS) \
+	  --headroom-runs $(RECORD_RUNS)/corners_headroom --headroom-command "$(strip $(HEADROOM_SIM))" \
+	  --headroom-status $$headroom --seconds $$((SECONDS - start)) --before "$$before" \
+	  --output $(RECORD_DOCS)/corners.rst --band $(BAND) --config $(CROSSINGS_CONFIG_$(BAND)) \
+	  --corners $(CROSSINGS)
 
 mc: check-band setup $(RECORD_NETLIST_$(BAND))
 	$(call record,mc,$(call mc_sim,$(BAND)),--config $(BAND_CONFIG) --samples $(MC_SAMPLES))
 
-# one record per corner, package_CORNER.rst beside the band's other records
-package: $(addprefix package-,$(PACKAGE_CORNERS))
+# one record per corner of the band's configuration, package_CORNER.rst beside
+# the band's other records
+.SECONDEXPANSION:
+package: $$(addprefix package-,$$(PACKAGE_CORNERS))
 
-$(addprefix package-,$(PACKAGE_CORNERS)): package-%: check-band setup $(RECORD_NETLIST_$(BAND))
+package-%: check-band setup $(RECORD_NETLIST_$(BAND))
 	$(call record,package,$(call package_sim,$*),--config $(BAND_CONFIG) --corner $* --lvdd $(LVDD) \
 	  --lvss $(LVSS) --lvss-rf $(LVSS_RF),package_$*)
 
@@ -87,7 +110,7 @@ p1db-records: check-band check-mode setup
 # the low band on its drawn core as make sparams runs it, the high band on
 # its schematic. Each run's status goes to the generator as above.
 OUT_OF_BAND := $(RECORDS)/out_of_band
-OUT_OF_BAND_CORNERS := tt,ss_cold,ss_hot,ff_cold
+OUT_OF_BAND_CORNERS = $(call corner_names,$(CONFIG_lb),$(comma))
 out_of_band_sim = signoff sim $(CONFIG_$(1)) sparams --corner $(OUT_OF_BAND_CORNERS) --samples 0 \
   -j 2 --out $(OUT_OF_BAND)/$(1)
 

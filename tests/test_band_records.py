@@ -1,13 +1,14 @@
 import re
 import shutil
 
-from test_records import CASES, run_records
+from test_records import CASES, HEADROOM, run_records
 
 
 # High band
 
 def test_high_band_corners_name_the_band_and_its_centre(run_module, tmp_path):
-    config = ["--config", CASES / "crossings.toml", "--corners", "hot,cold", "--band", "hb"]
+    config = ["--config", CASES / "crossings.toml", "--corners", "hot,cold", "--band", "hb",
+              *HEADROOM]
     result, output = run_records(run_module, "corners", "corners", tmp_path, *config)
     assert result.returncode == 0, result.stderr
     text = output.read_text()
@@ -19,7 +20,7 @@ def test_high_band_corners_name_the_band_and_its_centre(run_module, tmp_path):
 
 
 def test_low_band_records_keep_their_words(run_module, tmp_path):
-    config = ["--config", CASES / "crossings.toml", "--corners", "hot,cold"]
+    config = ["--config", CASES / "crossings.toml", "--corners", "hot,cold", *HEADROOM]
     result, output = run_records(run_module, "corners", "corners", tmp_path, *config)
     assert result.returncode == 0, result.stderr
     text = output.read_text()

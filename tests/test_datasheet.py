@@ -3,6 +3,7 @@ import shutil
 import struct
 from pathlib import Path
 
+import matplotlib.pyplot as plt
 import numpy as np
 import pytest
 
@@ -12,10 +13,14 @@ from dervish.datasheet import DatasheetError, Runs
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 CONFIG = ROOT / "signoff" / "dervish_rx.toml"
+FIVE = CASES / "five_corners.toml"
+ORDER = CASES / "corner_order.toml"
 
-# The corners of the limits file, as signoff writes them into each run deck.
+# The corners as signoff writes them into each run deck
 DECKS = {"tt": ("mos_tt", 27, 1.5), "ss_cold": ("mos_ss", -40, 1.425),
-         "ss_hot": ("mos_ss", 85, 1.425), "ff_cold": ("mos_ff", -40, 1.575)}
+         "ss_hot": ("mos_ss", 85, 1.425), "ff_cold": ("mos_ff", -40, 1.575),
+         "ss_hot_bcs": ("mos_ss", 85, 1.425)}
+FOUR = ("tt", "ss_cold", "ss_hot", "ff_cold")
 S21 = {"hi": 10.0, "lo": 2.0}  # 20 dB and 6.02 dB, a step of 13.98 dB
 
 
@@ -81,23 +86,25 @@ def mc_runs(folder, write_raw, samples=3, seeds=None):
     return folder
 
 
-def all_runs(tmp_path, write_raw):
-    corners = tmp_path / "corners"
-    for corner in DECKS:
-        sparams_run(corners / "spec" / "sparams" / corner, write_raw, corner)
-        noise_run(corners / "spec" / "noise" / corner, write_raw, corner)
+def all_runs(tmp_path, write_raw, corners=tuple(DECKS), linearity_corners=None, noisiest=None):
+    """Runs of every plot at the corners, the noisiest with a noise factor of 2.5 and the rest 2."""
+    folder = tmp_path / "corners"
+    for corner in corners:
+        sparams_run(folder / "spec" / "sparams" / corner, write_raw, corner)
+        noise_run(folder / "spec" / "noise" / corner, write_raw, corner,
+                  2.5 if corner == noisiest else 2.0)
     lm = run_deck(tmp_path / "lm" / "spec" / "datasheet_lm" / "tt", "tt")
     freq = np.linspace(0.5e9, 10e9, 381)
     write_raw(lm / "lm_with.raw", sp_vectors(freq, 10.0, 0.2), "SP Analysis")
     write_raw(lm / "lm_without.raw", sp_vectors(freq, 10.0, 0.4), "SP Analysis")
     mc_runs(tmp_path / "mc", write_raw)
     linearity = tmp_path / "linearity"
-    for corner in DECKS:
+    for corner in corners if linearity_corners is None else linearity_corners:
         for name, vsat in (("hi", 0.019), ("lo", 0.066)):
             sweep_run(linearity / "model" / corner / "sweep" / f"sweep_{name}.raw", write_raw, vsat, -40, 1, 41)
             sweep_run(linearity / "fit" / "spec" / "model" / corner / "transistors" / f"sweep_{name}.raw",
                       write_raw, vsat, -34, 2, 7 if name == "hi" else 13)
-    return {"corners": corners, "lm": tmp_path / "lm", "mc": tmp_path / "mc", "linearity": linearity}
+    return {"corners": folder, "lm": tmp_path / "lm", "mc": tmp_path / "mc", "linearity": linearity}
 
 
 def sweep_run(path, write_raw, vsat, start, step, steps, dwell=12e-9, window=5e-9):
@@ -236,6 +243,69 @@ def test_same_circuit(tmp_path, write_raw):
         datasheet.same_circuit(nets["ours"], nets["other"], "other")
 
 
+# Corners of the configuration
+
+def test_corners_and_colours_follow_the_configuration():
+    five = Runs({}, FIVE)
+    assert five.corners == FOUR + ("ss_hot_bcs",)
+    assert list(five.colours.values()) == list(datasheet.PALETTE[:5])
+    order = Runs({}, ORDER)
+    assert order.corners == ("ff_cold", "ss_hot_bcs", "tt")
+    assert order.colours == dict(zip(("ff_cold", "ss_hot_bcs", "tt"), datasheet.PALETTE))
+
+
+def test_selected_corners_keep_their_colours():
+    runs = Runs({}, FIVE, ("ss_hot_bcs", "tt"))
+    assert runs.corners == ("ss_hot_bcs", "tt")
+    assert runs.colours["ss_hot_bcs"] == datasheet.PALETTE[4]
+    assert runs.colours["tt"] == datasheet.PALETTE[0]
+
+
+def test_corner_outside_the_configuration_is_refused():
+    with pytest.raises(DatasheetError, match="has no corner ss_cold"):
+        Runs({}, ORDER, ("tt", "ss_cold")).corners
+
+
+def test_configuration_without_corners_is_refused(tmp_path):
+    config = tmp_path / "no_corners.toml"
+    config.write_text('kind = "models"\n')
+    with pytest.raises(DatasheetError, match="names no corners"):
+        Runs({}, config).corners
+
+
+def test_more_corners_than_colours_are_refused():
+    names = [f"corner_{index}" for index in range(len(datasheet.PALETTE) + 1)]
+    assert len(set(datasheet.corner_colours(names[:-1]).values())) == len(datasheet.PALETTE)
+    with pytest.raises(DatasheetError, match="8 corners .* and only 7 colours"):
+        datasheet.corner_colours(names)
+
+
+@pytest.mark.parametrize("config, noisiest", [(FIVE, "ss_hot_bcs"), (ORDER, "ff_cold")])
+def test_plots_name_the_corners_in_order(tmp_path, write_raw, config, noisiest):
+    # The noisiest corner is last in one configuration and first in the other.
+    runs = Runs({"corners": tmp_path}, config)
+    for corner in runs.corners:
+        sparams_run(tmp_path / "spec" / "sparams" / corner, write_raw, corner, mu=False)
+        noise_run(tmp_path / "spec" / "noise" / corner, write_raw, corner,
+                  2.5 if corner == noisiest else 2.0)
+    count = len(runs.corners)
+
+    fig, _ = datasheet.s21_plot(runs)
+    axes = fig.axes[0]
+    assert axes.get_title() == f"S21, 0.5 to 20 GHz, at {', '.join(runs.corners)}"
+    legend = axes.get_legend()
+    assert [text.get_text() for text in legend.get_texts()][:count] == list(runs.corners)
+    assert [handle.get_color() for handle in legend.legend_handles][:count] == \
+        list(datasheet.PALETTE[:count])
+    plt.close(fig)
+
+    fig, summary = datasheet.nf_plot(runs)
+    labels = [text.get_text() for text in fig.axes[0].get_legend().get_texts()]
+    assert [label.split()[0] for label in labels] == list(runs.corners)
+    assert summary[0].startswith(f"NF high gain, greatest in band: 3.98 dB ({noisiest}, ")
+    plt.close(fig)
+
+
 # The whole generator
 
 def test_every_plot_is_written_with_its_generator(tmp_path, write_raw, run_module):
@@ -272,3 +342,35 @@ def test_generator_fails_on_a_missing_file(tmp_path, write_raw, run_module):
 def test_plot_registry_refuses_a_second_name():
     with pytest.raises(ValueError, match="two plots"):
         datasheet.plot("s21.png")(lambda runs: None)
+
+
+def test_every_plot_is_drawn_at_five_corners(tmp_path, write_raw, run_module):
+    folders = all_runs(tmp_path, write_raw, noisiest="ss_hot_bcs")
+    output = tmp_path / "png"
+    result = run_module("dervish.datasheet", *[f"--runs={name}={folder}" for name, folder in
+                                               folders.items()],
+                        "--config", FIVE, "--samples", 3, "--output", output)
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.name for path in output.glob("*.png")) == sorted(datasheet.PLOTS)
+    assert "NF high gain, greatest in band: 3.98 dB (ss_hot_bcs, " in result.stdout
+    assert "ss_hot_bcs low gain: P1dB" in result.stdout
+
+
+def test_corner_missing_from_the_runs_fails(tmp_path, write_raw, run_module):
+    folders = all_runs(tmp_path, write_raw, corners=FOUR)
+    arguments = [f"--runs={name}={folder}" for name, folder in folders.items()]
+    result = run_module("dervish.datasheet", *arguments, "--config", FIVE, "--samples", 3,
+                        "--output", tmp_path / "png")
+    assert result.returncode == 1
+    assert "no run of sparams at ss_hot_bcs (no run.sp)" in result.stderr
+    assert not (tmp_path / "png" / "s21.png").exists()
+
+
+def test_corner_missing_from_the_linearity_runs_fails(tmp_path, write_raw, run_module):
+    folders = all_runs(tmp_path, write_raw, linearity_corners=FOUR)
+    arguments = [f"--runs={name}={folder}" for name, folder in folders.items()]
+    result = run_module("dervish.datasheet", *arguments, "--config", FIVE, "--samples", 3,
+                        "--output", tmp_path / "png", "--only", "gain_pin.png")
+    assert result.returncode == 1
+    assert "ss_hot_bcs hi: " in result.stderr and "no such raw file" in result.stderr
+    assert not (tmp_path / "png" / "gain_pin.png").exists()

@@ -7,6 +7,8 @@ import pytest
 from dervish.records import Limit, Point, read_deck, spice_number, worst, worst_rows, MC_FIGURES
 
 CASES = Path(__file__).resolve().parent / "cases" / "records"
+HEADROOM = ["--headroom", "cold", "--headroom-runs", CASES / "corners_headroom",
+            "--headroom-command", "signoff sim headroom test", "--headroom-status", "1"]
 
 
 def run_records(run_module, target, case, tmp_path, *extra):
@@ -191,7 +193,7 @@ def test_mc_sample_missing_fails(run_module, tmp_path):
 
 
 def test_corners_record_checks_the_decks(run_module, tmp_path):
-    config = ["--config", CASES / "crossings.toml", "--corners", "hot,cold"]
+    config = ["--config", CASES / "crossings.toml", "--corners", "hot,cold", *HEADROOM]
     result, output = run_records(run_module, "corners", "corners", tmp_path, *config)
     assert result.returncode == 0, result.stderr
     text = output.read_text()
@@ -213,7 +215,7 @@ def test_corners_record_checks_the_decks(run_module, tmp_path):
 
 def test_unknown_crossing_fails(run_module, tmp_path):
     result, output = run_records(run_module, "corners", "corners", tmp_path, "--config",
-                                 CASES / "crossings.toml", "--corners", "hot,warm")
+                                 CASES / "crossings.toml", "--corners", "hot,warm", *HEADROOM)
     assert result.returncode == 2
     assert "no corner warm" in result.stderr
 
@@ -237,3 +239,85 @@ def test_package_rows_come_before_the_sparams_rows(run_module, tmp_path):
     assert re.search(r"at most -7 +-7\.50 +lvdd 0 nH, lvss 0\.1 nH, lvss_rf 0 nH +met", text)
     assert ("(``mu_hi_min``, ``mu_lo_min``, ``s11_lo_max_db``, ``s21_hi_min_db``) are judged by the "
             "sparams row") in text
+
+
+# Headroom at its own crossings
+
+def test_headroom_is_judged_outside_its_rows_corners(run_module, tmp_path):
+    config = ["--config", CASES / "crossings.toml", "--corners", "hot,cold", *HEADROOM]
+    result, output = run_records(run_module, "corners", "corners", tmp_path, *config)
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    section = " ".join(text.split("\nHeadroom and stress\n")[1].split())
+    assert "at cold (mos_ss, res_wcs, cap_wcs and hbt_wcs at 1.425 V and -40 C)" in section
+    assert "stated at ss_cold and ff_cold only" in section
+    assert "lna_core (extracted by Magic)" in section
+    assert "exited with status 1" in section
+    assert "signoff sim headroom test" in section
+    assert ("At cold the thin-oxide stress at the low-gain P1dB level is 1.269 V, which misses "
+            "its limit by 0.069 V.") in section
+    assert ("At cold the least VCE in low gain is 0.380 V, which misses its limit by 0.020 V."
+            in section)
+    assert re.search(r"EN low +at most 1\.2 V +1\.050 +xdut\.xcore\.m6u3 +met", text)
+    assert re.search(r"high-gain P1dB level +at most 1\.2 V +1\.150 +xdut\.xcore\.m4 +met", text)
+    assert re.search(r"low-gain P1dB level +at most 1\.2 V +1\.269 +xdut\.xcore\.m6u2 +missed",
+                     text)
+    assert re.search(r"Least VCE in high gain +at least 0\.4 V +0\.520 +xdut\.xcore\.q7 +met", text)
+    assert re.search(r"Least MOS margin in low gain +at least 0\.1 V +0\.150 +xdut\.xcore\.m6 +met",
+                     text)
+    assert ("cold: Thin-oxide stress at the low-gain P1dB level is 1.269 V against a limit of "
+            "at most 1.2") in text
+
+
+def test_headroom_within_every_limit_is_said_so(run_module, tmp_path):
+    runs = tmp_path / "headroom"
+    shutil.copytree(CASES / "corners_headroom", runs)
+    log = runs / "spec/headroom/cold/command.log"
+    log.write_text(log.read_text().replace("= 1.269", "= 1.19").replace("= 0.38", "= 0.41"))
+    config = ["--config", CASES / "crossings.toml", "--corners", "hot,cold", *HEADROOM[:2],
+              "--headroom-runs", runs, "--headroom-command", "signoff sim headroom test"]
+    result, output = run_records(run_module, "corners", "corners", tmp_path, *config)
+    assert result.returncode == 0, result.stderr
+    section = output.read_text().split("\nHeadroom and stress\n")[1].split("\nFailures\n")[0]
+    assert "Every headroom and stress figure meets its limit." in section
+    assert "missed" not in section
+
+
+@pytest.mark.parametrize("case, crossing, message", [
+    ("corners_headroom_garbled", "cold", "headroom printed lv_stress_max_p1db_lo_v = '1.2.69'"),
+    ("corners_headroom_garbled", "cold", "headroom printed no vce_min_lo_v"),
+    ("corners_headroom", "hot", "hot: headroom left no run header")])
+def test_garbled_or_missing_headroom_fails(run_module, tmp_path, case, crossing, message):
+    config = ["--config", CASES / "crossings.toml", "--corners", "hot,cold", "--headroom",
+              crossing, "--headroom-runs", CASES / case, "--headroom-command", "test"]
+    result, output = run_records(run_module, "corners", "corners", tmp_path, *config)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert message in output.read_text()
+
+
+def test_headroom_run_at_another_corner_fails(run_module, tmp_path):
+    runs = tmp_path / "headroom"
+    shutil.copytree(CASES / "corners_headroom/spec/headroom/cold", runs / "spec/headroom/hot")
+    config = ["--config", CASES / "crossings.toml", "--corners", "hot,cold", "--headroom", "hot",
+              "--headroom-runs", runs, "--headroom-command", "test"]
+    result, output = run_records(run_module, "corners", "corners", tmp_path, *config)
+    assert result.returncode == 1
+    assert "hot: headroom deck carries mos_ss, not mos_ff" in result.stderr
+
+
+def test_no_headroom_runs_writes_no_record(run_module, tmp_path):
+    config = ["--config", CASES / "crossings.toml", "--corners", "hot,cold", "--headroom", "cold",
+              "--headroom-runs", CASES / "absent", "--headroom-command", "test"]
+    result, output = run_records(run_module, "corners", "corners", tmp_path, *config)
+    assert result.returncode == 2
+    assert not output.exists()
+
+
+def test_headroom_without_its_rows_fails(run_module, tmp_path):
+    config = ["--config", CASES / "crossings_without_rows.toml", "--corners", "hot,cold",
+              *HEADROOM]
+    result, output = run_records(run_module, "corners", "corners", tmp_path, *config)
+    assert result.returncode == 2
+    assert "the configuration has no row on headroom.lv_stress_max_off_v" in result.stderr
+

@@ -85,3 +85,45 @@ max = -10
 name = "standby"
 figure = "powerdown.idd_standby_ua"
 max = 25
+
+[[spec]]
+name = "headroom_vce_hi"
+figure = "headroom.vce_min_hi_v"
+min = 0.4
+corners = ["ss_cold", "ff_cold"]
+
+[[spec]]
+name = "headroom_vce_lo"
+figure = "headroom.vce_min_lo_v"
+min = 0.4
+corners = ["ss_cold", "ff_cold"]
+
+[[spec]]
+name = "headroom_mos_hi"
+figure = "headroom.mos_margin_min_hi_v"
+min = 0.1
+corners = ["ss_cold", "ff_cold"]
+
+[[spec]]
+name = "headroom_mos_lo"
+figure = "headroom.mos_margin_min_lo_v"
+min = 0.1
+corners = ["ss_cold", "ff_cold"]
+
+[[spec]]
+name = "stress_off"
+figure = "headroom.lv_stress_max_off_v"
+max = 1.2
+corners = ["ss_cold", "ff_cold"]
+
+[[spec]]
+name = "stress_hi"
+figure = "headroom.lv_stress_max_p1db_hi_v"
+max = 1.2
+corners = ["ss_cold", "ff_cold"]
+
+[[spec]]
+name = "stress_lo"
+figure = "headroom.lv_stress_max_p1db_lo_v"
+max = 1.2
+corners = ["ss_cold", "ff_cold"]
