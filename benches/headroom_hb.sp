@@ -7,7 +7,7 @@ dervish-rx-hb device headroom with an 8 GHz tone, both gain ranges
 * High gain is read at -34 dBm, which gives the output of low gain at
 * -22 dBm. Above that level the receiver is meant to be in low gain.
 * Thin-oxide stress is read again at each range's input P1dB at ff_cold
-* (-25.04 and -13.87 dBm on the schematic), rounded up to whole dBm.
+* (-29.73 and -18.54 dBm on the schematic), rounded up to whole dBm.
 .param ramp=1u settle=0.2u pin_dbm=-34 high=1 enable=1
 .param amplitude={sqrt(8*50*1e-3*pow(10, pin_dbm/10))}
 
@@ -50,13 +50,13 @@ tran 1n 1.22u 1.215u
 write headroom_lo.raw
 
 alterparam high=1
-alterparam pin_dbm=-25
+alterparam pin_dbm=-29
 reset
 tran 1n 1.22u 1.215u
 write headroom_p1db_hi.raw
 
 alterparam high=0
-alterparam pin_dbm=-13
+alterparam pin_dbm=-18
 reset
 tran 1n 1.22u 1.215u
 write headroom_p1db_lo.raw

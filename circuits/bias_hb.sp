@@ -19,7 +19,7 @@ xrw ew vss vss rppd w=4u l=2.6u
 * PMOS mirror, 10 uA/um, on its own supply
 * Low density keeps VSG near 0.73 V at ss_cold, which leaves Qw2 0.6 V.
 xmp0 nw nw vdds vdds sg13_lv_pmos w=20u l=0.5u ng=4
-xmp1 vb1 nw vdds vdds sg13_lv_pmos w=25u l=0.5u ng=4
+xmp1 vb1 nw vdds vdds sg13_lv_pmos w=28.5u l=0.5u ng=4
 xmp3 vb3 nw vdds vdds sg13_lv_pmos w=14.5u l=0.5u ng=4
 xmp5 vb5 nw vdds vdds sg13_lv_pmos w=13.8u l=0.5u ng=4
 xmpf vbf nw vdds vdds sg13_lv_pmos w=6.0u l=0.5u ng=2
@@ -31,25 +31,25 @@ xcnw nw vdds cap_cmim w=20u l=20u
 * VDD while another sits at VSS.
 xmhs vdds enb vdd vdd sg13_hv_pmos w=120u l=0.45u ng=8
 
-* Q1 replica, Nx=5 at 243 uA, 1:24
+* Q1 replica, Nx=5 at 275 uA (tt), 1:24
 * Half of one of Q1's 12 devices at the same density. Its base resistor is
 * 24 times Q1's feed resistor, so the base-current drops match and cancel
 * over beta and temperature, and its emitter resistor is 24 times Le's DC
-* resistance (12.6 ohm for 0.53 ohm).
+* resistance (13.8 ohm for 0.58 ohm).
 xqr1 vb1 br1 er1 vss npn13G2 Nx=5
 xrr1 vb1 br1 vss rppd w=0.5u l=188u
-xre1 er1 vss vss rppd w=15.9u l=0.5u
+xre1 er1 vss vss rppd w=14.5u l=0.5u
 
 * Q3 and Q5 replicas, Nx=1 against 20 units
 * Nx=1 is the kit's smallest device, so these stay at 1:20. Emitter
-* resistors are 20 times the coils' DC resistance (86 ohm for Le3's
-* 4.2 ohm, 61 ohm for Le5's 3.0 ohm).
+* resistors are 20 times the coils' DC resistance (67 ohm for Le3's
+* 3.4 ohm, 61 ohm for Le5's 3.0 ohm).
 xqr3 vb3 br3 er3 vss npn13G2 Nx=1
 xrr3 vb3 br3 vss rppd w=0.5u l=81u
-xre3 er3 vss vss rppd w=3u l=0.72u
+xre3 er3 vss vss rppd w=3u l=0.51u
 xqr5 vb5 br5 er5 vss npn13G2 Nx=1
 xrr5 vb5 br5 vss rppd w=0.5u l=81u
-xre5 er5 vss vss rppd w=4u l=0.805u
+xre5 er5 vss vss rppd w=4u l=0.67u
 
 * M8 diode, 64 uA, 1:40
 xmnf vbf vbf vss vss sg13_lv_nmos w=3u l=0.5u ng=1

@@ -5,7 +5,7 @@
 * flow = 0 selects the in-band coils. A positive flow selects the
 * stability coils of the octave starting at flow.
 .subckt lna_hb rf_in rf_out vdd vss vss_rf iref hi en flow=0
-+ lm=1.06n lg=0.21n le=0.22n le3=1.75n le5=1.25n l1=1.8n l2=1.5n l3=3.6n lf=2.5n
++ lm=1.06n lg=0.38n le=0.24n le3=1.41n le5=1.27n l1=1.69n l2=1.44n l3=2.03n lf=2.5n
 + lw_rf_in=0.2p lw_b1=11p lw_e1=11p lw_vss_rf=0.9p f0=7.63e9
 xcore core_rf_in rf_out vdd vss core_vss_rf iref hi en lg_a core_b1 core_e1 e3 e5 c1 c2 c3 vdd1 vdd2 vdd3 lm lna_hb_core
 

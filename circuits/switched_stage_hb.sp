@@ -1,31 +1,31 @@
 * switched_stage_hb: high band stage 3, Q5 with four steering units and the range inverters
 
-.subckt switched_stage_hb c2 e5 c3 vdd vdd3 vdd4 vb5 vl hi vss
+.subckt switched_stage_hb d2 e5 c3 d3 vdd vdd3 vdd4 vb5 vl hi vss
 
 * coupling from tank 2, 0.3 pF
-xcc2 c2 b5 cap_cmim w=14u l=14u
+xcc2 d2 b5 cap_cmim w=14u l=14u
 
 * base feed, 2 kOhm and 1.35 pF
 xrb5 vb5 b5 vss rppd w=0.5u l=3.8u
 xcvb5 vb5 vss cap_cmim w=30u l=30u
 
-* Q5, 4 x Nx=5 at 0.71 mA (fT 124 GHz)
+* Q5, 4 x Nx=5 at 0.69 mA (tt)
 xq5_1 q5c b5 e5 vss npn13G2 Nx=5
 xq5_2 q5c b5 e5 vss npn13G2 Nx=5
 xq5_3 q5c b5 e5 vss npn13G2 Nx=5
 xq5_4 q5c b5 e5 vss npn13G2 Nx=5
 
-* steering units, 14 um each at 0.71 mA (51 uA/um, gm/ID near 7.7)
+* steering units, 14 um each at 0.69 mA (49 uA/um at tt)
 * The four load-side units share tank 3's 0.22 pF, which sets their width.
-* Q5 keeps 0.61 V at ss_cold before the tone. Unit 1 always feeds the
+* Q5 keeps 0.62 V at ss_cold before the tone. Unit 1 always feeds the
 * tank. Units 2 to 4 feed it in high gain and dump into the buffer's
 * supply VDD4 in low gain, so the step is 20 log10(4) by device ratio. In
 * the low band, dumped into VDD3, the dumped current's voltage on the
 * plates reached the tank and added 1 dB to the step.
-xm6_1 c3 vdd3 q5c vss sg13_lv_nmos w=14u l=0.13u ng=2
-xm6_2 c3 range q5c vss sg13_lv_nmos w=14u l=0.13u ng=2
-xm6_3 c3 range q5c vss sg13_lv_nmos w=14u l=0.13u ng=2
-xm6_4 c3 range q5c vss sg13_lv_nmos w=14u l=0.13u ng=2
+xm6_1 d3 vdd3 q5c vss sg13_lv_nmos w=14u l=0.13u ng=2
+xm6_2 d3 range q5c vss sg13_lv_nmos w=14u l=0.13u ng=2
+xm6_3 d3 range q5c vss sg13_lv_nmos w=14u l=0.13u ng=2
+xm6_4 d3 range q5c vss sg13_lv_nmos w=14u l=0.13u ng=2
 xm6_2d vdd4 range_b q5c vss sg13_lv_nmos w=14u l=0.13u ng=2
 xm6_3d vdd4 range_b q5c vss sg13_lv_nmos w=14u l=0.13u ng=2
 xm6_4d vdd4 range_b q5c vss sg13_lv_nmos w=14u l=0.13u ng=2
@@ -48,10 +48,13 @@ xmi2n range range_b vl vss sg13_hv_nmos w=24u l=0.45u ng=4
 xcr range vdd3 cap_cmim w=18.4u l=18.4u
 xcrb range_b vdd3 cap_cmim w=18.4u l=18.4u
 
-* tank 3, 160 ohm damping
-* The low-Q tank on the larger coil tilts stage 3's gain up towards 6 GHz
-* against tanks 1 and 2.
-xr3 c3 vdd3 vss rppd w=4u l=2.2u
+* tank 3, 459 ohm across the coil, 26.5 ohm in series with it and 29 fF
+* Rp times Rs sits near (wL)^2 of L3, as in tanks 1 and 2. Stage 3 carries
+* the gain that tank 2's swing cannot, and Rs drops 81 mV at tt, which
+* the follower's sink M8 pays for at ss_cold.
+xr3 d3 vdd3 vss rppd w=4u l=6.798u
+xct3 d3 vdd3 cap_cmim w=4.45u l=4.45u
+xrs3 d3 c3 vss rppd w=10u l=0.751u
 
 * stage 3 supply, 10 pF to VSS behind 10 ohm
 * L3, unit 1's gate and the range inverters hang from VDD3, so the tank
@@ -64,6 +67,6 @@ xcl3b vdd3 vss cap_cmim w=58u l=58u
 * estimated wire loads
 cw_b5 b5 vss 30f
 cw_q5c q5c vss 40f
-cw_c3 c3 vss 40f
+cw_c3 d3 vss 40f
 
 .ends switched_stage_hb
