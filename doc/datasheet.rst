@@ -149,10 +149,10 @@ under 1.575 V.
 Power-down
 ----------
 
-With EN low the VDD current is 1.74 uA or less at the four corners
+With EN low the VDD current is 1.74 uA or less at the five corners
 (IREF's own 100 uA into its pin not counted), and at most 16.99 uA at ff,
 85 C and 1.575 V, where the kit's nmoscl_2 clamp leaks most (``make
-corners``, ``doc/records/corners.rst``, at c3ac8cc). The power-down
+corners``, ``doc/records/corners.rst``, at 165467f). The power-down
 bench (``benches/powerdown.sp``) ramps the supply with EN low, raises EN
 at 1.5 us with HI already set, and compares the 4 GHz gain 300 ns after
 the edge with its value 1 us after it. The gain is within
@@ -165,9 +165,9 @@ Performance
 -----------
 
 Every figure in this section comes from ``signoff run signoff/dervish_rx.toml``
-at commit 6d435ad (8 cores, 19 min beside other runs), which ended in
+at commit 165467f (8 cores, 25 min beside other runs), which ended in
 SIGNOFF PASS (43 rows, 3 faults), worst case over tt,
-ss_cold, ss_hot and ff_cold, and over ten fixed mismatch seeds at tt where
+ss_cold, ss_hot, ff_cold and ss_hot_bcs, and over ten fixed mismatch seeds at tt where
 marked. "Extracted" means lna_core simulated from its drawn layout (Magic,
 capacitance only, with the kit's ESD cells added on their nets) with its
 nine coils and stage 1's wiring inductance. "Model" means the Verilog-A
@@ -186,8 +186,8 @@ Rows of the specification:
      - From
    * - S21, 3.1 to 4.9 GHz, high gain
      - at least 11 dB
-     - 14.23 dB
-     - ss_hot
+     - 12.53 dB
+     - ss_hot_bcs
      - extracted
    * - S21 with mismatch
      - at least 11 dB
@@ -226,8 +226,8 @@ Rows of the specification:
      - extracted
    * - NF, 3.1 to 4.9 GHz, high gain
      - at most 4.5 dB
-     - 4.02 dB
-     - ss_hot
+     - 4.49 dB
+     - ss_hot_bcs
      - extracted
    * - 4 GHz tone gain from power-up, tt
      - at least 11 dB
@@ -236,8 +236,8 @@ Rows of the specification:
      - extracted
    * - 4 GHz tone gain from power-up
      - at least 11 dB
-     - 15.87 dB
-     - ss_hot
+     - 13.55 dB
+     - ss_hot_bcs
      - extracted
    * - Supply power, high gain, tt
      - at most 26 mW
@@ -325,8 +325,8 @@ stress rows are judged at ss_cold and ff_cold.
      - ff_cold
    * - S21 through the package, high gain
      - at least 11 dB
-     - 14.45 dB
-     - ss_hot
+     - 12.09 dB
+     - ss_hot_bcs
    * - mu, 0.5 nH on VSS_RF with 0 or 0.5 nH on VSS, high gain
      - at least 1
      - 1.962
@@ -506,12 +506,15 @@ less.
 Plots
 -----
 
-Every plot is made by ``make datasheet`` (``dervish/datasheet.py``) from
-runs on the extracted core with its nine coils at c3ac8cc, and each PNG
-names its command and commit in its text chunks.
+Every plot is made by ``make datasheet`` (``dervish/datasheet.py``), which
+draws every corner of ``signoff/dervish_rx.toml`` in the configuration's
+order with a colour of its own, and each PNG names its command and commit
+in its text chunks. The plots below come from runs on the extracted core
+with its nine coils at c3ac8cc, at the four corners the configuration had
+then.
 
-S-parameters from 0.5 to 20 GHz in both ranges at the four corners (solid
-high gain, dashed low gain, band shaded):
+S-parameters from 0.5 to 20 GHz in both ranges at those four corners
+(solid high gain, dashed low gain, band shaded):
 
 .. image:: datasheet/s21.png
 .. image:: datasheet/s11.png

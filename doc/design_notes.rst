@@ -795,7 +795,9 @@ is not a corner of the limits file, so no row fails, but the record lists
 it as missed and ``signoff/pending`` carries it. The smallest tank
 resistors meet the slowest transistors there, and tank 2, cut to 106 ohm
 for M4's stress at ss_cold, leaves stages 2 and 3 more of the noise than
-the plan's budget gave them. The same circuit reads 4.30 dB at ss_hot.
+the plan's budget gave them. The same circuit reads 4.30 dB at ss_hot. The crossing
+is now a corner of both bands (entry "Tanks that followed their
+resistor").
 
 M8 at the bottom of the swing at ss_hot
 ---------------------------------------
@@ -808,3 +810,123 @@ bottom of the -34 dBm swing in high gain. At 2.8 mA the 80 um device ran
 at 35 uA/um. It is now 120 um, with its diode widened from 2 to 3 um to
 keep the 1:40 ratio, and the margin is 0.17 V at ss_hot and 0.15 V or
 more at ss_cold. S22 at ff_cold moved by 0.05 dB.
+
+Tanks that followed their resistor
+----------------------------------
+
+The four corners paired ss devices only with wcs passives, so each tank's
+rppd gave back at ss what the transistors lost. At the fifth corner,
+ss_hot_bcs (ss devices and wcs HBTs with bcs resistors and capacitors at
+85 C and 1.425 V), the high band read S21 11.39 dB at 9.7 GHz and NF
+4.89 dB (``make corners BAND=hb`` at e809af6). Every tank was damped by
+one rppd across its coil, so each stage's gain at resonance was gm times
+that resistor, about 0.9 dB for 10 % of sheet resistance, three times
+over.
+
+Resistive emitter degeneration was tried first, so that each stage's
+gain would be a ratio of like resistors. The degeneration resistors' own
+noise took NF to 5.30 dB at ss_hot and 5.94 dB at ss_hot_bcs, with S21
+9.24 dB there (design runs), and it was dropped.
+
+Each tank is now split. Rp runs from the tank node to the stage's supply
+and Rs sits in series with the coil. Near resonance the coil's branch
+looks like a parallel resistance of (ωL)²/Rs, which falls as the sheet
+resistance rises while Rp rises with it, so with Rp·Rs near (ωL)² the
+tank's impedance no longer follows the sheet resistance to first order.
+Both resistors are rppd of one width class, so their ratio is set by
+their squares.
+
+The first fit put the gain back into stages 1 and 2 and read S21
+12.88 dB through the package at ss_hot_bcs with NF 4.09 dB, but tank 2's
+larger swing left Q5 0.335 V at the -22 dBm peak in low gain at ss_cold,
+M4 no margin at ff_cold and 1.325 V on M4 at -13 dBm (design runs). The
+next fits held tank 2's swing at 8 GHz and moved gain into stages 1 and 3,
+and then the series resistor's DC drop showed. Rs carries the stage
+current, so 36 ohm in tank 1 took 0.21 V off Q2, which read 0.384 V at
+the -22 dBm peak at ff_cold, and 38 ohm in tank 3 lowered the follower's
+base until its sink M8 kept only 0.094 V at ss_cold.
+
+Two tank-1 variants without that drop were fitted and dropped. An RC
+branch across the tank (a MIM plate with an rppd in series) also falls in
+parallel resistance as the sheet resistance rises, but it falls with
+frequency too and tilted stage 1 down at 9.7 GHz, where NF is worst: NF
+read 4.9 to 5.2 dB at ss_hot. Rp alone gave 4.8 to 4.9 dB. The coil branch's
+(ωL)²/Rs rises with frequency instead, which is what holds NF at the top
+of the band. Tank 1 therefore keeps Rs, at 22.6 ohm, with a 52 fF plate
+so that L1 could shrink to 1.69 nH and Rp·Rs stay near (ωL)² with a
+smaller Rs. It drops 0.16 V at tt. Stage 2 now gives only about 0.3 dB
+(Le3 1.41 nH, tank 2 220 and 20 ohm), so tank 2's swing stays where the
+headroom rows want it, and stage 3 (459 and 26.5 ohm) carries the rest.
+Q1's mirror is 14 % wider for NF at 9.7 GHz.
+
+Every row of the high band now holds at the five corners (``signoff run
+signoff/dervish_rx_hb.toml`` at 165467f). S21 through the package's
+default leads is 14.86 dB at worst, at ss_hot_bcs, against the plan's
+budget of 13 dB, and 15.86 dB at ss_hot, so the fifth
+corner now costs about 1 dB where it cost 3. NF is 4.32 dB at worst
+(ss_hot_bcs). The plan's budget of 4.2 dB is missed by 0.12 dB, because
+Q2's and M4's headroom cap the gain ahead of stage 3, and stands in
+``signoff/pending``.
+
+S11 with long VDD and VSS leads together
+----------------------------------------
+
+With the ESD cells' metal estimated at the pins (about 30 fF a pin, half
+to each supply) and the new lead point of 0.5 nH on VSS with nothing on
+VSS_RF, S11 read -7.24 dB at ss_hot, where the rows allow -8 dB. A sweep
+of the lead grid showed that S11 stays near -11 to -12 dB whenever VDD's
+or VSS's lead is short, and degrades only when both are long. The chip's
+VDD and VSS then ride together on the two leads in parallel, and at
+9.7 GHz that island moved by about 0.7 of the input voltage (design run
+at ss_hot). Most of the drive comes from stage 1: the collector-substrate
+junctions of Q1 and Q2 and the tank-1 wiring sit on VSS through the
+substrate, and the later stages add the rest. The RF_IN diodes (21 and
+33 fF) and their metal couple the island back into the pad. Without the
+RF_IN diodes the same point read -11 dB, but the diodes are the kit's
+2 kV cells shared with the low band, so they stay.
+
+Three changes were tried on copies. Refitting C_in, Lm, Lg, Le and Lm's
+return over the lead grid gave the present match, -8.4 dB at worst. A
+capacitor from VSS to VSS_RF (0.3 to 5 pF, alone or behind 5 to 40 ohm)
+holds the island at that point but routes the later stages' return
+through the VSS_RF lead, and the short-VDD points fell to -5 to -7 dB.
+Planning tank 1's and Q1's collector wiring over the VSS_RF shield (85
+and 35 fF moved from VSS to VSS_RF) gained 0.4 to 0.6 dB on an earlier
+match. It is left to the drawn core's floor plan, where the wiring's real
+capacitance will be known. The rows hold, and the plan's budget of -9 dB
+at every rated lead point is not met.
+
+Off steering units at the fast mirror case
+------------------------------------------
+
+The headroom bench at ff_cold_wcs (ff devices, bcs HBTs, wcs resistors
+and capacitors, -40 C, 1.575 V) on the low band's extracted core put
+1.269 V from gate to drain on the off steering units M6 2 to 4 at the
+low-gain P1dB level of -13 dBm (``make corners`` at 165467f). The
+review's estimate was about 1.24 V: the static 0.91 V with VL at 0.41 of
+VDD, plus tank 3's swing, which the wcs resistors raise. VL cannot rise
+further without starving the range inverters at ss_cold (entry "Thin-oxide
+stress at the new low-gain P1dB"), and the drawn core is left as it is
+because no row at the five corners needs the change. The miss stands in
+``signoff/pending``. At the same level Q2's VCE falls to 0.065 V and M4's
+margin to -0.262 V, which no row judges.
+
+The high band at the same crossing holds its thin-oxide stress at
+1.124 V, but M4 keeps only 0.086 V above saturation at the -22 dBm peak in
+low gain (``make corners BAND=hb`` at 165467f). Tank 2's series resistor
+takes 58 mV off M4's drain there, and the wcs resistors enlarge the
+swing. The row's corners, ss_cold and ff_cold, read 0.181 and 0.127 V.
+That miss also stands in ``signoff/pending``.
+
+Replicas left behind the new emitter coils
+------------------------------------------
+
+The refit moved Le from 0.22 to 0.24 nH and Le3 from 1.75 to 1.41 nH, but
+the bias replicas kept emitter resistors sized for the old coils (24 and
+20 times their DC resistance). Q3's array then had about 3 mV less emitter drop
+than its replica and ran 5 % above its design current, 0.77 mA a device
+at tt. The replica for Le5 had read 70 ohm against the 61 ohm its comment
+gave since the first cut. The three resistors now follow the coils again
+(13.8, 67 and 61 ohm), which puts Q3 at 0.73 mA and Q5 at 0.69 mA at tt.
+NF moved from 4.31 to 4.32 dB and every row still holds (``signoff run
+signoff/dervish_rx_hb.toml`` at 165467f).

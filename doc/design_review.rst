@@ -488,3 +488,139 @@ signoff/dervish_rx_hb.toml`` at de9fc2a on the schematic.
      - minor
      - Wording fixed. Tank 3 is loaded by the four load-side units.
      - none needed
+
+Review of the high band's schematic
+-----------------------------------
+
+The high band's schematic was reviewed once it had landed, by a clean-clone
+CI run, by reading its netlists, records and design notes, and by short
+runs on copies with the three leads free (K1 to K7). The fifth corner and
+the plan's margin before drawing answer it. The figures are from
+``signoff run signoff/dervish_rx_hb.toml`` on the schematic of 165467f
+unless a record is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - K1
+     - The four corners paired ss devices only with wcs passives. At ss
+       devices, wcs HBTs and bcs passives at 85 C the high band read S21
+       11.37 dB at 9.7 GHz with ideal leads and NF 4.89 dB, because each
+       rppd-damped tank followed its resistor.
+     - serious
+     - ss_hot_bcs is a corner of both bands. Each high-band tank is split
+       into Rp across the coil and Rs in series with it, with Rp·Rs near
+       (ωL)², so its impedance does not follow the sheet resistance to
+       first order (design notes, "Tanks that followed their resistor").
+       S21 is 14.82 dB at worst with ideal leads and 14.86 dB through the
+       package, both at ss_hot_bcs.
+     - every row of both configurations at ss_hot_bcs; ``make corners``
+       for both bands
+   * - K2
+     - NF was 4.30 dB at ss_hot on the schematic, 0.2 dB inside its row,
+       and drawing cost the low band about 0.3 dB.
+     - serious
+     - Refitted with Q1's mirror 14 % wider and the gain moved out of
+       stage 2. NF is 4.32 dB at worst (ss_hot_bcs), so the budget of
+       4.2 dB is missed by 0.12 dB and stands in ``signoff/pending``.
+     - spec:nf_hi at five corners
+   * - K3
+     - The low band kept 0.01 dB of its NF row at the crossing (4.49 dB).
+     - minor
+     - ss_hot_bcs is a corner of ``signoff/dervish_rx.toml`` and
+       ``signoff/lna_core.toml``, and the low band's drawn core is
+       unchanged.
+     - every dervish_rx row at ss_hot_bcs on the extracted core
+   * - K4
+     - ``layout/lna_core.py`` is mostly drawing helpers, and a second core
+       drawn by copy would double them.
+     - minor
+     - Left to the high band's drawing, which moves the helpers into one
+       module first.
+     - LayoutDiff of the low band's GDS, with the drawn high band
+   * - K5
+     - Checked: the VDD lead's mode is fixed at its cause.
+     - checked
+     - None.
+     - package_short rows; ``make package``
+   * - K6
+     - VSS_RF is rated to 0.15 nH for the match, not 0.5 nH.
+     - minor
+     - Stated in the pin table. The package rows read S11 at 0 and
+       0.1 nH on VSS_RF with 0.5 nH on VSS, in both ranges.
+     - spec:package_long_s11_hi, spec:package_long_s11_lo,
+       spec:package_short_s11_hi, spec:package_short_s11_lo
+   * - K7
+     - CI was 23 min 37 s with the high band on its schematic, and the
+       fifth corner lengthens it.
+     - minor
+     - The high band's P1dB row from its fitted model comes with its drawn
+       core. The CI time at the fifth corner is in the closing note of
+       this change.
+     - CI time
+
+Review of the fifth-corner plan
+-------------------------------
+
+The plan's section "Both bands at a fifth corner, then the high band
+drawn" was reviewed once by reading (L1 to L5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - The fast mirror case (ff devices, bcs HBTs, wcs passives, -40 C,
+       1.575 V) was in no corner and no headroom record.
+     - serious
+     - ``make corners`` runs the headroom bench at ff_cold_wcs for both
+       bands and judges it by the headroom rows. The low band's off
+       steering units read 1.269 V there at the low-gain P1dB level
+       (``make corners`` at 165467f), which stands in ``signoff/pending``.
+     - ``doc/records/corners.rst`` and ``doc/records/hb/corners.rst``
+   * - L2
+     - NF at most 4.2 dB cannot come from gains that ignore the sheet
+       resistance alone, because the passives are already wcs at ss_hot.
+     - serious
+     - Tank 2 no longer binds the NF: stage 2 gives about 0.3 dB and the
+       gain sits in stages 1 and 3, with Q1's current raised within the
+       26 mW row (24.16 mW at tt). The budget is still missed by 0.12 dB
+       (K2).
+     - spec:nf_hi at five corners, the headroom and stress rows
+   * - L3
+     - S11 at ss_hot with 1 nH on VDD, 0.5 nH on VSS and nothing on
+       VSS_RF was -8.00 dB, and no row read that point.
+     - serious
+     - The package S11 rows read that point. The rows hold (-8.38 dB at
+       worst), and the -9 dB budget is missed and stands in
+       ``signoff/pending`` with its cause (design notes, "S11 with long
+       VDD and VSS leads together").
+     - the package S11 rows; ``make package BAND=hb``
+   * - L4
+     - The low band's extracted core needed 5 ohm at Q2's base plate
+       against a mode near 13.8 GHz, and the high band's mode would fall
+       near 28 GHz.
+     - serious
+     - The schematic carries the ESD cells' metal at every pin. With Q2's
+       base plate at 1 ohm, mu is 1.59 or more to 30 GHz through every
+       package row, and design runs on a copy of the circuit as committed in 165467f with 150 pH in series with the
+       plate and 50 fF more at Lg's input kept mu above 2.1 from 10 to 30 GHz
+       at tt and ff_cold, so 1 ohm stays and its noise is in NF.
+     - the mu rows to 30 GHz, schematic then extracted
+   * - L5
+     - CI could take 35 minutes against an aim of 30.
+     - serious
+     - The high band's P1dB row moves to its model with the drawn core.
+       The CI time is in the closing note of this change.
+     - CI time

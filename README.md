@@ -47,18 +47,21 @@ What differs between the two amplifiers, at tt:
 
 | Part | dervish-rx | dervish-rx-hb |
 |---|---|---|
-| Q1 | 20 x Nx=10 at 0.29 mA | 12 x Nx=10 at 0.49 mA |
-| C_in, Lm, Lg, Le | 5.4 pF, 6.5, 1.25, 0.36 nH | 1.6 pF, 1.06, 0.21, 0.22 nH |
-| L1, L2, L3 (coil f0) | 3.6, 2.95, 5.15 nH (3.9 GHz) | 1.8, 1.5, 3.6 nH (7.63 GHz) |
-| R1, R2, R3 | 142, 100, 267 ohm | 242, 135, 160 ohm |
-| Le3, Le5, Lf | 3.5, 2.5, 5 nH | 1.75, 1.25, 2.5 nH |
-| Q3, Q5 per device | 0.61, 0.48 mA | 0.73, 0.71 mA |
+| Q1 | 20 x Nx=10 at 0.29 mA | 12 x Nx=10 at 0.55 mA |
+| C_in, Lm, Lg, Le | 5.4 pF, 6.5, 1.25, 0.36 nH | 1.76 pF, 1.06, 0.38, 0.24 nH |
+| L1, L2, L3 (coil f0) | 3.6, 2.95, 5.15 nH (3.9 GHz) | 1.69, 1.44, 2.03 nH (7.63 GHz) |
+| Tank damping, across the coil | 142, 100, 267 ohm | 295, 220, 459 ohm |
+| Tank damping, in series with the coil | none | 22.6, 20.1, 26.5 ohm |
+| Tank plates | none | 52 fF, none, 29 fF |
+| Le3, Le5, Lf | 3.5, 2.5, 5 nH | 1.41, 1.27, 2.5 nH |
+| Q3, Q5 per device | 0.61, 0.48 mA | 0.73, 0.69 mA |
 | Coupling Cc1, Cc2 | 0.6 pF | 0.3 pF |
 | Steering units M6 | 20 um | 14 um |
 | Q7, Rout | 2.2 mA, 32 ohm | 2.8 mA, 20 ohm |
 | M8 sink | 80 um | 120 um |
 | Steering gate plates | 1 pF | 0.5 pF |
 | Q2's base plate resistor | 5 ohm | 1 ohm |
+| Lm's return | 10 ohm | 6.5 ohm |
 
 The ESD ring (`circuits/esd.sp`) and the coil model (`circuits/coil.sp`)
 serve both. Every other block of the high band has its own file with
@@ -66,27 +69,28 @@ serve both. Every other block of the high band has its own file with
 
 ## Results
 
-Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_cold
-and, where marked, over ten mismatch samples at tt, from one run of each
-configuration. The low band's run (`signoff run signoff/dervish_rx.toml`
-at 6d435ad) judges its extracted core and ended in SIGNOFF PASS. The high
-band's run (`signoff run signoff/dervish_rx_hb.toml` at de9fc2a) judges its
-schematic and ended in SIGNOFF PASS. The full tables follow in "dervish-rx"
-and "dervish-rx-hb" below.
+Each figure is the worst over the corners tt, ss_cold, ss_hot, ff_cold
+and ss_hot_bcs and, where marked, over ten mismatch samples at tt, from one
+run of each configuration. The low band's run (`signoff run
+signoff/dervish_rx.toml` at 165467f) judges its extracted core and ended
+in SIGNOFF PASS. The high band's run (`signoff run
+signoff/dervish_rx_hb.toml` at 165467f) judges its schematic and ended in
+SIGNOFF PASS. The full tables follow in "dervish-rx" and "dervish-rx-hb"
+below.
 
 | Row | Limit | dervish-rx | dervish-rx-hb |
 |---|---|---|---|
-| S21 over the band, high gain | at least 11 dB | 14.23 dB | 14.64 dB |
-| S21 with mismatch | at least 11 dB | 14.95 dB | 14.68 dB |
-| Gain step at the band's centre | 9 to 15 dB | 11.85 to 11.93 dB | 11.49 to 11.53 dB |
-| S11, both ranges | at most -8 dB | -9.73 dB | -9.59 dB |
-| S22, both ranges | at most -10 dB | -16.62 dB | -12.47 dB |
-| mu, high and low gain, octave coils | above 1 | 1.893 (to 20 GHz) | 1.645 (to 30 GHz) |
-| NF over the band, high gain | at most 4.5 dB | 4.02 dB | 4.30 dB |
-| Tone gain from power-up at the centre | at least 11 dB | 15.87 dB | 17.69 dB |
-| Supply power, tt | at most 26 mW | 19.91 mW | 23.14 mW |
-| Input P1dB at the centre, low gain | at least -22 dBm | -19.09 dBm (model) | -17.86 dBm (transistors) |
-| S11 through the package, high gain | at most -8 dB | -11.39 dB | -9.06 dB |
+| S21 over the band, high gain | at least 11 dB | 12.53 dB | 14.82 dB |
+| S21 with mismatch | at least 11 dB | 14.95 dB | 16.80 dB |
+| Gain step at the band's centre | 9 to 15 dB | 11.85 to 11.93 dB | 11.64 to 11.77 dB |
+| S11, both ranges | at most -8 dB | -9.73 dB | -9.84 dB |
+| S22, both ranges | at most -10 dB | -16.62 dB | -11.97 dB |
+| mu, high and low gain, octave coils | above 1 | 1.893 (to 20 GHz) | 1.644 (to 30 GHz) |
+| NF over the band, high gain | at most 4.5 dB | 4.49 dB | 4.32 dB |
+| Tone gain from power-up at the centre | at least 11 dB | 13.55 dB | 18.24 dB |
+| Supply power, tt | at most 26 mW | 19.91 mW | 24.16 mW |
+| Input P1dB at the centre, low gain | at least -22 dBm | -19.09 dBm (model) | -19.17 dBm (transistors) |
+| S11 through the package, high gain | at most -8 dB | -11.39 dB | -8.58 dB |
 | mu through the package, both ranges | above 1 | 1.998 | 1.720 |
 | VDD current with EN low | at most 25 uA | 1.74 uA | 1.74 uA |
 
@@ -185,18 +189,19 @@ clamp's pins swapped in a copy of the schematic.
 ### Results
 
 The figures below are from `signoff run signoff/dervish_rx.toml` at
-commit 6d435ad (8 cores, 19 min beside other runs), which ended in
+commit 165467f (8 cores, 25 min beside other runs), which ended in
 SIGNOFF PASS (43 rows, 3 faults). lna_core is simulated from the project's extraction of
 its layout (Magic, capacitance only, with the kit's ESD cells added on
 their nets) with its nine coils and the wiring inductance of stage 1,
-worst case over the corners tt, ss_cold, ss_hot and ff_cold, and over ten
+worst case over the corners tt, ss_cold, ss_hot, ff_cold and ss_hot_bcs,
+and over ten
 mismatch samples at tt where marked. The model rows come from
 `model/lna.va`, fitted by the model bench at each corner to the extracted
 core.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| S21, 3.1 to 4.9 GHz, high gain | at least 11 dB | 14.23 dB | ss_hot | extracted |
+| S21, 3.1 to 4.9 GHz, high gain | at least 11 dB | 12.53 dB | ss_hot_bcs | extracted |
 | S21 with mismatch | at least 11 dB | 14.95 dB | tt, sample 3 | extracted |
 | Gain step at 4 GHz | 9 to 15 dB | 11.85 to 11.93 dB | every corner | extracted |
 | Gain step with mismatch | 9 to 15 dB | 11.74 to 12.13 dB | tt samples | extracted |
@@ -204,10 +209,10 @@ core.
 | S11, low gain | at most -8 dB | -9.73 dB | ss_hot | extracted |
 | mu, 0.5 to 20 GHz, high gain | above 1 | 1.893 | ff_cold | extracted |
 | mu, 0.5 to 20 GHz, low gain | above 1 | 1.893 | ff_cold | extracted |
-| NF, 3.1 to 4.9 GHz, high gain | at most 4.5 dB | 4.02 dB | ss_hot | extracted |
+| NF, 3.1 to 4.9 GHz, high gain | at most 4.5 dB | 4.49 dB | ss_hot_bcs | extracted |
 | NF at 4 GHz, tt (stretch) | at most 3.0 dB | 2.27 dB | tt | extracted |
 | 4 GHz tone gain from power-up, tt | at least 11 dB | 16.83 dB | tt | extracted |
-| 4 GHz tone gain from power-up | at least 11 dB | 15.87 dB | ss_hot | extracted |
+| 4 GHz tone gain from power-up | at least 11 dB | 13.55 dB | ss_hot_bcs | extracted |
 | Supply power, tt | at most 26 mW | 19.91 mW | tt | extracted |
 | Input P1dB at 4 GHz, low gain | at least -22 dBm | -19.09 dBm | ss_hot | model |
 | Model S21 error at 4 GHz, high gain | at most 0.5 dB | 0.032 dB | ss_hot | model |
@@ -222,10 +227,14 @@ the worst corner and raised the noise figure at ss_hot from 3.81 dB to
 stages' own supplies and the ESD cells' metal, now in the netlist, took
 0.19 dB more of S21 at ss_hot.
 
-The crossings record (`make corners` at c3ac8cc) adds the slowest
-transistors with the smallest tank resistors (ss devices, wcs HBT, bcs
-passives, 85 C, 1.425 V), where S21 is 12.53 dB and NF 4.49 dB, 0.01 dB
-inside the NF limit.
+The fifth corner, ss_hot_bcs, pairs the slowest transistors with the
+smallest tank resistors (ss devices, wcs HBT, bcs passives, 85 C,
+1.425 V). The low band's drawn core holds every row there unchanged, with
+NF 0.01 dB inside its limit. The crossings record (`make corners` at
+165467f) runs the headroom bench at the fast mirror case (ff devices, bcs
+HBT, wcs passives, -40 C, 1.575 V), where the off steering units see
+1.269 V at the low-gain P1dB level, over the 1.2 V limit
+(`signoff/pending`).
 
 Rows of our own, in the same run:
 
@@ -243,7 +252,7 @@ Rows of our own, in the same run:
 | mu through the package, high gain | at least 1 | 1.998 | ff_cold |
 | mu through the package, low gain | at least 1 | 2.007 | ff_cold |
 | S11 through the package, high gain | at most -8 dB | -11.39 dB | ff_cold |
-| S21 through the package, high gain | at least 11 dB | 14.45 dB | ss_hot |
+| S21 through the package, high gain | at least 11 dB | 12.09 dB | ss_hot_bcs |
 | mu with 0.5 nH on VSS_RF and 0 or 0.5 nH on VSS, high gain | at least 1 | 1.962 | ff_cold, no VSS lead |
 | mu with 0.5 nH on VSS_RF and 0 or 0.5 nH on VSS, low gain | at least 1 | 1.975 | ff_cold, no VSS lead |
 | S11 with 0.5 nH on VSS and 0.1 nH on VSS_RF, high gain | at most -8 dB | -11.58 dB | ff_cold |
@@ -312,18 +321,30 @@ take the low band's extracted values. `lna_hb.sp` places the inductance of
 Q1's base and emitter buses, 11 pH each, estimated in the same way from the
 low band's drawn 17.9 and 17.8 pH. These stand in until the core is drawn.
 
-Q1 runs at about twice the low band's current density, 12 devices of
-Nx=10 at 0.49 mA (fT about 54 GHz), so its current gain at 8 GHz is about
-6. Cmu is more than a third of Cpi there, so Lm, C_in, Lg and Le were sized
-from the input impedance with Cmu kept apart, over ss_hot and ff_cold
-together. Q2 is three Nx=10 devices, so that tank 1 closes within its
-0.22 pF. The pad trace and C_in are planned over a metal shield on VSS_RF:
+Q1 runs at nearly twice the low band's current density, 12 devices of
+Nx=10 at 0.55 mA at tt, so its current gain holds up at the top of the
+band. Cmu is more than a third of Cpi there, so C_in, Lm, Lg, Le and Lm's
+return were fitted from the input impedance with Cmu kept apart, over the
+five corners and the rated lead points together. The schematic carries
+the ESD cells' own metal at every protected pin (about 30 fF, half to
+each supply, and 190 fF between the supplies), as the low band's
+extraction found it. Q2 is three Nx=10 devices, so that tank 1 stays
+small. The pad trace and C_in are planned over a metal shield on VSS_RF:
 over the substrate, their capacitance coupled the VSS lead into the input
-and S11 through the package fell to -7.3 dB at ff_cold (design notes).
-Every stage closes its signal loop on the chip through its own supply, as
-in the low band. The follower drives 20 ohm in series rather than 32 ohm,
-which keeps S22 at -12.5 dB at ff_cold and costs about 1 dB less, and it
-runs at 2.8 mA so that low gain meets its P1dB row at ss_cold.
+(design notes). Every stage closes its signal loop on the chip through
+its own supply, as in the low band. The follower drives 20 ohm in series
+rather than 32 ohm and runs at 2.8 mA.
+
+Each tank is damped twice, by Rp across the coil and by Rs in series with
+it. Near resonance the coil's branch looks like a parallel resistance of
+(ωL)²/Rs, which falls as the sheet resistance rises while Rp rises, and
+Rp·Rs is near (ωL)², so the stage gains do not follow the rppd corner to
+first order. S21 through the package reads 14.86 dB at the slowest
+corner, ss_hot_bcs, where the landed circuit with one resistor per tank
+read 9.94 dB in a design run. Rs carries each stage's current, and its drop (0.16,
+0.06 and 0.08 V at tt) comes off the headroom of Q2, M4 and the
+follower's sink, so tank 2's swing at 8 GHz is held down and the gain
+sits in stages 1 and 3. Stage 2 gives about 0.3 dB (design notes).
 
 | Port | Direction | Level |
 |---|---|---|
@@ -331,78 +352,85 @@ runs at 2.8 mA so that low gain meets its P1dB row at ss_cold.
 | VSS_RF | ground | the input stage's own ground pin, with a lead of up to 0.15 nH for the match and gain, and up to 0.5 nH for stability |
 | RF_IN, RF_OUT, IREF, HI, EN | as dervish-rx | |
 
-Le is 0.22 nH, so a VSS_RF lead adds to it directly. The package sweep
-(`make package BAND=hb` at e809af6, `doc/records/hb/package_CORNER.rst`)
-meets every limit at every corner with VSS_RF leads up to 0.15 nH, VDD
-leads of 0, 0.3 and 1 nH and VSS leads from 0 to 0.5 nH. Over the whole
-sweep the gain step stays within 0.21 dB of its value with ideal leads.
-With 0.2 nH on VSS_RF S21 falls
-to 10.99 dB at ss_hot, and with 0.5 nH S11 rises to -6.7 dB at ff_cold
-and S21 falls to 9.8 dB at ss_hot, while mu stays at 1.65 or more.
+Le is 0.24 nH, so a VSS_RF lead adds to it directly. The package sweep
+(`make package BAND=hb` at 165467f, `doc/records/hb/package_CORNER.rst`,
+five corners) meets every limit at every corner with VSS_RF leads up to
+0.15 nH, VDD leads of 0, 0.3 and 1 nH and VSS leads from 0 to 0.5 nH,
+except S11 in high gain at ff_cold with no VDD lead and 0.15 nH on
+VSS_RF, which reads -7.87 to -7.91 dB (`signoff/pending`). Within that
+range S11 is -8.36 dB or lower at the other corners, so the plan's budget
+of -9 dB is not met either. Over the whole sweep the gain step stays
+within 0.22 dB of its value with ideal leads and mu stays at 1.59 or more.
 
 The transistor sweeps in low gain (`make p1db-records BAND=hb MODE=lo` at
-e809af6) read an input P1dB of -13.87 dBm at ff_cold and -17.11 dBm at
-ss_cold at 8 GHz, and -15.14 and -18.16 dBm at 6.0 GHz, where stage 1's
-current gain is largest. The stress rows are read at the P1dB of each
-range at ff_cold, rounded up (-25 dBm in high gain, -13 dBm in low gain).
+165467f) read an input P1dB of -18.54 dBm at ff_cold and -19.17 dBm at
+ss_cold at 8 GHz, and -17.59 and -17.91 dBm at 6.0 GHz. In high gain the
+sweep at ff_cold reads -29.73 dBm (`make p1db BAND=hb CORNER=ff_cold
+MODE=hi` at 165467f). The stress rows are read at the P1dB of each range
+at ff_cold, rounded up (-29 dBm in high gain, -18 dBm in low gain).
 
-The high band has no selectivity at 5.5 GHz. Stage 3's larger coil and
-low-Q tank tilt its gain up towards 6 GHz, so in high gain S21 at 5.5 GHz
-is within 0.25 dB of the least in-band S21 at every corner, and above it
-at ss_hot
-(`make out-of-band` at e809af6, `doc/records/out_of_band.rst`). A
-receiver must take the 5.5 GHz WLAN band out in its filter ahead of the
-amplifier. At 2.45 GHz the high band is 17.7 dB or more down.
+The high band has little selectivity at 5.5 GHz. In high gain S21 there
+is 1.49 dB or more below the least in-band S21 at every corner, and at
+2.45 GHz 13.58 dB or more (`make out-of-band` at 165467f,
+`doc/records/out_of_band.rst`). A receiver must take the 5.5 GHz WLAN
+band out in its filter ahead of the amplifier.
 
 The figures below are from `signoff run signoff/dervish_rx_hb.toml` at
-commit de9fc2a (8 cores beside other runs, 5 min), which ended in SIGNOFF PASS
-(39 rows, 1 fault). lna_hb_core is simulated from its schematic with the
-estimated wire loads and bus inductance, with its nine coils, worst case
-over the corners tt, ss_cold, ss_hot and ff_cold, and over ten mismatch
-samples at tt where marked.
+commit 165467f (8 cores beside other runs, 5 min), which ended in SIGNOFF
+PASS (39 rows, 2 faults). lna_hb_core is simulated from its schematic with
+the estimated wire loads, ESD metal and bus inductance, with its nine
+coils, worst case over the corners tt, ss_cold, ss_hot, ff_cold and
+ss_hot_bcs, and over ten mismatch samples at tt where marked.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| S21, 6.0 to 9.7 GHz, high gain | at least 11 dB | 14.64 dB | ss_hot |
-| S21 with mismatch | at least 11 dB | 14.68 dB | tt sample 8 |
-| Gain step at 8 GHz | 9 to 15 dB | 11.48 to 11.53 dB | every corner |
-| Gain step with mismatch | 9 to 15 dB | 11.32 to 11.65 dB | tt samples |
-| S11, high gain | at most -8 dB | -9.59 dB | ss_hot |
-| S11, low gain | at most -8 dB | -9.59 dB | ss_hot |
-| S22, high gain | at most -10 dB | -12.53 dB | ff_cold |
-| S22, low gain | at most -10 dB | -12.47 dB | ff_cold |
+| S21, 6.0 to 9.7 GHz, high gain | at least 11 dB | 14.82 dB | ss_hot_bcs |
+| S21 with mismatch | at least 11 dB | 16.80 dB | tt sample 3 |
+| Gain step at 8 GHz | 9 to 15 dB | 11.64 to 11.77 dB | every corner |
+| Gain step with mismatch | 9 to 15 dB | 11.60 to 11.86 dB | tt samples |
+| S11, high gain | at most -8 dB | -9.84 dB | ff_cold |
+| S11, low gain | at most -8 dB | -9.84 dB | ff_cold |
+| S22, high gain | at most -10 dB | -12.04 dB | ff_cold |
+| S22, low gain | at most -10 dB | -11.97 dB | ff_cold |
 | mu, 0.5 to 30 GHz, high gain | above 1 | 1.646 | ff_cold |
-| mu, 0.5 to 30 GHz, low gain | above 1 | 1.645 | ff_cold |
-| NF, 6.0 to 9.7 GHz, high gain | at most 4.5 dB | 4.30 dB | ss_hot |
-| 8 GHz tone gain from power-up, tt | at least 11 dB | 18.16 dB | tt |
-| 8 GHz tone gain from power-up | at least 11 dB | 17.69 dB | ff_cold |
-| Supply power, tt | at most 26 mW | 23.14 mW | tt |
-| Input P1dB at 8 GHz, low gain (transistor sweep) | at least -22 dBm | -17.86 dBm | ss_hot |
-| Least VCE, -34 dBm high gain | at least 0.4 V | 0.531 V | ss_cold |
-| Least VCE, -22 dBm low gain | at least 0.4 V | 0.450 V | ss_cold |
-| Least MOS margin above saturation, high gain | at least 0.1 V | 0.179 V | ss_cold |
-| Least MOS margin above saturation, low gain | at least 0.1 V | 0.207 V | ss_cold |
-| Thin-oxide stress with EN low and -13 dBm at the input | at most 1.2 V | 0.866 V | ff_cold |
-| Thin-oxide stress at -25 dBm, high gain | at most 1.2 V | 1.044 V | ff_cold |
-| Thin-oxide stress at -13 dBm, low gain | at most 1.2 V | 1.131 V | ss_cold |
+| mu, 0.5 to 30 GHz, low gain | above 1 | 1.644 | ff_cold |
+| NF, 6.0 to 9.7 GHz, high gain | at most 4.5 dB | 4.32 dB | ss_hot_bcs |
+| 8 GHz tone gain from power-up, tt | at least 11 dB | 21.06 dB | tt |
+| 8 GHz tone gain from power-up | at least 11 dB | 18.24 dB | ss_hot_bcs |
+| Supply power, tt | at most 26 mW | 24.16 mW | tt |
+| Input P1dB at 8 GHz, low gain (transistor sweep) | at least -22 dBm | -19.17 dBm | ss_cold |
+| Least VCE, -34 dBm high gain | at least 0.4 V | 0.525 V | ss_cold |
+| Least VCE, -22 dBm low gain | at least 0.4 V | 0.432 V | ff_cold |
+| Least MOS margin above saturation, high gain | at least 0.1 V | 0.117 V | ss_cold |
+| Least MOS margin above saturation, low gain | at least 0.1 V | 0.127 V | ff_cold |
+| Thin-oxide stress with EN low and -18 dBm at the input | at most 1.2 V | 0.866 V | ff_cold |
+| Thin-oxide stress at -29 dBm, high gain | at most 1.2 V | 1.042 V | ff_cold |
+| Thin-oxide stress at -18 dBm, low gain | at most 1.2 V | 1.084 V | ff_cold |
 | VDD current with EN low | at most 25 uA | 1.74 uA | ss_hot |
-| Gain 300 ns after EN rises, high gain | at most 1 dB | 0.0005 dB | tt |
-| Gain 300 ns after EN rises, low gain | at most 1 dB | 0.0004 dB | ss_cold |
+| Gain 300 ns after EN rises, high gain | at most 1 dB | 0.0002 dB | ss_cold |
+| Gain 300 ns after EN rises, low gain | at most 1 dB | 0.0009 dB | ss_hot |
 | Gain 300 ns after HI rises, EN raised first | at most 1 dB | 0.0002 dB | ss_hot |
-| mu through the package, high gain | above 1 | 1.720 | ff_cold |
-| mu through the package, low gain | above 1 | 1.749 | ff_cold |
-| S11 through the package, high gain | at most -8 dB | -9.06 dB | ff_cold |
-| S21 through the package, high gain | at least 11 dB | 12.90 dB | ss_hot |
-| mu with 0.5 nH on VSS_RF and 0 or 0.5 nH on VSS, high gain | above 1 | 1.709 | ff_cold, no VSS lead |
-| mu with 0.5 nH on VSS_RF and 0 or 0.5 nH on VSS, low gain | above 1 | 1.731 | ff_cold, no VSS lead |
-| S11 with 0.5 nH on VSS and 0.1 nH on VSS_RF, high gain | at most -8 dB | -9.15 dB | ff_cold |
-| S11 with 0.5 nH on VSS and 0.1 nH on VSS_RF, low gain | at most -8 dB | -9.09 dB | ff_cold |
-| mu with no VDD lead, 0.5 nH on VSS and 0 or 0.5 nH on VSS_RF, high gain | above 1 | 1.671 | ff_cold, 0.5 nH on VSS_RF |
-| mu with no VDD lead, 0.5 nH on VSS and 0 or 0.5 nH on VSS_RF, low gain | above 1 | 1.680 | ff_cold, 0.5 nH on VSS_RF |
-| S11 with no VDD lead, 0.5 nH on VSS and 0.1 nH on VSS_RF, high gain | at most -8 dB | -10.31 dB | ff_cold lvdd=0 |
-| S11 with no VDD lead, 0.5 nH on VSS and 0.1 nH on VSS_RF, low gain | at most -8 dB | -10.84 dB | ff_cold lvdd=0 |
-| Stage current change between stability octaves | at most 1 % | 0.00015 % | ff_cold |
+| mu through the package, high gain | above 1 | 1.663 | ff_cold |
+| mu through the package, low gain | above 1 | 1.814 | ff_cold |
+| S11 through the package, high gain | at most -8 dB | -8.58 dB | ff_cold |
+| S21 through the package, high gain | at least 11 dB | 14.86 dB | ss_hot_bcs |
+| mu with 0.5 nH on VSS_RF and 0 or 0.5 nH on VSS, high gain | above 1 | 1.594 | ff_cold, 0.5 nH on VSS |
+| mu with 0.5 nH on VSS_RF and 0 or 0.5 nH on VSS, low gain | above 1 | 1.764 | ff_cold, no VSS lead |
+| S11 with 0.5 nH on VSS and 0 or 0.1 nH on VSS_RF, high gain | at most -8 dB | -8.42 dB | ss_cold, no VSS_RF lead |
+| S11 with 0.5 nH on VSS and 0 or 0.1 nH on VSS_RF, low gain | at most -8 dB | -8.38 dB | ss_cold, no VSS_RF lead |
+| mu with no VDD lead, 0.5 nH on VSS and 0 or 0.5 nH on VSS_RF, high gain | above 1 | 1.696 | ff_cold, 0.5 nH on VSS_RF |
+| mu with no VDD lead, 0.5 nH on VSS and 0 or 0.5 nH on VSS_RF, low gain | above 1 | 1.687 | ff_cold, 0.5 nH on VSS_RF |
+| S11 with no VDD lead, 0.5 nH on VSS and 0 or 0.1 nH on VSS_RF, high gain | at most -8 dB | -8.88 dB | ff_cold, 0.1 nH on VSS_RF |
+| S11 with no VDD lead, 0.5 nH on VSS and 0 or 0.1 nH on VSS_RF, low gain | at most -8 dB | -9.42 dB | ff_cold, 0.1 nH on VSS_RF |
+| Stage current change between stability octaves | at most 1 % | 0 % | every corner |
 
+The plan's budgets for the schematic before drawing, from the same run:
+S21 through the package's default leads is 14.86 dB at worst against
+13 dB (met), NF 4.32 dB against 4.2 dB (missed), S11 -7.87 dB at worst
+over the rated lead points of the package sweep against -9 dB (missed),
+and mu stays above 1 to 30 GHz with the ESD cells' metal at every pin
+and 1 ohm at Q2's base plate (met). The two misses stand in
+`signoff/pending`.
 
 ## Tools
 
@@ -430,11 +458,13 @@ make sparams          # S-parameters of the LNA at tt, written to build/lna_hi_t
 make test             # the measurement code's tests
 ```
 
-Other targets take `MODE=hi|lo`, `CORNER=tt|ss_cold|ss_hot|ff_cold` and
-`BAND=lb|hb` (default `lb`, the low band). With `BAND=hb` they run the high
-band's configuration, `signoff/dervish_rx_hb.toml`, on its schematic, with
-its own band edges, 8 GHz centre and stability octaves to 30 GHz, and need
-no GDS. Any other band is refused.
+Other targets take `MODE=hi|lo`, `CORNER` (any corner of the band's
+configuration, `tt` by default, except that `make tables` takes the
+process corner `tt`, `ss` or `ff`) and `BAND=lb|hb` (default `lb`, the low
+band). With `BAND=hb` they run the high band's configuration,
+`signoff/dervish_rx_hb.toml`, on its schematic, with its own band edges,
+8 GHz centre and stability octaves to 30 GHz, and need no GDS. Any other
+band is refused.
 
 | Target | Does |
 |---|---|
@@ -442,7 +472,7 @@ no GDS. Any other band is refused.
 | `make nf BAND=hb`, `make stability BAND=hb`, `make p1db BAND=hb MODE=lo` | the same for the high band, the P1dB sweep at 8 GHz |
 | `make corners BAND=hb`, `make mc BAND=hb`, `make package BAND=hb` | the high band's records in `doc/records/hb/` |
 | `make p1db-records BAND=hb MODE=lo` | transistor P1dB sweeps at 8 and 6.0 GHz at ff_cold and ss_cold, one record each in `doc/records/hb/` |
-| `make out-of-band` | S21 at 2.45 and 5.5 GHz for both bands at the four corners, as attenuation below each band's least in-band S21, in `doc/records/out_of_band.rst` |
+| `make out-of-band` | S21 at 2.45 and 5.5 GHz for both bands at every corner of `signoff/dervish_rx.toml`, as attenuation below each band's least in-band S21, in `doc/records/out_of_band.rst` |
 
 The low band's targets:
 
@@ -457,15 +487,15 @@ The low band's targets:
 | `make lvs-core` | LVS of the drawn core with the clamp's pins in the order of the kit's LVS deck, which stands in for signoff's own LVS while that is pending |
 | `make wiring` | the partial inductance of stage 1's emitter and base buses, the VSS_RF wiring and the RF_IN feed, from the drawn bars |
 | `make layout-png` | the layout picture `doc/lna_core_layout.png` |
-| `make corners` | the sparams, noise and function benches at the crossings of the supply, temperature and process ranges, recorded in `doc/records/corners.rst` |
+| `make corners` | the sparams, noise, function and powerdown benches at the crossings of the supply, temperature and process ranges in `records/crossing_corners.toml`, and the headroom bench in a run of its own at the fast mirror case ff_cold_wcs, judged by the headroom and stress rows, recorded in `doc/records/corners.rst` |
 | `make mc` | a hundred fixed mismatch seeds at tt on S21, S11 and the gain step, recorded in `doc/records/mc.rst` |
-| `make package` | mu, S11, S21 and the gain step against the VDD lead (0, 0.3 and 1 nH) and the VSS and VSS_RF leads from 0 to 0.5 nH at tt, ss_cold, ss_hot and ff_cold, recorded in `doc/records/package_CORNER.rst` with the step's spread from its value with ideal leads |
+| `make package` | mu, S11, S21 and the gain step against the VDD lead (0, 0.3 and 1 nH) and the VSS and VSS_RF leads from 0 to 0.5 nH at every corner of the configuration, recorded in `doc/records/package_CORNER.rst` with the step's spread from its value with ideal leads |
 | `make esd` | a 2 kV human-body-model discharge into each pin in both polarities at tt on the extracted core, with the peak at the pin and across each device it reaches, recorded in `doc/records/esd.rst` |
 | `make tables` | the gm/ID and fT tables of one corner |
 | `signoff sim signoff/dervish_rx.toml model --corner tt --samples 0` | fits the model at one corner and prints its figures beside the transistors', EN low included (S21 at 4 GHz and the supply current without IREF) |
-| `make linearity` | fits the Verilog-A model at the four corners, then its P1dB curves and two-tone IIP3 in both ranges, recorded in `doc/records/linearity.rst` |
+| `make linearity` | fits the Verilog-A model at every corner of `signoff/dervish_rx.toml`, then its P1dB curves and two-tone IIP3 in both ranges, recorded in `doc/records/linearity.rst` |
 | `make twotone-tt` | the transistors' two-tone IIP3 at tt in both ranges, recorded in `doc/records/twotone_tt.rst` |
-| `make datasheet` | the datasheet's plots in `doc/datasheet/`, from fresh runs (and `make mc` and `make linearity` where their runs are missing) |
+| `make datasheet` | the datasheet's plots in `doc/datasheet/`, from fresh runs at every corner of `signoff/dervish_rx.toml` (and `make mc` and `make linearity` where their runs are missing) |
 
 CI runs `bash .ci/run`: it installs what it needs, runs `make test`,
 draws the core with `make gds`, then runs `signoff run` on every
@@ -487,16 +517,21 @@ configuration in `signoff/` side by side, prints each one's log and then
   (`esd.rst`), the model's curves and intercepts at every corner
   (`linearity.rst`) and the transistors' two-tone runs at tt
   (`twotone_tt.rst`), each with its command and commit. Every record
-ran on the present core, at c3ac8cc, and the P1dB sweeps at 6d435ad,
-whose circuit is the same. In the HBM record the positive discharge into
+ran on the present core, at c3ac8cc, the P1dB sweeps at 6d435ad, whose
+circuit is the same, and the crossings at 165467f, with the fifth corner
+in the configuration and the fast mirror case (ff_cold_wcs) among the
+crossings. The package records are of the four corners the
+configuration had then. In the HBM record the positive discharge into
 VDD still stops, as the design notes explain.
 - `doc/records/hb/`: the high band's records on its schematic: the
-  crossings (`corners.rst`), a hundred mismatch seeds (`mc.rst`), the
-  package lead sweep at four corners (`package_CORNER.rst`) and the
-  low-gain P1dB sweeps at 8 and 6.0 GHz at ff_cold and ss_cold, each with
-  its command and commit. The package records hold every lead set to the
-  S11 and S21 limits, so they list the misses with 0.2 nH or more on
-  VSS_RF, beyond the pin table's range for the match.
+  crossings with the headroom bench at the fast mirror case
+  (`corners.rst`), a hundred mismatch seeds (`mc.rst`), the package lead
+  sweep at the five corners (`package_CORNER.rst`) and the low-gain P1dB
+  sweeps at 8 and 6.0 GHz at ff_cold and ss_cold, each with its command
+  and commit, all at 165467f. The package records hold every lead set to
+  the S11 and S21 limits, so they list the misses with 0.2 nH or more on
+  VSS_RF, beyond the pin table's range for the match, beside the misses
+  within it that the README's high-band section names.
 - `doc/records/out_of_band.rst`: the gain of both bands at 2.45 and
   5.5 GHz, as attenuation below each band's least in-band S21.
 - `doc/lna_core_layout.png`: the drawn core, from `make layout-png`.
