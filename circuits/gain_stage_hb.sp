@@ -26,7 +26,7 @@ xm4 d2 vdd2 q3c vss sg13_lv_nmos w=160u l=0.13u ng=32
 * Rp times Rs sits near (wL)^2 of L2, as in tank 1. Tank 2's swing at 8 GHz
 * sets Q5's headroom and M4's margin in low gain, so stage 2 gives about
 * 0.3 dB with Le3 at 1.41 nH, and the gain goes into stages 1 and 3. Rs
-* drops 62 mV at tt.
+* carries 2.64 mA of M4's 2.92 mA and drops 53 mV at tt.
 xr2 d2 vdd2 vss rppd w=4u l=3.115u
 xrs2 d2 c2 vss rppd w=10u l=0.503u
 

@@ -2,7 +2,7 @@
 
 .subckt input_stage_hb rf_in lg_a b1 e1 c1 d1 vdd vdd1 lm vb1 vss vss_rf
 
-* series match capacitor, 1.76 pF
+* series match capacitor, 1.80 pF
 * Fitted with Lm, Lg, Le and Lm's return over the five corners and the
 * rated lead points, with the ESD cells' metal at the pad.
 xcin rf_in lg_a cap_cmim w=34.61u l=34.61u
@@ -43,9 +43,10 @@ xrb2d b2 pb2 vss rppd w=200u l=0.5u
 
 * tank 1, 295 ohm across the coil and 22.6 ohm in series with it
 * Rp times Rs is near (wL)^2 of L1 at 8 GHz, so the tank's impedance does
-* not follow the sheet resistance to first order. Rs carries Q2's 6.6 mA
-* and drops 0.16 V at tt, which Q2's VCE in low gain pays for at ff_cold. The
-* 52 fF plate lets L1 shrink to 1.69 nH so that Rs stays small.
+* not follow the sheet resistance to first order. Rs carries 6.05 mA of
+* Q2's 6.6 mA (the rest goes through Rp) and drops 0.137 V at tt, which
+* Q2's VCE in low gain pays for at ff_cold. The 54 fF plate lets L1 shrink
+* to 1.69 nH so that Rs stays small.
 xr1 d1 vdd1 vss rppd w=4u l=4.264u
 xct1 d1 vdd1 cap_cmim w=5.95u l=5.95u
 xrs1 d1 c1 vss rppd w=10u l=0.6u

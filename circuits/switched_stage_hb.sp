@@ -48,10 +48,10 @@ xmi2n range range_b vl vss sg13_hv_nmos w=24u l=0.45u ng=4
 xcr range vdd3 cap_cmim w=18.4u l=18.4u
 xcrb range_b vdd3 cap_cmim w=18.4u l=18.4u
 
-* tank 3, 459 ohm across the coil, 26.5 ohm in series with it and 29 fF
+* tank 3, 459 ohm across the coil, 26.5 ohm in series with it and 30 fF
 * Rp times Rs sits near (wL)^2 of L3, as in tanks 1 and 2. Stage 3 carries
-* the gain that tank 2's swing cannot, and Rs drops 81 mV at tt, which
-* the follower's sink M8 pays for at ss_cold.
+* the gain that tank 2's swing cannot, and Rs drops 69 mV at tt in high
+* gain, which the follower's sink M8 pays for at ss_cold.
 xr3 d3 vdd3 vss rppd w=4u l=6.798u
 xct3 d3 vdd3 cap_cmim w=4.45u l=4.45u
 xrs3 d3 c3 vss rppd w=10u l=0.751u

@@ -852,9 +852,9 @@ parallel resistance as the sheet resistance rises, but it falls with
 frequency too and tilted stage 1 down at 9.7 GHz, where NF is worst: NF
 read 4.9 to 5.2 dB at ss_hot. Rp alone gave 4.8 to 4.9 dB. The coil branch's
 (ωL)²/Rs rises with frequency instead, which is what holds NF at the top
-of the band. Tank 1 therefore keeps Rs, at 22.6 ohm, with a 52 fF plate
+of the band. Tank 1 therefore keeps Rs, at 22.6 ohm, with a 54 fF plate
 so that L1 could shrink to 1.69 nH and Rp·Rs stay near (ωL)² with a
-smaller Rs. It drops 0.16 V at tt. Stage 2 now gives only about 0.3 dB
+smaller Rs. It drops 0.137 V at tt. Stage 2 now gives only about 0.3 dB
 (Le3 1.41 nH, tank 2 220 and 20 ohm), so tank 2's swing stays where the
 headroom rows want it, and stage 3 (459 and 26.5 ohm) carries the rest.
 Q1's mirror is 14 % wider for NF at 9.7 GHz.
@@ -914,8 +914,9 @@ margin to -0.262 V, which no row judges.
 The high band at the same crossing holds its thin-oxide stress at
 1.124 V, but M4 keeps only 0.086 V above saturation at the -22 dBm peak in
 low gain (``make corners BAND=hb`` at 165467f). Tank 2's series resistor
-takes 58 mV off M4's drain there, and the wcs resistors enlarge the
-swing. The row's corners, ss_cold and ff_cold, read 0.181 and 0.127 V.
+takes 49 mV off M4's drain there at rest and 64 mV on average with the
+tone (the headroom bench alone at ff_cold_wcs on the same circuit), and
+the wcs resistors enlarge the swing. The row's corners, ss_cold and ff_cold, read 0.181 and 0.127 V.
 That miss also stands in ``signoff/pending``.
 
 Replicas left behind the new emitter coils

@@ -4,6 +4,8 @@ import pytest
 
 from dervish import corners, records
 
+RECORD_CASES = Path(__file__).resolve().parent / "cases" / "records"
+
 
 def test_names_follow_the_configuration(run_module):
     result = run_module("dervish.corners", "tests/cases/five_corners.toml")
@@ -25,9 +27,8 @@ def test_missing_or_garbled_configuration_fails(tmp_path, run_module, text):
     assert "cannot read" in result.stderr
 
 
-def test_configuration_without_corners_fails(tmp_path, run_module):
-    config = tmp_path / "no_corners.toml"
-    config.write_text('kind = "models"\n')
+def test_configuration_without_corners_fails(run_module):
+    config = RECORD_CASES / "no_corners.toml"
     result = run_module("dervish.corners", config)
     assert result.returncode == 1
     assert result.stdout == ""
@@ -36,10 +37,7 @@ def test_configuration_without_corners_fails(tmp_path, run_module):
         corners.names(config)
 
 
-# Corner lists for make
-
-RECORD_CASES = Path(__file__).resolve().parent / "cases" / "records"
-
+# Corner lists for make, through the includes
 
 @pytest.mark.parametrize("config, separator, printed", [
     ("crossings.toml", ",", "hot,cold"),
@@ -48,10 +46,3 @@ def test_corner_names_follow_the_includes(run_module, config, separator, printed
     result = run_module("dervish.corners", RECORD_CASES / config, "--separator", separator)
     assert result.returncode == 0, result.stderr
     assert result.stdout == f"{printed}\n"
-
-
-@pytest.mark.parametrize("config", ["no_corners.toml", "absent.toml"])
-def test_corner_names_of_a_configuration_without_corners_fail(run_module, config):
-    result = run_module("dervish.corners", RECORD_CASES / config)
-    assert result.returncode == 1
-    assert result.stdout == ""

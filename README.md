@@ -48,11 +48,11 @@ What differs between the two amplifiers, at tt:
 | Part | dervish-rx | dervish-rx-hb |
 |---|---|---|
 | Q1 | 20 x Nx=10 at 0.29 mA | 12 x Nx=10 at 0.55 mA |
-| C_in, Lm, Lg, Le | 5.4 pF, 6.5, 1.25, 0.36 nH | 1.76 pF, 1.06, 0.38, 0.24 nH |
+| C_in, Lm, Lg, Le | 5.4 pF, 6.5, 1.25, 0.36 nH | 1.80 pF, 1.06, 0.38, 0.24 nH |
 | L1, L2, L3 (coil f0) | 3.6, 2.95, 5.15 nH (3.9 GHz) | 1.69, 1.44, 2.03 nH (7.63 GHz) |
 | Tank damping, across the coil | 142, 100, 267 ohm | 295, 220, 459 ohm |
 | Tank damping, in series with the coil | none | 22.6, 20.1, 26.5 ohm |
-| Tank plates | none | 52 fF, none, 29 fF |
+| Tank plates | none | 54 fF, none, 30 fF |
 | Le3, Le5, Lf | 3.5, 2.5, 5 nH | 1.41, 1.27, 2.5 nH |
 | Q3, Q5 per device | 0.61, 0.48 mA | 0.73, 0.69 mA |
 | Coupling Cc1, Cc2 | 0.6 pF | 0.3 pF |
