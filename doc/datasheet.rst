@@ -79,8 +79,13 @@ Pins and operating conditions
        of up to 0.5 nH
    * - VSS_RF
      - ground
-     - the input stage's own ground (Le, Lm, stage 1's supply plates),
-       metal only, with a lead of up to 0.5 nH
+     - the input stage's own ground pin (Le, Lm, stage 1's supply plates),
+       metal only. A lead here adds to Le. Up to 0.5 nH keeps mu above 1
+       and S11 under -8 dB, but S21 and NF are specified with no VSS_RF
+       lead. With 0.5 nH, NF fails its 4.5 dB limit at tt and at 85 C
+       with some VDD and VSS leads, and S21 fails its 11 dB limit at
+       ss_hot_bcs. At ss_hot_bcs NF fails even with the package bench's
+       0.05 nH.
    * - RF_IN
      - input
      - 50 ohm, DC at 0 V through Lm
@@ -100,12 +105,15 @@ Pins and operating conditions
 The pin order of ``lna``, of the model and of the xschem symbol
 ``circuits/lna.sym`` is RF_IN, RF_OUT, VDD, VSS, VSS_RF, IREF, HI, EN.
 
-The ambient range is -40 to 85 C. The lead ranges come from ``make
-package`` at c3ac8cc (``doc/records/package_tt.rst`` and the other three
-corners), which swept VDD leads of 0, 0.3 and 1 nH with every pair of VSS
-and VSS_RF leads from 0 to 0.5 nH at tt, ss_cold, ss_hot and ff_cold.
-Over all of it mu stays at 1.893 or more and S11 at -9.61 dB or less,
-and the gain step stays within 0.24 dB of its value with ideal leads.
+The ambient range is -40 to 85 C. The lead ranges for stability and S11
+come from ``make package`` at c3ac8cc (``doc/records/package_tt.rst`` and
+the other three corners), which swept VDD leads of 0, 0.3 and 1 nH with
+every pair of VSS and VSS_RF leads from 0 to 0.5 nH at tt, ss_cold,
+ss_hot and ff_cold. Over all of it mu stays at 1.893 or more and S11 at
+-9.61 dB or less, and the gain step stays within 0.24 dB of its value
+with ideal leads, at those four corners. The sweep did not cover
+ss_hot_bcs, where S21 fails 11 dB with 0.5 nH on VSS_RF, and it read no
+noise figure.
 
 Every pin, EN included, carries the kit's 2 kV ESD diodes (diodevdd_2kv to VDD,
 diodevss_2kv to VSS), VSS_RF reaches VSS through an antiparallel pair, and
@@ -119,20 +127,22 @@ Absolute maximum ratings
 The thin-oxide devices (the stage 2 and 3 cascodes, the steering units,
 the PMOS mirror and the sinks) must see no more than 1.2 V between any two
 terminals. The largest RF input at which that was simulated to hold is the
-level at which each range's stress row is read, at ff_cold, where supply
-and swing are largest. In high gain it is that range's input P1dB there
-from the transistor sweep ``make p1db CORNER=ff_cold MODE=hi`` at 6d435ad
-(-26.12 dBm, ``doc/records/p1db_ff_cold_hi.rst``), rounded up. In low
+level at which each range's stress row is read, at ff_cold. In high gain
+it is that range's input P1dB there from the transistor sweep ``make p1db
+CORNER=ff_cold MODE=hi`` at 6d435ad (-26.12 dBm,
+``doc/records/p1db_ff_cold_hi.rst``), rounded up. In low
 gain it lies 1.36 dB above that range's P1dB from the same sweep with
 ``MODE=lo`` (-14.36 dBm, ``doc/records/p1db_ff_cold_lo.rst``), where the
-P1dB of -13.96 dBm put it before the stages got their own supplies:
+P1dB of -13.96 dBm put it before the stages got their own supplies. The
+voltages are those of the stress rows in the run named under
+"Performance":
 
 .. list-table::
    :header-rows: 1
 
    * - Range
      - Largest RF input
-     - Largest thin-oxide voltage there
+     - Largest thin-oxide voltage at ff_cold
    * - High gain
      - -26 dBm
      - 1.038 V
@@ -142,6 +152,12 @@ P1dB of -13.96 dBm put it before the stages got their own supplies:
    * - Powered down (EN low)
      - -13 dBm
      - 0.868 V
+
+In low gain, -13 dBm is not safe at every condition. With slow devices at
+-40 C and 1.575 V, and at the fast mirror crossing (ff devices, bcs HBTs,
+wcs passives, -40 C, 1.575 V, where they reach 1.269 V in the crossings
+record, ``make corners`` at 165467f, ``doc/records/corners.rst``), the
+steering units see more than 1.2 V.
 
 Above these levels no stress was simulated. The supply must stay at or
 under 1.575 V.

@@ -337,7 +337,8 @@ Review of the packageable part
 ------------------------------
 
 The protected core was reviewed again once ESD, the ground-lead fixes and
-the package rows had landed (H1 to H6). Rows named
+the package rows had landed (H1 to H6). H7 is a fault in its documented
+ratings, found after the fifth corner landed. Rows named
 ``spec:package_short_...`` are the package bench's rows with no VDD lead.
 
 .. list-table::
@@ -407,6 +408,13 @@ the package rows had landed (H1 to H6). Rows named
        (``make package`` at c3ac8cc).
      - ``make package``, whose records give the step for every lead set
        against the step with ideal leads
+   * - H7
+     - The documents rated a 0.5 nH VSS_RF lead and -13 dBm in low gain
+       at every condition, and gave the high band's unsettled low-gain
+       P1dB without its caveat.
+     - serious
+     - Each rating states where it holds.
+     - pin and rating tables
 
 Review of the high-band plan
 ----------------------------

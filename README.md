@@ -89,7 +89,7 @@ below.
 | NF over the band, high gain | at most 4.5 dB | 4.49 dB | 4.32 dB |
 | Tone gain from power-up at the centre | at least 11 dB | 13.55 dB | 18.24 dB |
 | Supply power, tt | at most 26 mW | 19.91 mW | 24.16 mW |
-| Input P1dB at the centre, low gain | at least -22 dBm | -19.09 dBm (model) | -19.17 dBm (transistors) |
+| Input P1dB at the centre, low gain | at least -22 dBm | -19.09 dBm (model) | -19.17 dBm (transistors), with the tone from 20 ns after a 1 us supply ramp, read before VL settles, so optimistic |
 | S11 through the package, high gain | at most -8 dB | -11.39 dB | -8.58 dB |
 | mu through the package, both ranges | above 1 | 1.998 | 1.720 |
 | VDD current with EN low | at most 25 uA | 1.74 uA | 1.74 uA |
@@ -121,7 +121,7 @@ pins and the coils; `make wiring` prints it from the drawn geometry.
 | Port | Direction | Level |
 |---|---|---|
 | VDD, VSS | supply | 1.425 to 1.575 V, with a VDD lead from 0 to 1 nH and a VSS lead of up to 0.5 nH |
-| VSS_RF | ground | the input stage's own ground pin (Le, Lm, stage 1's supply plates), with a lead of up to 0.5 nH |
+| VSS_RF | ground | the input stage's own ground pin (Le, Lm, stage 1's supply plates), metal only. A lead here adds to Le. Up to 0.5 nH keeps mu above 1 and S11 under -8 dB, but S21 and NF are specified with no VSS_RF lead. With 0.5 nH, NF fails its 4.5 dB limit at tt and at 85 C with some VDD and VSS leads, and S21 fails its 11 dB limit at ss_hot_bcs. At ss_hot_bcs NF fails even with the package bench's 0.05 nH. |
 | RF_IN | input | 50 ohm, DC at 0 V through Lm |
 | RF_OUT | output | 50 ohm (32 ohm in series with the follower), AC coupled |
 | IREF | input | 100 uA into the pin, sourced from VDD |
@@ -276,12 +276,14 @@ no VDD lead. The lead sweep of `make package` at c3ac8cc
 (`doc/records/package_tt.rst` and the other three corners) covers VDD
 leads of 0, 0.3 and 1 nH with every pair of ground leads from 0 to 0.5 nH
 at tt, ss_cold, ss_hot and ff_cold. Over all of it mu stays at 1.893 or
-more, S11 at -9.61 dB or less and S21 at 11.14 dB or more, and the gain
-step stays within 0.24 dB of its value with ideal leads (11.85 to
-11.93 dB over the corners), against the plan's aim of 0.5 dB. The lead
-ranges in the pin table are the ones swept there. The stress rows are read
-at each range's input P1dB at ff_cold, rounded up to the next whole dBm,
-low gain at the level of its earlier P1dB.
+more, S11 at -9.61 dB or less and S21 at 11.14 dB or more at those four
+corners. The sweep did not cover ss_hot_bcs, where S21 fails 11 dB with
+0.5 nH on VSS_RF, and it read no noise figure. The gain step stays within
+0.24 dB of its value with ideal leads (11.85 to 11.93 dB over the
+corners), against the plan's aim of 0.5 dB. The lead ranges in the pin
+table are the ones swept there for stability and S11. The stress rows
+are read at each range's input P1dB at ff_cold, rounded up to the next
+whole dBm, low gain at the level of its earlier P1dB.
 
 Mean current of each array (from its emitter coil, which is 1/beta or
 about 0.13 % above the collector current), supply power in high gain and
@@ -300,7 +302,11 @@ and -14.36 dBm on the extracted core (`doc/records/p1db_ff_cold_hi.rst`
 and `doc/records/p1db_ff_cold_lo.rst`) with Gear integration. High gain
 is read at its P1dB rounded up. Low gain is still read at -13 dBm, where
 its P1dB of -13.96 dBm put it before the stages got their own supplies,
-1.36 dB above its present P1dB. The model bench's trapezoidal sweeps in
+1.36 dB above its present P1dB. In low gain, -13 dBm is not safe at
+every condition. With slow devices at -40 C and 1.575 V, and at the fast
+mirror crossing (ff devices, bcs HBTs, wcs passives, -40 C, 1.575 V, in
+the crossings record above), the steering units see more than 1.2 V.
+The model bench's trapezoidal sweeps in
 the run above read -25.96 and -14.54 dBm. The figure of merit and the
 power-down figures are in the datasheet. What is still open is listed in
 `signoff/pending`, which CI prints.
@@ -364,10 +370,12 @@ within 0.22 dB of its value with ideal leads and mu stays at 1.59 or more.
 
 The transistor sweeps in low gain (`make p1db-records BAND=hb MODE=lo` at
 165467f) read an input P1dB of -18.54 dBm at ff_cold and -19.17 dBm at
-ss_cold at 8 GHz, and -17.59 and -17.91 dBm at 6.0 GHz. In high gain the
-sweep at ff_cold reads -29.73 dBm (`make p1db BAND=hb CORNER=ff_cold
-MODE=hi` at 165467f). The stress rows are read at the P1dB of each range
-at ff_cold, rounded up (-29 dBm in high gain, -18 dBm in low gain).
+ss_cold at 8 GHz, and -17.59 and -17.91 dBm at 6.0 GHz, each with the
+tone from 20 ns after a 1 us supply ramp, read before VL settles, so
+optimistic. In high gain the sweep at ff_cold reads -29.73 dBm (`make
+p1db BAND=hb CORNER=ff_cold MODE=hi` at 165467f). The stress rows are
+read at the P1dB of each range at ff_cold, rounded up (-29 dBm in high
+gain, -18 dBm in low gain).
 
 The high band has little selectivity at 5.5 GHz. In high gain S21 there
 is 1.49 dB or more below the least in-band S21 at every corner, and at
@@ -398,7 +406,7 @@ ss_hot_bcs, and over ten mismatch samples at tt where marked.
 | 8 GHz tone gain from power-up, tt | at least 11 dB | 21.06 dB | tt |
 | 8 GHz tone gain from power-up | at least 11 dB | 18.24 dB | ss_hot_bcs |
 | Supply power, tt | at most 26 mW | 24.16 mW | tt |
-| Input P1dB at 8 GHz, low gain (transistor sweep) | at least -22 dBm | -19.17 dBm | ss_cold |
+| Input P1dB at 8 GHz, low gain (transistor sweep) | at least -22 dBm | -19.17 dBm, with the tone from 20 ns after a 1 us supply ramp, read before VL settles, so optimistic | ss_cold |
 | Least VCE, -34 dBm high gain | at least 0.4 V | 0.525 V | ss_cold |
 | Least VCE, -22 dBm low gain | at least 0.4 V | 0.432 V | ff_cold |
 | Least MOS margin above saturation, high gain | at least 0.1 V | 0.117 V | ss_cold |
